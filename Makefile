@@ -1,0 +1,52 @@
+PDK_ROOT ?= /opt/pdk
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+PYTHON := build/venv/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM := build/signoff/buck_hold.sim
+
+.PHONY: all test pytest signoff sims plots blocks clean
+
+# MAIN JOB
+all: plots
+
+sims: $(PYTHON)
+	signoff sim signoff/buck_hold.toml function --corner tt
+	signoff sim signoff/buck_hold.toml dvdt --corner tt
+
+plots: sims
+	MPLCONFIGDIR=build/matplotlib PYTHONPATH=python $(PYTHON) -m buckhold.plots \
+		$(SIM).function/spec/function/tt/function.raw $(SIM).dvdt/spec/dvdt/tt/dvdt.raw docs
+
+# TESTS AND SIGN-OFF
+test: pytest signoff
+
+pytest: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(PYTHON)
+	signoff lock
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# PYTHON
+$(PYTHON): requirements.txt
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $(PYTHON)
+
+# KIT HEADERS
+# plain ngspice runs of the block benches take the kit's models from here
+build/kit/%.spice:
+	mkdir -p build/kit
+	printf '.lib %s %s\n' $(KIT_LIB) $* > $@
+
+# BLOCK BENCHES
+# run outside CI at the typical corner, each in its own folder
+blocks: build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
+	for deck in benches/blocks/*.spice; do \
+		name=$$(basename $$deck .spice); mkdir -p build/blocks/$$name; \
+		(cd build/blocks/$$name && ngspice -b ../../../$$deck > run.log 2>&1) || exit 1; \
+		grep ' = ' build/blocks/$$name/run.log | sed "s/^/$$name: /"; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,219 @@
+"""Delay, edge, glitch and stress extraction from bench waveforms.
+
+Times are in seconds, voltages in volts. Every function raises MeasureError
+rather than return a figure it could not establish.
+"""
+
+import numpy as np
+from scipy.interpolate import interp1d
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _check(time, *signals):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 3:
+        raise MeasureError("waveform has fewer than three points")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time does not increase")
+    out = []
+    for signal in signals:
+        signal = np.asarray(signal, dtype=float)
+        if signal.shape != time.shape:
+            raise MeasureError("signal and time differ in length")
+        if not np.all(np.isfinite(signal)):
+            raise MeasureError("signal holds nan or inf")
+        out.append(signal)
+    return time, out
+
+
+# EDGES
+def edges(time, signal, threshold, low=0.4, high=0.6):
+    """Edges of signal/threshold-normalised crossings with hysteresis.
+
+    threshold is the 50% level (scalar or array, the same length as time).
+    An edge is counted once the signal has passed from below low*2*threshold
+    to above high*2*threshold (or back); its time is the last 50% crossing.
+    Returns a list of (time, +1 rising or -1 falling).
+    """
+    time, (signal,) = _check(time, signal)
+    level = np.broadcast_to(np.asarray(threshold, dtype=float), time.shape)
+    if np.any(level <= 0):
+        raise MeasureError("threshold must be positive")
+    ratio = signal / (2.0 * level)
+    state = 1 if ratio[0] > 0.5 else 0
+    result = []
+    last_cross = None
+    for index in range(1, time.size):
+        before, after = ratio[index - 1] - 0.5, ratio[index] - 0.5
+        if before * after <= 0 and before != after:
+            fraction = before / (before - after)
+            last_cross = time[index - 1] + fraction * (time[index] - time[index - 1])
+        if state == 0 and ratio[index] > high:
+            result.append((last_cross if last_cross is not None else time[index], +1))
+            state = 1
+        elif state == 1 and ratio[index] < low:
+            result.append((last_cross if last_cross is not None else time[index], -1))
+            state = 0
+    return result
+
+
+def level_at(time, signal, at):
+    time, (signal,) = _check(time, signal)
+    if at < time[0] or at > time[-1]:
+        raise MeasureError(f"{at:.3e} s lies outside the waveform")
+    return float(interp1d(time, signal)(at))
+
+
+# DELAY
+def delays(input_edges, output_edges, end_time, limit=20e-9):
+    """Pair every input edge with the first output edge of the same sense.
+
+    The output edge must come after the input edge and before the next input
+    edge (and within limit). Returns a list of (input time, sense, delay).
+    A missing output edge, or a waveform that ends before the window closes,
+    raises MeasureError.
+    """
+    result = []
+    for index, (start, sense) in enumerate(input_edges):
+        stop = input_edges[index + 1][0] if index + 1 < len(input_edges) else end_time
+        stop = min(stop, start + limit)
+        found = [t for t, s in output_edges if s == sense and start <= t <= stop]
+        if not found:
+            if end_time < start + limit and index + 1 == len(input_edges):
+                raise MeasureError(f"waveform ends {end_time - start:.3e} s after the edge at "
+                                   f"{start:.3e} s, before any output edge")
+            raise MeasureError(f"no output edge after the {'rising' if sense > 0 else 'falling'}"
+                               f" input edge at {start:.3e} s")
+        result.append((start, sense, found[0] - start))
+    return result
+
+
+# FUNCTION
+def expected_edges(input_edges, min_high=0.0, min_low=0.0):
+    """The output edges expected from the input, with the stretch rule.
+
+    A high shorter than min_high ends min_high after its start, and a low
+    shorter than min_low likewise; a stretch that swallows the next edges
+    merges the pulses, so no pulse is ever dropped or truncated.
+    """
+    result = []
+    for time, sense in input_edges:
+        if result and result[-1][1] == sense:
+            raise MeasureError("input edges do not alternate")
+        if result:
+            previous_time, previous_sense = result[-1]
+            shortest = min_high if previous_sense > 0 else min_low
+            if time < previous_time + shortest:
+                time = previous_time + shortest
+        result.append((time, sense))
+    return result
+
+
+def edge_errors(expected, actual, window=5e-9):
+    """Count expected edges not matched within window, plus unmatched actual edges.
+
+    An actual edge matches an expected one of the same sense that lies at or
+    before it by at most window. A dropped or truncated pulse counts 2.
+    """
+    used = [False] * len(actual)
+    missed = 0
+    for time, sense in expected:
+        match = None
+        for index, (actual_time, actual_sense) in enumerate(actual):
+            if not used[index] and actual_sense == sense and time <= actual_time <= time + window:
+                match = index
+                break
+        if match is None:
+            missed += 1
+        else:
+            used[match] = True
+    return missed + used.count(False)
+
+
+# SWITCHING NODE
+def fast_edges(time, vx, min_slope=1e9, min_swing=1.0):
+    """Fast VX edges: (start, end, sense) of runs where |dVX/dt| > min_slope/4.
+
+    A run is kept when its swing exceeds min_swing and its peak slope exceeds
+    min_slope (V/s). Slow moves of VX are not edges.
+    """
+    time, (vx,) = _check(time, vx)
+    slope = np.gradient(vx, time)
+    active = np.abs(slope) > min_slope / 4
+    result = []
+    index = 0
+    while index < time.size:
+        if not active[index]:
+            index += 1
+            continue
+        start = index
+        sense = np.sign(slope[index])
+        while index < time.size and active[index] and np.sign(slope[index]) == sense:
+            index += 1
+        stop = min(index, time.size - 1)
+        swing = abs(vx[stop] - vx[start])
+        if swing >= min_swing and np.max(np.abs(slope[start:stop + 1])) > min_slope:
+            result.append((time[start], time[stop], int(sense)))
+    return result
+
+
+def edge_slope(time, vx, start, stop, low_level, high_level):
+    """20-80% slope (V/s, signed) of the VX edge between start and stop."""
+    time, (vx,) = _check(time, vx)
+    mask = (time >= start) & (time <= stop)
+    if mask.sum() < 2:
+        raise MeasureError("edge has too few points")
+    swing = high_level - low_level
+    if swing <= 0:
+        raise MeasureError("edge levels are not ordered")
+    segment_time, segment = time[mask], vx[mask]
+    rising = segment[-1] > segment[0]
+    points = []
+    for share in ((0.2, 0.8) if rising else (0.8, 0.2)):
+        level = low_level + share * swing
+        above = segment >= level if rising else segment <= level
+        if not above.any():
+            raise MeasureError("edge never reaches its 80% level")
+        index = int(np.argmax(above))
+        if index == 0:
+            points.append(segment_time[0])
+            continue
+        v0, v1 = segment[index - 1], segment[index]
+        t0, t1 = segment_time[index - 1], segment_time[index]
+        points.append(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
+    if points[1] <= points[0]:
+        raise MeasureError("edge's 80% point precedes its 20% point")
+    return (0.6 * swing if rising else -0.6 * swing) / (points[1] - points[0])
+
+
+# GLITCH
+def glitch_fraction(time, out, vx, vddh, start, stop, expected_high, vdr):
+    """Worst excursion of OUT toward the wrong rail over [start, stop], in VDR.
+
+    Held high, OUT is measured down from VDDH; held low, up from VX. A flip
+    reads about 1; the figure is clipped to 0..1.
+    """
+    time, (out, vx, vddh) = _check(time, out, vx, vddh)
+    if vdr <= 0:
+        raise MeasureError("vdr must be positive")
+    mask = (time >= start) & (time <= stop)
+    if mask.sum() < 2:
+        raise MeasureError(f"window {start:.3e}..{stop:.3e} s holds too few points")
+    if expected_high:
+        excursion = vddh[mask] - out[mask]
+    else:
+        excursion = out[mask] - vx[mask]
+    return float(np.clip(np.max(excursion) / vdr, 0.0, 1.0))
+
+
+# STRESS
+def pair_stress(voltages):
+    """Largest |V(a) - V(b)| over time among one device's terminal waveforms."""
+    worst = 0.0
+    for first in range(len(voltages)):
+        for second in range(first + 1, len(voltages)):
+            worst = max(worst, float(np.max(np.abs(voltages[first] - voltages[second]))))
+    return worst

@@ -1,0 +1,206 @@
+"""Figures of a bench run, from the raw file its deck wrote.
+
+Usage: python -m buckhold.post BENCH [--rise V/ns] [--fall V/ns] [--dir FOLDER]
+
+Reads FOLDER/BENCH.raw (FOLDER defaults to $SIGNOFF_DIR) and the corner's
+vdd, vdr and vin from $SIGNOFF_VDD, $SIGNOFF_VDR and $SIGNOFF_VIN. Prints
+figures as `name = value`. Exits non-zero when the rig left its window or a
+figure cannot be established.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import measure, netlist, rawfile
+
+HELD_GAP = 20e-9
+WINDOW_AFTER = 20e-9
+VDR_TOLERANCE = 0.03
+SETTLE = 10e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner_value(name):
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None:
+        raise BenchError(f"SIGNOFF_{name.upper()} is not set")
+    return float(text)
+
+
+def rig_check(vectors, vdr, vin, rise, fall, report):
+    """VX edges within 10% of their slew and 30% overshoot; VDR within 3% between edges."""
+    time = vectors["time"]
+    vx = rawfile.voltage(vectors, "vx")
+    vddh = rawfile.voltage(vectors, "vddh")
+    found = measure.fast_edges(time, vx, min_slope=1e9, min_swing=0.5 * vin)
+    problems = []
+    worst = {+1: None, -1: None}
+    for start, stop, sense in found:
+        slope = measure.edge_slope(time, vx, start - 0.2e-9, stop + 0.5e-9, 0.0, vin) / 1e9
+        target = rise if sense > 0 else -fall
+        if abs(slope - target) > 0.1 * abs(target):
+            problems.append(f"VX edge at {start * 1e9:.2f} ns has {slope:.1f} V/ns, "
+                            f"not {target:.0f} V/ns +- 10%")
+        if worst[sense] is None or abs(slope - target) > abs(worst[sense] - target):
+            worst[sense] = slope
+    if worst[+1] is not None:
+        report("vx_rise_vpns", worst[+1])
+    if worst[-1] is not None:
+        report("vx_fall_vpns", worst[-1])
+    peak, low = float(np.max(vx)), float(np.min(vx))
+    report("vx_peak_v", peak)
+    report("vx_min_v", low)
+    if found and peak > 1.3 * vin:
+        problems.append(f"VX overshoots to {peak:.2f} V, past 30% of {vin} V")
+    if found and low < -0.3 * vin:
+        problems.append(f"VX undershoots to {low:.2f} V, past 30% of {vin} V")
+
+    quiet = time >= SETTLE
+    for start, stop, _ in found:
+        quiet &= ~((time >= start - 1e-9) & (time <= stop + WINDOW_AFTER))
+    if not quiet.any():
+        raise BenchError("no time outside edge windows to check VDR")
+    supply = (vddh - vx)[quiet]
+    report("vdr_min_v", float(supply.min()))
+    report("vdr_max_v", float(supply.max()))
+    if supply.min() < (1 - VDR_TOLERANCE) * vdr or supply.max() > (1 + VDR_TOLERANCE) * vdr:
+        problems.append(f"VDR spans {supply.min():.3f}..{supply.max():.3f} V, outside "
+                        f"{vdr} V +- 3%")
+    if problems:
+        raise BenchError("rig out of its window: " + "; ".join(problems))
+    return found
+
+
+def output_edges(vectors):
+    time = vectors["time"]
+    vx = rawfile.voltage(vectors, "vx")
+    out = rawfile.voltage(vectors, "out") - vx
+    half = (rawfile.voltage(vectors, "vddh") - vx) / 2
+    if np.any(half <= 0):
+        raise BenchError("VDR is not positive over the whole run")
+    return measure.edges(time, out, half)
+
+
+def input_edges(vectors, vdd):
+    return measure.edges(vectors["time"], rawfile.voltage(vectors, "in"), vdd / 2)
+
+
+def function_figures(vectors, vdd, report):
+    expected = measure.expected_edges(input_edges(vectors, vdd))
+    if len(expected) < 4:
+        raise BenchError("the function bench gave fewer than four input edges")
+    report("errors", measure.edge_errors(expected, output_edges(vectors)), integer=True)
+
+
+def delay_figures(vectors, vdd, report):
+    time = vectors["time"]
+    vx = rawfile.voltage(vectors, "vx")
+    pairs = measure.delays(input_edges(vectors, vdd), output_edges(vectors), time[-1])
+    normal = [(sense, delay) for start, sense, delay in pairs
+              if measure.level_at(time, vx, start) > -0.3]
+    dead = [delay for start, sense, delay in pairs
+            if measure.level_at(time, vx, start) <= -0.3 and sense > 0]
+    rising = [d for s, d in normal if s > 0]
+    falling = [d for s, d in normal if s < 0]
+    if not rising or not falling:
+        raise BenchError("the delay bench needs rising and falling edges away from dead time")
+    report("tpd_rise_ns", max(rising) * 1e9)
+    report("tpd_fall_ns", max(falling) * 1e9)
+    report("tpd_ns", max(rising + falling) * 1e9)
+    if dead:
+        report("tpd_deadtime_ns", max(dead) * 1e9)
+
+
+def glitch_figures(vectors, vdd, vdr, found, report):
+    time = vectors["time"]
+    vin_wave = rawfile.voltage(vectors, "in")
+    out = rawfile.voltage(vectors, "out")
+    vx = rawfile.voltage(vectors, "vx")
+    vddh = rawfile.voltage(vectors, "vddh")
+    changes = [t for t, _ in input_edges(vectors, vdd)]
+    groups = {"glitch_low_frac": [], "glitch_high_frac": [], "glitch_switch_frac": []}
+    for start, stop, _ in found:
+        later = [t for t in changes if t > start]
+        end = min([stop + WINDOW_AFTER, time[-1]] + later)
+        high = measure.level_at(time, vin_wave, start) > vdd / 2
+        fraction = measure.glitch_fraction(time, out, vx, vddh, start - 0.2e-9, end, high, vdr)
+        held = not any(start - HELD_GAP <= t <= start for t in changes)
+        key = "glitch_switch_frac" if not held else (
+            "glitch_high_frac" if high else "glitch_low_frac")
+        groups[key].append(fraction)
+    for key in ("glitch_low_frac", "glitch_high_frac"):
+        if not groups[key]:
+            raise BenchError(f"no VX edge with IN held {'high' if 'high' in key else 'low'}")
+    every = []
+    for key, values in groups.items():
+        if values:
+            report(key, max(values))
+            every += values
+    report("glitch_frac", max(every))
+
+
+def stress_figures(vectors, folder, report):
+    texts = []
+    for name in ("run.sp", "cells.spice"):
+        path = os.path.join(folder, name)
+        if not os.path.exists(path):
+            raise BenchError(f"{path} is missing, so the devices are unknown")
+        with open(path) as handle:
+            texts.append(handle.read())
+    found = netlist.devices("\n".join(texts), "xdut")
+    if not found:
+        raise BenchError("no 1.8 V device found under xdut")
+    zero = np.zeros_like(vectors["time"])
+    worst, where = -1.0, None
+    for path, _, nodes in found:
+        waves = [zero if node == "0" else rawfile.voltage(vectors, node) for node in nodes]
+        value = measure.pair_stress(waves)
+        if value > worst:
+            worst, where = value, path
+    report("stress_v", worst)
+    print(f"worst stress at {where} among {len(found)} devices of 1.8 V")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="buckhold.post")
+    parser.add_argument("bench")
+    parser.add_argument("--rise", type=float, default=50.0, help="rising VX slew, V/ns")
+    parser.add_argument("--fall", type=float, default=20.0, help="falling VX slew, V/ns")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+
+    def report(name, value, integer=False):
+        print(f"{name} = {int(value)}" if integer else f"{name} = {value:.6g}")
+
+    try:
+        if not args.dir:
+            raise BenchError("no run folder: give --dir or set SIGNOFF_DIR")
+        vdd, vdr, vin = (corner_value(name) for name in ("vdd", "vdr", "vin"))
+        vectors = rawfile.read(os.path.join(args.dir, f"{args.bench}.raw"))
+        if "time" not in vectors:
+            raise BenchError("the raw file holds no transient")
+        found = rig_check(vectors, vdr, vin, args.rise, args.fall, report)
+        if args.bench == "function":
+            function_figures(vectors, vdd, report)
+        elif args.bench == "delay":
+            delay_figures(vectors, vdd, report)
+        elif args.bench.startswith("dvdt"):
+            glitch_figures(vectors, vdd, vdr, found, report)
+            stress_figures(vectors, args.dir, report)
+        elif args.bench not in ("current", "static"):
+            raise BenchError(f"no figures are defined for bench {args.bench}")
+    except (BenchError, measure.MeasureError, rawfile.RawError, netlist.NetlistError,
+            OSError, ValueError) as error:
+        print(f"post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

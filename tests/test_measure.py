@@ -1,0 +1,146 @@
+import numpy as np
+import pytest
+
+from buckhold import measure
+
+NS = 1e-9
+
+
+def step(time, at, low, high, rise=0.1 * NS):
+    return low + (high - low) * np.clip((time - at) / rise + 0.5, 0, 1)
+
+
+@pytest.fixture
+def time():
+    return np.linspace(0, 40 * NS, 40001)
+
+
+def test_delay_known_answer(time):
+    vin = step(time, 5 * NS, 0, 1.8) - step(time, 20 * NS, 0, 1.8)
+    out = step(time, 6.5 * NS, 0, 1.8) - step(time, 22 * NS, 0, 1.8)
+    pairs = measure.delays(measure.edges(time, vin, 0.9), measure.edges(time, out, 0.9), time[-1])
+    assert [p[1] for p in pairs] == [1, -1]
+    assert pairs[0][2] == pytest.approx(1.5 * NS, abs=2e-12)
+    assert pairs[1][2] == pytest.approx(2.0 * NS, abs=2e-12)
+
+
+@pytest.mark.parametrize("rise, fall", [(1.0, 2.5), (2.5, 1.0)])
+def test_delay_worst_in_both_orders(time, rise, fall):
+    vin = step(time, 5 * NS, 0, 1.8) - step(time, 20 * NS, 0, 1.8)
+    out = step(time, (5 + rise) * NS, 0, 1.8) - step(time, (20 + fall) * NS, 0, 1.8)
+    pairs = measure.delays(measure.edges(time, vin, 0.9), measure.edges(time, out, 0.9), time[-1])
+    by_sense = {sense: delay for _, sense, delay in pairs}
+    assert by_sense[1] == pytest.approx(rise * NS, abs=2e-12)
+    assert by_sense[-1] == pytest.approx(fall * NS, abs=2e-12)
+    assert max(by_sense.values()) == pytest.approx(2.5 * NS, abs=2e-12)
+
+
+def test_swapped_edges_fail(time):
+    vin = step(time, 5 * NS, 0, 1.8) - step(time, 20 * NS, 0, 1.8)
+    inverted = 1.8 - (step(time, 6 * NS, 0, 1.8) - step(time, 21 * NS, 0, 1.8))
+    with pytest.raises(measure.MeasureError, match="no output edge"):
+        measure.delays(measure.edges(time, vin, 0.9), measure.edges(time, inverted, 0.9),
+                       time[-1])
+
+
+def test_truncated_waveform_fails(time):
+    vin = step(time, 5 * NS, 0, 1.8) - step(time, 20 * NS, 0, 1.8)
+    out = step(time, 6 * NS, 0, 1.8)
+    cut = time < 21 * NS
+    with pytest.raises(measure.MeasureError, match="ends"):
+        measure.delays(measure.edges(time[cut], vin[cut], 0.9),
+                       measure.edges(time[cut], out[cut], 0.9), time[cut][-1])
+
+
+def test_garbled_waveform_fails(time):
+    vin = step(time, 5 * NS, 0, 1.8)
+    vin[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.edges(time, vin, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.edges(time, vin[:-5], 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.edges(time[::-1], vin, 0.9)
+
+
+def test_threshold_follows_a_moving_reference(time):
+    vx = step(time, 10 * NS, 0, 5.0)
+    out = vx + 1.8 * (time > 12 * NS)
+    found = measure.edges(time, out - vx, (vx + 1.8 - vx) / 2)
+    assert found == [(pytest.approx(12 * NS, abs=2e-12), 1)]
+
+
+# FUNCTION AND THE STRETCH RULE
+def test_stretched_pulse_counts_nothing():
+    commanded = [(10 * NS, 1), (14 * NS, -1)]
+    expected = measure.expected_edges(commanded, min_high=10 * NS)
+    assert expected[1][0] == pytest.approx(20 * NS)
+    assert measure.edge_errors(expected, [(11 * NS, 1), (21 * NS, -1)]) == 0
+
+
+def test_truncated_pulse_counts_two():
+    expected = measure.expected_edges([(10 * NS, 1), (14 * NS, -1)], min_high=10 * NS)
+    assert measure.edge_errors(expected, [(11 * NS, 1), (15 * NS, -1)]) == 2
+
+
+def test_dropped_pulse_counts_two():
+    expected = measure.expected_edges([(10 * NS, 1), (14 * NS, -1), (60 * NS, 1)])
+    assert measure.edge_errors(expected, [(61 * NS, 1)]) == 2
+
+
+def test_late_edge_is_a_miss_and_an_extra():
+    expected = [(10 * NS, 1)]
+    assert measure.edge_errors(expected, [(14.9 * NS, 1)]) == 0
+    assert measure.edge_errors(expected, [(15.5 * NS, 1)]) == 2
+    assert measure.edge_errors(expected, [(11 * NS, -1)]) == 2
+
+
+def test_edges_must_alternate():
+    with pytest.raises(measure.MeasureError):
+        measure.expected_edges([(1 * NS, 1), (2 * NS, 1)])
+
+
+# SWITCHING NODE
+def test_edge_slope_known_answer(time):
+    rising = np.clip((time - 10 * NS) * 50e9, 0, 5.0)
+    found = measure.fast_edges(time, rising)
+    assert len(found) == 1 and found[0][2] == 1
+    slope = measure.edge_slope(time, rising, found[0][0], found[0][1] + NS, 0, 5.0)
+    assert slope / 1e9 == pytest.approx(50, rel=0.01)
+    falling = 5.0 - np.clip((time - 10 * NS) * 20e9, 0, 5.0)
+    found = measure.fast_edges(time, falling)
+    slope = measure.edge_slope(time, falling, found[0][0], found[0][1] + NS, 0, 5.0)
+    assert slope / 1e9 == pytest.approx(-20, rel=0.01)
+
+
+def test_slow_move_is_not_an_edge(time):
+    slow = np.clip((time - 10 * NS) * 0.2e9, 0, 5.0)
+    assert measure.fast_edges(time, slow) == []
+
+
+# GLITCH
+def test_glitch_known_answers(time):
+    vx = np.zeros_like(time)
+    vddh = vx + 1.8
+    bump = 0.54 * np.exp(-((time - 20 * NS) / NS) ** 2)
+    low = measure.glitch_fraction(time, bump, vx, vddh, 15 * NS, 25 * NS, False, 1.8)
+    assert low == pytest.approx(0.3, abs=0.005)
+    high = measure.glitch_fraction(time, 1.8 - bump / 1.5, vx, vddh, 15 * NS, 25 * NS, True, 1.8)
+    assert high == pytest.approx(0.2, abs=0.005)
+    wrong = measure.glitch_fraction(time, 1.8 - bump / 1.5, vx, vddh, 15 * NS, 25 * NS, False, 1.8)
+    assert wrong == pytest.approx(1.0)
+
+
+def test_glitch_window_needs_points(time):
+    zero = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.glitch_fraction(time, zero, zero, zero + 1.8, 50 * NS, 60 * NS, False, 1.8)
+
+
+# STRESS
+def test_pair_stress_picks_the_largest_pair(time):
+    d = np.full_like(time, 1.0)
+    g = 1.0 + 1.2 * np.sin(time / (5 * NS))
+    s = np.zeros_like(time)
+    assert measure.pair_stress([d, g, s]) == pytest.approx(2.2, abs=1e-3)
+    assert measure.pair_stress([g, s, d]) == pytest.approx(2.2, abs=1e-3)

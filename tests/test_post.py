@@ -1,0 +1,68 @@
+import numpy as np
+import pytest
+
+from buckhold import post
+from rawwriter import write_raw
+
+NS = 1e-9
+
+
+def ramp(time, at, slope, low, high):
+    if slope > 0:
+        return np.clip(low + (time - at) * slope, low, high)
+    return np.clip(high + (time - at) * slope, low, high)
+
+
+def bench_waves(out_delay=1.5 * NS, drop_second=False):
+    time = np.linspace(0, 400 * NS, 400001)
+    vin = 1.8 * (((time > 50 * NS) & (time < 150 * NS)) | ((time > 250 * NS) & (time < 253 * NS)))
+    high = ((time > 50 * NS + out_delay) & (time < 150 * NS + out_delay))
+    if not drop_second:
+        high |= (time > 250 * NS + out_delay) & (time < 253 * NS + out_delay)
+    vx = ramp(time, 54 * NS, 50e9, 0, 5.0) - (5.0 - ramp(time, 154 * NS, -20e9, 0, 5.0))
+    vx = np.where(time < 154 * NS, ramp(time, 54 * NS, 50e9, 0, 5.0),
+                  ramp(time, 154 * NS, -20e9, 0, 5.0))
+    vddh = vx + 1.8
+    out = vx + 1.8 * high
+    return {"time": time, "v(in)": vin, "v(out)": out, "v(vx)": vx, "v(vddh)": vddh}
+
+
+@pytest.fixture
+def corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VDR", "1.8")
+    monkeypatch.setenv("SIGNOFF_VIN", "5.0")
+
+
+def test_function_clean_and_dropped(tmp_path, corner, capsys):
+    write_raw(tmp_path / "function.raw", bench_waves())
+    assert post.main(["function", "--dir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "errors = 0" in printed
+    assert "vx_rise_vpns = 50" in printed
+    write_raw(tmp_path / "function.raw", bench_waves(drop_second=True))
+    assert post.main(["function", "--dir", str(tmp_path)]) == 0
+    assert "errors = 2" in capsys.readouterr().out
+
+
+def test_delay_known_answer(tmp_path, corner, capsys):
+    write_raw(tmp_path / "delay.raw", bench_waves(out_delay=1.25 * NS))
+    assert post.main(["delay", "--dir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "tpd_ns = 1.25" in printed
+
+
+def test_wrong_slew_stops_the_bench(tmp_path, corner, capsys):
+    write_raw(tmp_path / "function.raw", bench_waves())
+    assert post.main(["function", "--rise", "25", "--dir", str(tmp_path)]) == 1
+    assert "rig out of its window" in capsys.readouterr().err
+
+
+def test_missing_corner_or_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDR", raising=False)
+    assert post.main(["function", "--dir", str(tmp_path)]) == 1
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VDR", "1.8")
+    monkeypatch.setenv("SIGNOFF_VIN", "5.0")
+    assert post.main(["function", "--dir", str(tmp_path)]) == 1
+    assert "function.raw" in capsys.readouterr().err
