@@ -35,13 +35,17 @@ $(PYTHON): requirements.txt
 
 # KIT HEADERS
 # plain ngspice runs of the block benches take the kit's models from here
+build/kit/stdcells.spice:
+	mkdir -p build/kit
+	printf '.include %s\n' $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $@
+
 build/kit/%.spice:
 	mkdir -p build/kit
 	printf '.lib %s %s\n' $(KIT_LIB) $* > $@
 
 # BLOCK BENCHES
 # run outside CI at the typical corner, each in its own folder
-blocks: build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
+blocks: build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice build/kit/stdcells.spice
 	for deck in benches/blocks/*.spice; do \
 		name=$$(basename $$deck .spice); mkdir -p build/blocks/$$name; \
 		(cd build/blocks/$$name && ngspice -b ../../../$$deck > run.log 2>&1) || exit 1; \

@@ -1,0 +1,48 @@
+buck_hold startup: VDD and the bootstrap ramped in both orders, IN low, IBIAS present and absent
+.include $ROOT/cells/buck_hold.spice
+.include $ROOT/benches/lib/rig.spice
+.param vdd=1.8 vdr=1.8 vin=5
+
+* RAMPS
+* order 0 ramps VDD first, order 1 the bootstrap first; the second ramp starts
+* a fifth of a ramp after the first ends.
+.param ramp=100n order=0
+.param vdd_initial=0 vdd_ramp={ramp} vdd_delay={10n+order*1.2*ramp}
+.param boot_initial=0 boot_ramp={ramp} boot_delay={10n+(1-order)*1.2*ramp}
+
+xdut in vdd vss ibias vddh vx out buck_hold
+
+vcommand command 0 0
+vstandin standin_on 0 0
+vhand vx_hand 0 0
+
+.save v(out) v(vx) v(boot_supply)
+.tran 100p 400n
+
+* out_max_frac is the worst (OUT - VX)/vdr over every case; IN never rises.
+.control
+set num_threads=1
+let worst = 0
+foreach ramp_value 100e-9 2e-6 1e-3
+  foreach order_value 0 1
+    foreach bias_value 1 0
+      alterparam ramp=$ramp_value
+      alterparam order=$order_value
+      alterparam ibias_on=$bias_value
+      reset
+      let stop = 300e-9 + 2.4*$ramp_value
+      let largest_step = $ramp_value/100
+      tran 100p $&stop 0 $&largest_step
+      let corner_vdr = v(boot_supply)[length(v(boot_supply))-1]
+      let case_fraction = vecmax(v(out)-v(vx))/corner_vdr
+      echo "startup case: ramp $ramp_value s, order $order_value, ibias $bias_value, fraction $&case_fraction"
+      if case_fraction > const.worst
+        let const.worst = case_fraction
+      end
+    end
+  end
+end
+let out_max_frac = const.worst
+print out_max_frac
+.endc
+.end

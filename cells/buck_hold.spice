@@ -1,0 +1,20 @@
+.include wire_loads.spice
+
+.subckt buck_hold IN VDD VSS IBIAS VDDH VX OUT
+
+* CONTROL DOMAIN
+xpulse IN SET RST NSTV VDD VSS pulse_gen
+xbias IBIAS SA SB NSTV VDD VSS bias_mirror
+
+* FLOATING DOMAIN
+xcore SET RST SA SB VOA VOB V2A V2B BLK VDDH VX VSS hs_core
+xblank V2A V2B BLK VDDH VX blk_gen
+xbuffer VOA VOB OUT VDDH VX out_buf
+
+* ESTIMATED WIRING
+xwire_pulse SET RST VSS wires_pulse_gen
+xwire_bias SA SB NSTV VSS wires_bias_mirror
+xwire_core V2A V2B VOA VOB VDDH VX VSS wires_hs_core
+xwire_blank V2A V2B BLK VX wires_blk_gen
+xwire_buffer OUT VX wires_out_buf
+.ends

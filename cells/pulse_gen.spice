@@ -1,0 +1,76 @@
+.subckt pulse_gen IN SET RST NSTV VDD VSS
+
+* INPUT
+XINPN INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives one NOR input and one delay stage
+XINPP INB IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the NMOS for equal edges
+
+* SET DELAY
+* Each delay stage is starved on its falling output only, so it times one edge and resets fast.
+* The two stages run side by side rather than in series: a high shorter than Tp still arms the
+* reset stage, so its falling edge still gets a pulse.
+XSETPU SETSLOW IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast reset when IN falls
+XSETSW SETSLOW IN SETENABLE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch, small against the starving device
+XSETEN SETENABLE VDD SETFOOT VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches the reset side enable
+XSETST SETFOOT NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5 uA, sets Tp
+XSETCAP SETSLOW VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 8 fF, sets Tp with the starving current
+XSETDUMMY SETSLOW VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches the hold device on the reset side
+XSETSQN SETDONE SETSLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ squares the slow ramp, light load
+XSETSQP SETDONE SETSLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS for a mid-rail threshold
+
+* RESET DELAY
+XRSTPU RSTSLOW INB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast reset when IN rises
+XRSTSW RSTSLOW INB RSTENABLE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch, small against the starving device
+XRSTEN RSTENABLE HOLDB RSTFOOT VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ opens the delay while the hold is on
+XRSTST RSTFOOT NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5 uA, sets Tp
+XRSTCAP RSTSLOW VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 8 fF, sets Tp with the starving current
+XRSTSQN RSTDONE RSTSLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ squares the slow ramp, light load
+XRSTSQP RSTDONE RSTSLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS for a mid-rail threshold
+
+* POWER-UP HOLD
+* Until the bias can carry the pair's current, RSTSLOW is held high, so with IN low RST stays
+* asserted and ends one Tp after the bias is good. A scaled replica of the pair and its sink
+* (gate at VDD, gate at NSTV) must outrun a mirrored load of about 70% of its full current.
+* NSTV rises when VDD is too low for the reference cascode, which raises the load, so the
+* release also waits for VDD.
+XGOODUNIT GOODMIRROR NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one unit, about 0.7 uA
+XGOODDIODE GOODMIRROR GOODMIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ low threshold, mirrors from VDD of 0.8 V
+XGOODLOAD BIASLOW GOODMIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1 ad=0.3 as=0.3 pd=2.68 ps=2.68 $ 1.25 units, about 70% of the replica with its Vds
+XGOODLEAK BIASLOW NSTV VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tens of nA biased, about 1 uA with NSTV at VSS
+XGOODPAIR BIASLOW VDD GOODFOOT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ near pair density at two units
+XGOODSINKA GOODFOOT NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, narrow devices only
+XGOODSINKB GOODFOOT NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, narrow devices only
+* BIASLOW only falls to the replica pair's source, about 0.5 V, so its inverter has a thick NMOS.
+XGOODN HOLDB BIASLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ threshold near 1 V
+XGOODP HOLDB BIASLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, small crowbar on a slow input
+* A low VDD raises NSTV and the starving current with it, so the hold also opens the delay's foot.
+XHOLD RSTSLOW HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only fights leakage
+
+* PULSE GATES
+* SET = IN and not SETDONE, RST = not IN and not RSTDONE. Each NOR also takes the other's output,
+* so one pulse must end before the other starts.
+XSETNA SETGATE INB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-down
+XSETNB SETGATE SETDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-down
+XSETNC SETGATE RSTGATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-down
+XSETPC SETTOPC RSTGATE VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ three in series, interlock input at the rail
+XSETPB SETTOPB SETDONE SETTOPC VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ three in series
+XSETPA SETGATE INB SETTOPB VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ three in series, edge input at the output
+XRSTNA RSTGATE IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-down
+XRSTNB RSTGATE RSTDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-down
+XRSTNC RSTGATE SETGATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-down
+XRSTPC RSTTOPC SETGATE VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ three in series, interlock input at the rail
+XRSTPB RSTTOPB RSTDONE RSTTOPC VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ three in series
+XRSTPA RSTGATE IN RSTTOPB VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ three in series, edge input at the output
+
+* SET DRIVER
+XSETD1N SETDRIVE SETGATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper of three
+XSETD1P SETDRIVE SETGATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper of three
+XSETD2N SET SETDRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 30 fF pair gate in about 50 ps
+XSETD2P SET SETDRIVE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 30 fF pair gate in about 50 ps
+
+* RST DRIVER
+XRSTD1N RSTDRIVE RSTGATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper of three
+XRSTD1P RSTDRIVE RSTGATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper of three
+XRSTD2N RST RSTDRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 30 fF pair gate in about 50 ps
+XRSTD2P RST RSTDRIVE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 30 fF pair gate in about 50 ps
+
+.ends pulse_gen
