@@ -17,6 +17,10 @@ vstandin standin_on 0 0
 vhand vx_hand 0 0
 
 .save v(out) v(vx) v(boot_supply)
+* With VDDH still at VX the mirror nodes float on junction leakage, and the time step can
+* collapse on V2B as a power-up RST ends. 1 TOhm from every node to ground (1.8 pA) and more
+* Newton iterations a time point settle it.
+.option rshunt=1e12 itl4=200
 .tran 100p 400n
 
 * out_max_frac is the worst (OUT - VX)/vdr over every case; IN never rises.

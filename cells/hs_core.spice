@@ -8,8 +8,8 @@ XM1B V2B RST SB VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=3
 * The copies are long lvt devices. At 125 C an lvt PMOS of l 0.35 leaks about 0.7 uA/um
 * at V_SG = 0, and P2's leakage is mirrored once more into a latch node.
 XP0A V2A V2A VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short for a small C_V2A, Isig holds at VX 0, ss -40 C
-XP1A PUA V2A VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 45 uA at Isig, 0.1 uA leakage at 125 C
-XP2A CRA V2A VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ equal to P1A so push and pull cancel
+XP1A PUA V2A VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 50 uA at Isig, ss -40 C, 0.13 uA leakage at 125 C
+XP2A CRA V2A VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ equal to P1A so push and pull cancel
 XMBA VOA BLK PUA VDDH sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ passes the copy, its cap holds PUA within 2.2 V at 200 V/ns
 XMCA NGA VX CRA VDDH sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ equal to MBA, holds CRA above VX
 XNDA NGA NGA VX VX sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirror diode, unity ratio
@@ -21,8 +21,8 @@ XD1A VX V2A sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4 $ 3 mA at 0.75 V
 
 * MIRROR B
 XP0B V2B V2B VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches P0A
-XP1B PUB V2B VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches P1A
-XP2B CRB V2B VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches P2A
+XP1B PUB V2B VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches P1A
+XP2B CRB V2B VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches P2A
 XMBB VOB BLK PUB VDDH sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches MBA
 XMCB NGB VX CRB VDDH sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches MCA
 XNDB NGB NGB VX VX sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches NDA
@@ -33,12 +33,13 @@ XQB VDDH VDDH V2B VDDH sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd
 XD1B VX V2B sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4 $ matches D1A
 
 * LATCH
-* TAIL and HEAD starve the latch, so a 45 uA copy flips it while it still holds
-* against the copies' leakage.
-XNA VOA VOB TAIL VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the length of NB, VOA comes up low
-XNB VOB VOA TAIL VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate load on VOA
-XPA VOA VOB HEAD VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate load on VOB
-XPB VOB VOA HEAD VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half the length of PA, VOB comes up high
+* TAIL and HEAD starve the latch, so a 50 uA copy flips it while it still holds
+* against the copies' leakage. The power-up skew is set by length alone: strong
+* devices of l 0.2, or of twice the width, let VOA come up high on 1 ms ramps.
+XNA VOA VOB TAIL VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a sixth of NB's length, VOA comes up low
+XNB VOB VOA TAIL VX sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long enough to beat mismatch at 125 C
+XPA VOA VOB HEAD VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=1.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as NB
+XPB VOB VOA HEAD VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a sixth of PA's length, VOB comes up high
 XNT TAIL VDDH VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ limits the fight to a few uA
 XPT HEAD VX VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as NT
 
@@ -47,5 +48,18 @@ XCD1 VDDH VX sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ four of 1.4 pF, 5 pF at low 
 XCD2 VDDH VX sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCD1
 XCD3 VDDH VX sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCD1
 XCD4 VDDH VX sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCD1
+
+* DAMPING
+* The decap rings with the bootstrap capacitor's ESL after every VX edge; a series RC of about
+* twice its capacitance and near its characteristic impedance takes the Q out of that loop.
+XCS1 VDDH SNUB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ eight of 1.4 pF, twice the decap
+XCS2 VDDH SNUB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCS1
+XCS3 VDDH SNUB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCS1
+XCS4 VDDH SNUB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCS1
+XCS5 VDDH SNUB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCS1
+XCS6 VDDH SNUB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCS1
+XCS7 VDDH SNUB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCS1
+XCS8 VDDH SNUB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCS1
+XRS SNUB VX sky130_fd_pr__res_generic_po w=5 l=1 $ about 10 Ohm, near sqrt(ESL/C) of the loop
 
 .ends hs_core

@@ -36,13 +36,14 @@ XGOODUNIT GOODMIRROR NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=
 XGOODDIODE GOODMIRROR GOODMIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ low threshold, mirrors from VDD of 0.8 V
 XGOODLOAD BIASLOW GOODMIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1 ad=0.3 as=0.3 pd=2.68 ps=2.68 $ 1.25 units, about 70% of the replica with its Vds
 XGOODLEAK BIASLOW NSTV VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tens of nA biased, about 1 uA with NSTV at VSS
-XGOODPAIR BIASLOW VDD GOODFOOT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ near pair density at two units
+XGOODPAIR BIASLOW VDD GOODFOOT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ near pair density at two units; at l 3.5 it never released at ss, 125 C, VDD 1.62
 XGOODSINKA GOODFOOT NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, narrow devices only
 XGOODSINKB GOODFOOT NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, narrow devices only
 * BIASLOW only falls to the replica pair's source, about 0.5 V, so its inverter has a thick NMOS.
 XGOODN HOLDB BIASLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ threshold near 1 V
 XGOODP HOLDB BIASLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, small crowbar on a slow input
 * A low VDD raises NSTV and the starving current with it, so the hold also opens the delay's foot.
+XHOLDCAP HOLDB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 8 fF, keeps RSTEN's drain from kicking HOLDB above VDD
 XHOLD RSTSLOW HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only fights leakage
 
 * PULSE GATES

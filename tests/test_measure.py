@@ -144,3 +144,11 @@ def test_pair_stress_picks_the_largest_pair(time):
     s = np.zeros_like(time)
     assert measure.pair_stress([d, g, s]) == pytest.approx(2.2, abs=1e-3)
     assert measure.pair_stress([g, s, d]) == pytest.approx(2.2, abs=1e-3)
+
+
+def test_lenient_pairing_marks_the_missing_edge(time):
+    vin = step(time, 5 * NS, 0, 1.8) - step(time, 20 * NS, 0, 1.8)
+    flat = np.zeros_like(time)
+    pairs = measure.delays(measure.edges(time, vin, 0.9), measure.edges(time, flat, 0.9),
+                           time[-1], strict=False)
+    assert [p[2] for p in pairs] == [None, None]

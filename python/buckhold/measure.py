@@ -68,13 +68,13 @@ def level_at(time, signal, at):
 
 
 # DELAY
-def delays(input_edges, output_edges, end_time, limit=20e-9):
+def delays(input_edges, output_edges, end_time, limit=20e-9, strict=True):
     """Pair every input edge with the first output edge of the same sense.
 
     The output edge must come after the input edge and before the next input
     edge (and within limit). Returns a list of (input time, sense, delay).
-    A missing output edge, or a waveform that ends before the window closes,
-    raises MeasureError.
+    A waveform that ends before the window closes raises MeasureError; so
+    does a missing output edge, unless strict is false, when its delay is None.
     """
     result = []
     for index, (start, sense) in enumerate(input_edges):
@@ -85,6 +85,9 @@ def delays(input_edges, output_edges, end_time, limit=20e-9):
             if end_time < start + limit and index + 1 == len(input_edges):
                 raise MeasureError(f"waveform ends {end_time - start:.3e} s after the edge at "
                                    f"{start:.3e} s, before any output edge")
+            if not strict:
+                result.append((start, sense, None))
+                continue
             raise MeasureError(f"no output edge after the {'rising' if sense > 0 else 'falling'}"
                                f" input edge at {start:.3e} s")
         result.append((start, sense, found[0] - start))

@@ -101,11 +101,23 @@ def function_figures(vectors, vdd, report):
 def delay_figures(vectors, vdd, report):
     time = vectors["time"]
     vx = rawfile.voltage(vectors, "vx")
-    pairs = measure.delays(input_edges(vectors, vdd), output_edges(vectors), time[-1])
-    normal = [(sense, delay) for start, sense, delay in pairs
-              if measure.level_at(time, vx, start) > -0.3]
-    dead = [delay for start, sense, delay in pairs
-            if measure.level_at(time, vx, start) <= -0.3 and sense > 0]
+    pairs = measure.delays(input_edges(vectors, vdd), output_edges(vectors), time[-1],
+                           strict=False)
+    normal, dead = [], []
+    for start, sense, delay in pairs:
+        level = measure.level_at(time, vx, start)
+        shown = "none" if delay is None else f"{delay * 1e9:.3f} ns"
+        print(f"edge at {start * 1e9:.2f} ns, {'rising' if sense > 0 else 'falling'}, "
+              f"VX {level:.2f} V: {shown}")
+        if level > -0.3:
+            if delay is None:
+                raise BenchError(f"no OUT edge after the IN edge at {start * 1e9:.2f} ns")
+            normal.append((sense, delay))
+        elif sense > 0:
+            if delay is None:
+                print(f"dead time: OUT did not rise after the IN edge at {start * 1e9:.2f} ns")
+            else:
+                dead.append(delay)
     rising = [d for s, d in normal if s > 0]
     falling = [d for s, d in normal if s < 0]
     if not rising or not falling:

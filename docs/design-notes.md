@@ -1,0 +1,78 @@
+# Design notes
+
+Each failure met while the first cut was brought up, with its cause and its fix. Figures are from
+schematic runs of the block benches in benches/blocks/ or of the row benches, at the corner named.
+
+## Bias mirror and pulse generator
+
+- **Width ratios were off by 10%.** An nfet_01v8 of w 0.42 l 1 carries about 9 uA against 10 uA for
+  w 2 l 1 (narrow-width effect), so width ratios do not set current ratios there. The power-up
+  detector is now built of w 0.42 units counted by number, and the sinks were trimmed from w 60 to
+  w 50 (297.6 uA at tt, bias_mirror_tb).
+- **A series starved delay would drop RST.** With IN delayed through two starved stages in series, a
+  high shorter than Tp never reaches the second stage, so no RST follows a short SET and the latch
+  stays set. The two stages now run side by side, each timing one edge of IN (found by analysis).
+- **SET and RST overlapped by one inverter delay** when a low shorter than Tp was followed by a rise
+  (found by analysis). The NORs are now cross-coupled three-input gates; pulse_gen_tb measures no
+  overlap at any corner.
+- **The power-up detector released at VDD of about 0.9 V.** A plain long PMOS load (|Vt| about 1 V)
+  was outrun by the replica at low VDD. The load is now mirrored from NSTV.
+- **A w 0.42 l 20 pfet_01v8 stops the simulation at ss, -40 C** (BSIM "Pclm is not positive"). The
+  leak device is now w 0.42 l 8, gated by NSTV.
+- **The hold was lost to the starving device at low VDD.** With VDD too low for the reference
+  cascode, NSTV rises to 1.1-1.2 V and the starving device sinks 30-45 uA. A series enable NMOS
+  gated by the hold now opens the RST delay's foot, with a matching device on the SET side.
+- **RST ended early on a 100 ns VDD ramp** (at VDD 1.2 V, with the pair current never above 150 uA).
+  The pfet_01v8 l 1 mirror had no headroom below about 1.3 V and the release threshold was 50%. The
+  mirror is now lvt and the threshold 70%; 85% re-held at VDD 1.9-2.0 V.
+- **The detector output reached only 0.15-0.6 V** (the replica pair's source), so its inverter uses
+  a nfet_g5v0d10v5 with a threshold near 1 V.
+- **HOLDB was kicked to 2.03 V above VSS** at a falling IN edge in the dvdt bench (tt), by the
+  gate-drain charge of the RST enable device on a weakly driven node. An 8 fF MIM capacitor from
+  HOLDB to VSS holds it; the stress figure at tt fell from 2.02 V to 1.90 V (dvdt, tt).
+- **A 10 ns maximum time step made Tp wrong by up to 0.3 ns** in pulse_gen_tb. The short cases run
+  with 20 ps steps and the 1 ms ramp runs on its own.
+
+## Floating core
+
+- **M1A at w 5 l 0.5 could not carry 300 uA** at slow_cold with SET at 1.62 V: its source sat near
+  0 V and left the sink no headroom. It is now w 16, which puts SA near 0.3 V.
+- **pfet_01v8_lvt below l 0.35 has no model bin.** The mirror devices use l 0.35.
+- **V2A rose 0.93 V above VDDH on -20 V/ns edges**, because C_P1 divides against the mirror gate
+  capacitance faster than P0's drain junction clamps. A PMOS clamp per side (QA, QB) that conducts
+  when V2 rises above VDDH brings it to 0.68-0.81 V.
+- **The latch flip took 0.88 ns** with quarter-size copies (75 uA) against the skewed latch. The
+  copies are now half of P0 and the latch devices longer (l 1 and 2): 0.44 ns at tt (hs_core_tb).
+- **Static VDDH current of about 15 uA at 125 C**, from the lvt copies' leakage (about 0.47 uA/um at
+  V_SG = 0), which the cross NMOS mirror copies a second time. Standard-Vt copies beside an lvt P0
+  could not flip the latch, since P0's V_SG sits too close to their threshold. Open: see the
+  pending list.
+- **BLK does not rise on a +50 V/ns edge** (0.11-0.14 V peak). The V2 nodes dip about 0.9 V for under
+  100 ps, and the g5v0d10v5 PMOS that protects the detector pair on negative edges takes about
+  1.1 V of that swing. A lone SET leaves BLK low, as it must. Open: the held state rests on the
+  cross-shunt cancellation alone.
+- **The second blk_gen inverter leaked about 1 uA at 125 C**, because the weak first-stage PMOS could
+  not hold its output against the wide NMOS's leakage. The first inverter is now balanced.
+- **The transient step collapsed at the second positive VX edge** in hs_core_tb at any edge rate;
+  the cause was not found. That bench runs with `.option method=gear abstol=1e-10 chgtol=1e-16`.
+
+## Output buffer and rig
+
+- **out_buf leaked 1.35 uA from VDDH at 125 C** (pfet_01v8 leaks about 0.15 uA per um there). The
+  buffer's PMOS are now pfet_01v8_hvt, widened to win back speed (0.002 uA at fast_hot,
+  out_buf_tb).
+- **OUT rose to 0.31 VDR at slow_cold while the supplies ramped**: below threshold at -40 C, OUT
+  follows its capacitive divider even on a 1 ms ramp. A 19 fF MIM capacitor from OUT to VX (and
+  its twin on the dummy side) holds it near 0.10, for about 40 ps of delay.
+- **VX edges were too slow** through a 0.2-1 nH loop into 50 pF (18-35 V/ns). The switching node is
+  now driven through 1 pH and 0.2 Ohm (zeta about 0.7); the rising ramp is trimmed 3 ps so that
+  +200 V/ns edges measure 197-199 V/ns at the pin.
+- **The bench bootstrap diode left VDR 10 mV low**, by an amount that depended on history. The rig
+  uses a near-ideal bench diode.
+- **The latch settled with OUT high at the operating point** (both supplies up, no power-up history),
+  so the function bench missed its first rising edge (errors 1 at tt). Every bench but startup now
+  starts the latch with an .ic on VOA and VOB.
+- **VDR rings after every VX edge** for about 25 ns: the floating domain's capacitance to the
+  substrate charges through the bootstrap capacitor's 0.5 nH ESL and rings against the core's
+  5.6 pF decoupling (193 Ohm peak at 2.75 GHz, decap_ac at tt). The rig's window of +-3% holds at tt
+  (+-2.3%) but not at slow_cold. Open: the decoupling needs a damped section.
