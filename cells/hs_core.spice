@@ -42,6 +42,8 @@ XPA VOA VOB HEAD VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=1.8 ad=0.12 as=0.12 pd=1.
 XPB VOB VOA HEAD VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a sixth of PA's length, VOB comes up high
 XNT TAIL VDDH VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ limits the fight to a few uA
 XPT HEAD VX VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as NT
+XCH HEAD VDDH sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 8 fF, holds HEAD within VDR when the latch flips on an edge
+XCT TAIL VX sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as XCH, for TAIL
 
 * DECOUPLING
 XCD1 VDDH VX sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ four of 1.4 pF, 5 pF at low cap
