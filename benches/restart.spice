@@ -19,14 +19,14 @@ vhand vx_hand 0 0
 .save v(out) v(vx) v(vddh)
 .tran 100p 400n
 
-* out_end_frac is the worst (OUT - VX)/vdr at the end of a case, 200 ns after VDD settles.
+* out_end_frac is the worst (OUT - VX)/VDR at the end of a case, 2 us after VDD settles.
 .control
 set num_threads=1
 let worst = 0
 foreach ramp_value 100e-9 2e-6 1e-3
   alterparam ramp=$ramp_value
   reset
-  let stop = 210e-9 + $ramp_value
+  let stop = 2.01e-6 + $ramp_value
   let largest_step = $ramp_value/100
   tran 100p $&stop 0 $&largest_step
   let last = length(v(out)) - 1
