@@ -22,7 +22,7 @@ vprobe_vdd vdd_bench vdd 0
 ibias vdd ibias pwl(0 {ibias_initial} {ibias_arrival} {ibias_initial}
 + {ibias_arrival+1u} {ibias_on*10u})
 dibias_clamp ibias vdd ibias_clamp
-.model ibias_clamp d(is=1e-12 n=0.2)
+.model ibias_clamp d(is=1e-12 n=0.2 eg=0 xti=0)
 vvin vin 0 {vin}
 
 * IN DRIVER
