@@ -76,3 +76,26 @@ schematic runs of the block benches in benches/blocks/ or of the row benches, at
   substrate charges through the bootstrap capacitor's 0.5 nH ESL and rings against the core's
   5.6 pF decoupling (193 Ohm peak at 2.75 GHz, decap_ac at tt). The rig's window of +-3% holds at tt
   (+-2.3%) but not at slow_cold. Open: the decoupling needs a damped section.
+
+## Whole shifter
+
+- **RST stayed on at ss with VDD 1.62 V at 125 C**, so M1B drew 540-870 uA from VDDH in the static
+  bench (slow_cold corner at 125 C). The bias-good replica pair (g5v0d10v5, w 0.42 l 3.5) could not
+  reach 70% of its load there and never released the power-up hold. At l 2 it releases, and the
+  static figure there is 0.039 uA.
+- **The latch's starved HEAD node rose 0.3 V above VDDH** when the latch flipped on a VX edge, which put
+  2.28 V across the head device at fast_hot (dvdt). An 8 fF MIM capacitor on HEAD (and one on TAIL)
+  holds it; the worst pair is now 2.16 V.
+- **The rig's ideal IBIAS source forced its pin to kilovolts** while VDD was down, which no real
+  reference can do. It now arrives once VDD has passed 70% of its ramp and a bench clamp keeps the pin
+  within 0.1 V of VDD. With a junction clamp (0.5 V above VDD) the bias overdrove the sinks on a 1 ms
+  ramp and OUT came up high in one of 30 samples. The clamp diode's model also needs eg 0 and xti 0,
+  since with n 0.2 its saturation current explodes at 125 C and slowed every fast_hot run tenfold.
+- **ngspice stopped with "time step too small"** in the startup bench when a power-up RST ended with
+  VDDH still at VX. The IN driver's command came from a behavioural source; a linear controlled
+  source, 1 TOhm from every node to ground and more Newton iterations a time point (itl4 200) settle
+  it in every case run so far (3 corners, 30 samples).
+- **Restart with a 1 ms VDD ramp at fast_hot left OUT high** when IBIAS rose over 100 us: the
+  bias-good detector is ratiometric, so it released while IBIAS was still a tenth of its value and the
+  RST pulse was too weak to flip the latch. The rig now brings IBIAS up within 1 us. Open: a reference
+  that rises slowly is not covered, and the detector should also want an absolute current.
