@@ -1,5 +1,4 @@
-* Estimated wire loads, one subcircuit a block, until each block is drawn. Metal 2 over field
-* is taken as 0.1 fF/um to the plane below it.
+* METAL 2 OVER FIELD AT 0.1 FF/UM
 
 .subckt wires_pulse_gen SET RST VSS
 cset SET VSS 10f $ 100 um route to the input pair

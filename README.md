@@ -10,7 +10,12 @@ pulls out of both input drains is cancelled on each latch node, because every si
 node up and pulls the other one down. Diodes clamp the mirror nodes to VX.
 
 This is the first cut: every block is a hand-written schematic brought up at the three corners, and
-no layout is drawn yet.
+no layout is drawn yet. It differs from the reviewed plan in a few places. There is no fixed blanking
+window and no minimum on-time, so a short command is never swallowed. A detector is meant to raise
+BLK while both mirror nodes fall together, but it does not assert yet, so the held state rests on the
+cancellation. The latch is starved and skewed by channel length so that it comes up with OUT low at
+any ramp rate, and the pulse generator sends one RST when VDD and IBIAS become valid with IN low.
+docs/design-notes.md and docs/review.md give the reasons.
 
 ## Block diagram
 
@@ -75,7 +80,8 @@ The project needs ngspice, make, python3 and the kit at $PDK_ROOT (sky130A), and
 machine's sign-off command, which judges every row. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 `.ci/run` installs the pinned Python packages (requirements.txt) in build/venv, runs `make test` and
-prints signoff/pending. A whole `.ci/run` took about 2 minutes on 8 cores.
+prints signoff/pending. A whole `.ci/run` from a clean clone took about 2.5 minutes on 8 cores, of
+which `make test` took 109 s.
 
 While working on one bench: `signoff sim signoff/buck_hold.toml BENCH --corner tt`. The block
 benches in benches/blocks/ are plain ngspice decks; `make blocks` runs them at tt.

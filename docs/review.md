@@ -12,7 +12,7 @@ name that bench and its corner. Nothing here is from an extracted layout, since 
 | id | finding | answered by | result | status |
 |---|---|---|---|---|
 | R1 | No headroom for the SET path at VX = 0 and in dead time | delay bench at slow_cold (VDR 1.62 V); hs_core_headroom (.dc of VX at slow_cold, SET high, 300 uA sink) | Rising delay at VX = 0 is 1.44 ns at slow_cold. P1's copy current is 14.5 / 43.5 / 50.3 uA at VX = -0.7 / 0 / 5.5 V (hs_core_headroom). At VX = -0.7 V OUT rises after 6.2 ns at slow_cold, against the 3 ns target. | closed for VX = 0; dead time listed in signoff/pending |
-| R2 | Charge guard undersized and too slow | dvdt bench, IN held high and low, every corner and 30 samples at tt; hs_core_tb at fast_hot | Glitch at most 0.013 VDR (tt, 30 samples), 0.019 at slow_cold and 0.010 at fast_hot. The cross-shunt cancellation carries it, C2 was removed, and BLK does not assert (see below). | closed for the schematic; the matched layout is still to come |
+| R2 | Charge guard undersized and too slow | dvdt bench, IN held high and low, every corner and 30 samples at tt; hs_core_tb at fast_hot | Glitch at most 0.013 VDR (tt, 30 samples), 0.019 at slow_cold and 0.010 at fast_hot. Peak V_SG of P0A on the +50 V/ns edge is 0.95 V at tt (hs_core_tb). The cross-shunt cancellation carries it, C2 was removed, and BLK does not assert (see below). | closed for the schematic; the matched layout is still to come |
 | R3 | Bench bootstrap follows the lowest VX | post script's VDR window on every bench with VX edges | VDR stays within 1.615-1.622 V at slow_cold, 1.795-1.802 V at tt and 1.972-1.983 V at fast_hot between edges (function bench). The switch is closed only while VX is low, and the dead-time case is precharged at VX = 0. | closed |
 | R4 | VX source was an undamped tank | post script's slope and overshoot check | 20-80% slopes of 51.8-52.0 V/ns rising and -20.0 V/ns falling; the peak is 5.54 V for VIN 5.5 V (under 1% overshoot). Any edge more than 10% off stops the bench. Schematic against extracted agreement is left for the layout. | closed for the schematic |
 | R5 | Stress budget rested on an unsized decap | dvdt stress_v at every corner; decap_ac (VDDH-VX impedance with the bootstrap loop, tt) | stress_v is 2.16 V at fast_hot, on the latch's head device. The undamped 5.6 pF decap peaked at 193 Ohm at 2.75 GHz; with the added series RC (11 pF, about 10 Ohm) the peak is 12.9 Ohm. | closed, with 0.04 V of margin |
