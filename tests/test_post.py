@@ -19,7 +19,6 @@ def bench_waves(out_delay=1.5 * NS, drop_second=False):
     high = ((time > 50 * NS + out_delay) & (time < 150 * NS + out_delay))
     if not drop_second:
         high |= (time > 250 * NS + out_delay) & (time < 253 * NS + out_delay)
-    vx = ramp(time, 54 * NS, 50e9, 0, 5.0) - (5.0 - ramp(time, 154 * NS, -20e9, 0, 5.0))
     vx = np.where(time < 154 * NS, ramp(time, 54 * NS, 50e9, 0, 5.0),
                   ramp(time, 154 * NS, -20e9, 0, 5.0))
     vddh = vx + 1.8
@@ -66,3 +65,39 @@ def test_missing_corner_or_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VIN", "5.0")
     assert post.main(["function", "--dir", str(tmp_path)]) == 1
     assert "function.raw" in capsys.readouterr().err
+
+
+def dvdt_waves(low_bump, high_dip):
+    time = np.linspace(0, 300 * NS, 300001)
+    vin = 1.8 * (time > 150 * NS)
+    vx = np.where(time < 100 * NS, ramp(time, 50 * NS, 50e9, 0, 5.0),
+                  np.where(time < 200 * NS, ramp(time, 100 * NS, -20e9, 0, 5.0),
+                           np.where(time < 250 * NS, ramp(time, 200 * NS, 50e9, 0, 5.0),
+                                    ramp(time, 250 * NS, -20e9, 0, 5.0))))
+    bump = np.exp(-((time - 52 * NS) / NS) ** 2) * low_bump * 1.8
+    dip = np.exp(-((time - 202 * NS) / NS) ** 2) * high_dip * 1.8
+    out = vx + 1.8 * (time > 151.5 * NS) + bump - dip
+    return {"time": time, "v(in)": vin, "v(out)": out, "v(vx)": vx, "v(vddh)": vx + 1.8,
+            "v(xdut.n1)": vx + 0.9}
+
+
+@pytest.mark.parametrize("low_bump, high_dip", [(0.2, 0.35), (0.35, 0.2)])
+def test_dvdt_glitch_and_stress(tmp_path, corner, capsys, low_bump, high_dip):
+    write_raw(tmp_path / "dvdt.raw", dvdt_waves(low_bump, high_dip))
+    case = tmp_path / "run.sp"
+    case.write_text(open("tests/cases/flatten.spice").read())
+    (tmp_path / "cells.spice").write_text("")
+    assert post.main(["dvdt", "--dir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    assert float(figures["glitch_low_frac"]) == pytest.approx(low_bump, abs=0.01)
+    assert float(figures["glitch_high_frac"]) == pytest.approx(high_dip, abs=0.01)
+    assert float(figures["glitch_frac"]) == pytest.approx(0.35, abs=0.01)
+    # x2's NMOS has its source on ground and its drain on OUT, which reaches VIN + VDR
+    assert float(figures["stress_v"]) == pytest.approx(6.8, abs=0.01)
+
+
+def test_dvdt_without_its_netlist_fails(tmp_path, corner, capsys):
+    write_raw(tmp_path / "dvdt.raw", dvdt_waves(0.1, 0.1))
+    assert post.main(["dvdt", "--dir", str(tmp_path)]) == 1
+    assert "run.sp" in capsys.readouterr().err
