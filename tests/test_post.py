@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -85,7 +87,7 @@ def dvdt_waves(low_bump, high_dip):
 def test_dvdt_glitch_and_stress(tmp_path, corner, capsys, low_bump, high_dip):
     write_raw(tmp_path / "dvdt.raw", dvdt_waves(low_bump, high_dip))
     case = tmp_path / "run.sp"
-    case.write_text(open("tests/cases/flatten.spice").read())
+    case.write_text((Path(__file__).parent / "cases" / "flatten.spice").read_text())
     (tmp_path / "cells.spice").write_text("")
     assert post.main(["dvdt", "--dir", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
