@@ -99,3 +99,10 @@ schematic runs of the block benches in benches/blocks/ or of the row benches, at
   bias-good detector is ratiometric, so it released while IBIAS was still a tenth of its value and the
   RST pulse was too weak to flip the latch. The rig now brings IBIAS up within 1 us. Open: a reference
   that rises slowly is not covered, and the detector should also want an absolute current.
+- **Leaving one cross pull-down open changed nothing** (dvdt and dvdt200 at tt, schematic, a copy of
+  the design with NCB's drain disconnected: glitch 0.0125 and 0.0146 VDR, as with it). With about
+  6 fF on each pair drain, a full VX edge moves only C_P1·VIN = 30 fC, while a flip takes about
+  Isig times the 0.6 ns flip time, near 180 fC, so the schematic holds by charge and not yet by
+  cancellation. With 40 fF on each drain the intact design still gave 0.016 VDR; the same run without
+  NCB did not finish in five minutes and was stopped. The planned cross pull-down fault therefore
+  needs the drawn core's C_P1, or a larger edge, before a row can catch it.
