@@ -7,7 +7,9 @@ VX slews at +50 V/ns and -20 V/ns. It is a pulse-triggered active-coupled (PTAC)
 of IN becomes a current pulse in one of two g5v0d10v5 input devices, and 1.8 V mirrors in a deep
 n-well copy that pulse onto a floating latch. The common-mode noise current C_P1·dv/dt that a VX edge
 pulls out of both input drains is cancelled on each latch node, because every side pushes its own
-node up and pulls the other one down. Diodes clamp the mirror nodes to VX.
+node up and pulls the other one down. Diodes clamp the mirror nodes to VX. In the schematic a whole
+VX edge moves only about 30 fC through each input drain, far less than a flip needs, so the state
+also holds by that margin; the drawn core's C_P1 will show how much the cancellation has to carry.
 
 This is the first cut: every block is a hand-written schematic brought up at the three corners, and
 no layout is drawn yet. It differs from the reviewed plan in a few places. There is no fixed blanking
