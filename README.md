@@ -82,8 +82,8 @@ The project needs ngspice, make, python3 and the kit at $PDK_ROOT (sky130A), and
 machine's sign-off command, which judges every row. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 `.ci/run` installs the pinned Python packages (requirements.txt) in build/venv, runs `make test` and
-prints signoff/pending. A whole `.ci/run` from a clean clone took about 2.5 minutes on 8 cores, of
-which `make test` took 109 s.
+prints signoff/pending. A whole `.ci/run` from a clean clone, with an empty HOME, took 118 s on
+8 cores.
 
 While working on one bench: `signoff sim signoff/buck_hold.toml BENCH --corner tt`. The block
 benches in benches/blocks/ are plain ngspice decks; `make blocks` runs them at tt.

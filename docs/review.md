@@ -33,5 +33,5 @@ while both mirror nodes are pulled down together, so that a lone SET or RST is n
 S1). In the first cut BLK peaks at 0.02 V on a +50 V/ns edge (hs_core_tb, tt), so it blocks nothing.
 The V2 nodes dip about 0.9 V for under 100 ps, and the g5v0d10v5 device that protects the detector on
 negative edges takes about 1.1 V of that. The held state therefore rests on the cross-shunt
-cancellation alone. This is listed in signoff/pending, and the architecture change has not had a
-review of its own yet.
+cancellation and on the small noise charge of the schematic's C_P1 (design notes). This is listed in
+signoff/pending, and the architecture change has not had a review of its own yet.
