@@ -33,8 +33,8 @@ foreach ramp_value 100e-9 2e-6 1e-3
   let case_fraction = (v(out)[last] - v(vx)[last])/(v(vddh)[last] - v(vx)[last])
   let start_fraction = (v(out)[0] - v(vx)[0])/(v(vddh)[0] - v(vx)[0])
   echo "restart case: ramp $ramp_value s, OUT from $&start_fraction to $&case_fraction of VDR"
-  * A case whose latch did not start high proves nothing, so it counts as a failure.
   let case_fraction = case_fraction*(case_fraction gt 0)
+  * A case whose latch did not start high proves nothing, so it counts as a failure.
   if start_fraction < 0.9
     let case_fraction = 1
   end

@@ -47,7 +47,8 @@ schematic runs of the block benches in benches/blocks/ or of the row benches, at
   V_SG = 0), which the cross NMOS mirror copies a second time. Standard-Vt copies beside an lvt P0
   could not flip the latch, since P0's V_SG sits too close to their threshold. Open: see the
   pending list.
-- **BLK does not rise on a +50 V/ns edge** (0.11-0.14 V peak). The V2 nodes dip about 0.9 V for under
+- **BLK does not rise on a +50 V/ns edge** (0.11-0.14 V peak in hs_core_tb with the first cut, 0.02 V
+  with the second). The V2 nodes dip about 0.9 V for under
   100 ps, and the g5v0d10v5 PMOS that protects the detector pair on negative edges takes about
   1.1 V of that swing. A lone SET leaves BLK low, as it must. Open: the held state rests on the
   cross-shunt cancellation alone.
