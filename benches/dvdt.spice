@@ -11,12 +11,15 @@ xdut in vdd vss ibias vddh vx out buck_hold
 .ic v(xdut.voa)=0 v(xdut.vob)={vdr}
 
 * COMMAND
-vcommand command 0 pwl(0 0 300n 0 300.1n {vdd} 600n {vdd} 600.1n 0)
+* A first command at 20 ns releases the power-up hold, so the held edges meet the
+* latch as in operation.
+vcommand command 0 pwl(0 0 20n 0 20.1n {vdd} 50n {vdd} 50.1n 0
++ 300n 0 300.1n {vdd} 600n {vdd} 600.1n 0)
 vstandin standin_on 0 1
 
 * HELD EDGES
 * IN low: up at 100 ns, down at 200 ns. IN high: down at 400 ns, up at 500 ns.
-* The converter's own edges follow IN at 300 ns and 600 ns.
+* The converter's own edges follow IN at 20, 50, 300 and 600 ns.
 vhand vx_hand 0 pwl(0 0 100n 0 {100n+ramp_rise} {vin} 200n {vin} {200n+ramp_fall} 0
 + 400n 0 {400n+ramp_fall} {-vin} 500n {-vin} {500n+ramp_rise} 0)
 

@@ -19,8 +19,10 @@ vhand vx_hand 0 0
 .save v(out) v(vx) v(boot_supply)
 * With VDDH still at VX the mirror nodes float on junction leakage, and the time step can
 * collapse on V2B as a power-up RST ends. 1 TOhm from every node to ground (1.8 pA) and more
-* Newton iterations a time point settle it.
-.option rshunt=1e12 itl4=200
+* Newton iterations a time point settle it. The trapezoidal rule let the latch jump state in
+* one long step as the power-up RST ended on a 1 ms ramp (fast_hot, two mismatch samples that
+* hold with steps five times shorter); gear and a step of a thousandth of the ramp hold.
+.option rshunt=1e12 itl4=200 method=gear
 .tran 100p 400n
 
 * out_max_frac is the worst (OUT - VX)/vdr over every case; IN never rises.
@@ -35,7 +37,7 @@ foreach ramp_value 100e-9 2e-6 1e-3
       alterparam ibias_on=$bias_value
       reset
       let stop = 300e-9 + 2.4*$ramp_value
-      let largest_step = $ramp_value/100
+      let largest_step = $ramp_value/1000
       tran 100p $&stop 0 $&largest_step
       let corner_vdr = v(boot_supply)[length(v(boot_supply))-1]
       let case_fraction = vecmax(v(out)-v(vx))/corner_vdr

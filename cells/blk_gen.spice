@@ -1,15 +1,65 @@
-.subckt blk_gen V2A V2B BLK VDDH VX
+.subckt blk_gen OUT BLK HOLD VDDH VX VSS
 
-* BOTH DIODES CONDUCTING
-XPA MID V2A VDDH VDDH sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard Vt, stacked with PB for low leakage
-XPB DETECT V2B MID VDDH sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to PA
-XK SENSE VX DETECT VDDH sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ keeps DETECT above VX when V2B rises past VDDH
-XW SENSE VDDH VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-down, a few uA
+* EDGE SENSE
+* A positive VX edge pulls SENSE down through its capacitor to the substrate and the diode
+* holds it at VX - 0.7 V, so only thick devices touch it. The resistor sets the slew that
+* counts as an edge (about 15 V/ns), above the ring that follows a converter edge.
+XCS SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 10 fF, 500 uA at 50 V/ns
+XRS SENSE VDDH VDDH sky130_fd_pr__res_high_po_0p35 l=10 $ about 10 kOhm, recovers SENSE in about 0.2 ns
+XDS VX SENSE sky130_fd_pr__diode_pw2nd_05v5 area=0.5 perim=3 $ catches the edge current below VX
+XSP EDGE SENSE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ thick gate, SENSE swings past VDR; full EDGE in a 100 ps dip
+* The weak pull-down stretches EDGE, so an edge counts as ended 0.5 to 0.9 ns after the
+* ramp stops.
+XSN EDGE VDDH VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-down, sets the stretch
+XEBN EDGEB EDGE VX VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast on a new edge
+XEBP EDGEB EDGE VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ hvt for leakage
 
-* BUFFER
-XI1N SENSEB SENSE VX VX sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold
-XI1P SENSEB SENSE VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds SENSEB at VDDH against I1N leakage
-XI2N BLK SENSEB VX VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds BLK at VX while the MB gates couple on VX edges
-XI2P BLK SENSEB VDDH VDDH sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the MB and MZ gates, l 0.25 leaks pA when off
+* EDGE SEEN
+* A NOR latch, set by an edge while OUT is high and cleared by OUT low.
+XOBN OUTB OUT VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ light load on OUT
+XOBP OUTB OUT VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ hvt for leakage
+XSEN1 SEEN OUTB VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR pull-down, clear
+XSEN2 SEEN SEENB VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR pull-down, hold
+XSEP1 SEENMID OUTB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-up, series
+XSEP2 SEEN SEENB SEENMID VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-up, series
+XSBN1 SEENB EDGE VX VX sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR pull-down, set
+XSBN2 SEENB SEEN VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR pull-down, hold
+XSBP1 SEENBMID EDGE VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-up, series
+XSBP2 SEENB SEEN SEENBMID VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-up, series
+
+* EDGE DONE
+XDNN1 ENDB SEEN DONEMID VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND, series
+XDNN2 DONEMID EDGEB VX VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND, series
+XDNP1 ENDB SEEN VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-up
+XDNP2 ENDB EDGEB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-up
+
+* LONGEST TIME
+* An RC on OUT ends BLK about 6 ns after OUT rises when no edge comes.
+XTR OUT TIMER VDDH sky130_fd_pr__res_high_po_0p35 l=40 $ about 40 kOhm
+XTC TIMER VX sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 210 fF, 0.7 RC near 6 ns
+XTRS TIMER OUTB VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the timer while OUT is low, for 10 ns lows
+XTON TIMEB TIMER VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow input, small crowbar
+XTOP TIMEB TIMER VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow input, small crowbar
+
+* POWER-UP HOLD
+* Comes up holding, since lvt pulls HOLD up and HOLDN down while hvt and long devices
+* resist, and it copies none of the mirror leakage. While it holds, XRA in the core keeps
+* VOA low against the copies' leakage but loses to a SET; the first OUT high releases it
+* for good.
+XHP HOLD HOLDN VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, leads at power-up
+XHN HOLD HOLDN VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ standard Vt, trails at power-up
+XHO HOLD OUT VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ release, beats XHP once OUT is high
+XHNP HOLDN HOLD VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt, trails at power-up
+XHNN HOLDN HOLD VX VX sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, leads at power-up
+
+* BLK DRIVE
+XBN1 BLKB OUT BLKN1 VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3, OUT nearest the output for speed
+XBN2 BLKN1 ENDB BLKN2 VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3, three in series
+XBN3 BLKN2 TIMEB VX VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3, three in series
+XBP1 BLKB OUT VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3 pull-up
+XBP2 BLKB ENDB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3 pull-up
+XBP3 BLKB TIMEB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3 pull-up
+XBDN BLK BLKB VX VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds BLK at VX while the MB gates couple on VX edges
+XBDP BLK BLKB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four blocking gates in about 50 ps
 
 .ends blk_gen

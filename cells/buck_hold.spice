@@ -7,8 +7,8 @@ xpulse IN SET RST NSTV VDD VSS pulse_gen
 xbias IBIAS SA SB NSTV VDD VSS bias_mirror
 
 * FLOATING DOMAIN
-xcore SET RST SA SB VOA VOB V2A V2B BLK VDDH VX VSS hs_core
-xblank V2A V2B BLK VDDH VX blk_gen
+xcore SET RST SA SB VOA VOB V2A V2B BLK HOLD VDDH VX VSS hs_core
+xblank OUT BLK HOLD VDDH VX VSS blk_gen
 xbuffer VOA VOB OUT VDDH VX out_buf
 
 * ESTIMATED WIRING

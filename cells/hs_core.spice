@@ -1,4 +1,4 @@
-.subckt hs_core SET RST SA SB VOA VOB V2A V2B BLK VDDH VX VSS
+.subckt hs_core SET RST SA SB VOA VOB V2A V2B BLK HOLD VDDH VX VSS
 
 * INPUT PAIR
 XM1A V2A SET SA VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 300 uA at SET 1.62 V, ss -40 C, sink keeps 0.3 V
@@ -34,16 +34,20 @@ XD1B VX V2B sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4 $ matches D1A
 
 * LATCH
 * TAIL and HEAD starve the latch, so a 50 uA copy flips it while it still holds
-* against the copies' leakage. The power-up skew is set by length alone: strong
-* devices of l 0.2, or of twice the width, let VOA come up high on 1 ms ramps.
-XNA VOA VOB TAIL VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a sixth of NB's length, VOA comes up low
-XNB VOB VOA TAIL VX sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long enough to beat mismatch at 125 C
-XPA VOA VOB HEAD VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=1.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as NB
-XPB VOB VOA HEAD VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a sixth of PA's length, VOB comes up high
+* against the copies' leakage. The halves are equal: the power-up state comes from the
+* hold in blk_gen and XRA, not from a skew that a weak copy at dead time could not beat.
+XNA VOA VOB TAIL VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched pair with NB
+XNB VOB VOA TAIL VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched pair with NA
+XPA VOA VOB HEAD VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched pair with PB
+XPB VOB VOA HEAD VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched pair with PA
 XNT TAIL VDDH VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ limits the fight to a few uA
 XPT HEAD VX VDDH VDDH sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as NT
 XCH HEAD VDDH sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 8 fF, holds HEAD within VDR when the latch flips on an edge
 XCT TAIL VX sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as XCH, for TAIL
+
+* POWER-UP RESET
+XRA VOA HOLD VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ beats the copies' leakage, loses to a SET copy
+XRB VOB VX VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal load on VOB
 
 * DECOUPLING
 XCD1 VDDH VX sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ four of 1.4 pF, 5 pF at low cap

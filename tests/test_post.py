@@ -69,18 +69,24 @@ def test_missing_corner_or_file_fails(tmp_path, monkeypatch, capsys):
     assert "function.raw" in capsys.readouterr().err
 
 
-def dvdt_waves(low_bump, high_dip):
+def dvdt_waves(low_bump, high_dip, blk_fall=153.0 * NS):
+    """Held edges at 50 and 100 ns (IN low) and at 200 and 250 ns (IN high), with the
+    converter's own edge at 152.5 ns; BLK is high from 151.9 ns until blk_fall."""
     time = np.linspace(0, 300 * NS, 300001)
     vin = 1.8 * (time > 150 * NS)
     vx = np.where(time < 100 * NS, ramp(time, 50 * NS, 50e9, 0, 5.0),
-                  np.where(time < 200 * NS, ramp(time, 100 * NS, -20e9, 0, 5.0),
-                           np.where(time < 250 * NS, ramp(time, 200 * NS, 50e9, 0, 5.0),
-                                    ramp(time, 250 * NS, -20e9, 0, 5.0))))
+                  np.where(time < 152.5 * NS, ramp(time, 100 * NS, -20e9, 0, 5.0),
+                           np.where(time < 200 * NS, ramp(time, 152.5 * NS, 50e9, 0, 5.0),
+                                    np.where(time < 250 * NS, ramp(time, 200 * NS, -20e9, 0, 5.0),
+                                             ramp(time, 250 * NS, 50e9, 0, 5.0)))))
     bump = np.exp(-((time - 52 * NS) / NS) ** 2) * low_bump * 1.8
-    dip = np.exp(-((time - 202 * NS) / NS) ** 2) * high_dip * 1.8
-    out = vx + 1.8 * (time > 151.5 * NS) + bump - dip
+    dip = np.exp(-((time - 252 * NS) / NS) ** 2) * high_dip * 1.8
+    state = 1.8 * (time > 151.5 * NS)
+    out = vx + state + bump - dip
+    blk = vx + 1.8 * ((time > 151.9 * NS) & (time < blk_fall))
     return {"time": time, "v(in)": vin, "v(out)": out, "v(vx)": vx, "v(vddh)": vx + 1.8,
-            "v(xdut.n1)": vx + 0.9}
+            "v(xdut.n1)": vx + 0.9, "v(xdut.voa)": vx + state, "v(xdut.vob)": vx + 1.8 - state,
+            "v(xdut.blk)": blk}
 
 
 @pytest.mark.parametrize("low_bump, high_dip", [(0.2, 0.35), (0.35, 0.2)])
@@ -97,6 +103,9 @@ def test_dvdt_glitch_and_stress(tmp_path, corner, capsys, low_bump, high_dip):
     assert float(figures["glitch_frac"]) == pytest.approx(0.35, abs=0.01)
     # x2's NMOS has its source on ground and its drain on OUT, which reaches VIN + VDR
     assert float(figures["stress_v"]) == pytest.approx(6.8, abs=0.01)
+    # the edge spans 152.51..152.59 ns and BLK covers 151.9..153.0 ns
+    assert float(figures["blk_margin_ns"]) == pytest.approx(0.41, abs=0.01)
+    assert float(figures["latch_droop_frac"]) == pytest.approx(0.0, abs=0.01)
 
 
 def test_dvdt_without_its_netlist_fails(tmp_path, corner, capsys):

@@ -220,3 +220,66 @@ def pair_stress(voltages):
         for second in range(first + 1, len(voltages)):
             worst = max(worst, float(np.max(np.abs(voltages[first] - voltages[second]))))
     return worst
+
+
+# BLANKING
+def edge_span(time, vx, start, stop, low_level, high_level, low=0.1, high=0.9):
+    """(begin, end) of a rising VX edge found near [start, stop]: its last crossing of
+    the 10% level before the 50% point and its first crossing of the 90% level after it."""
+    time, (vx,) = _check(time, vx)
+    swing = high_level - low_level
+    if swing <= 0:
+        raise MeasureError("edge levels are not ordered")
+    share = (vx - low_level) / swing
+    window = np.nonzero((time >= start) & (time <= stop))[0]
+    if window.size < 2:
+        raise MeasureError("edge has too few points")
+    middle = window[np.argmax(share[window] >= 0.5)]
+    if share[middle] < 0.5:
+        raise MeasureError("edge never reaches its 50% level")
+    below = np.nonzero(share[:middle + 1] <= low)[0]
+    above = np.nonzero(share[middle:] >= high)[0]
+    if below.size == 0 or above.size == 0:
+        raise MeasureError("edge has no 10% or no 90% point")
+    return float(time[below[-1]]), float(time[middle + above[0]])
+
+
+def blanking_margin(time, blk, vx, vddh, begin, end):
+    """The smaller of BLK's lead before begin and its lag after end, in seconds.
+
+    BLK counts as high above half of VDR. Where BLK is low for part of
+    [begin, end], the figure is minus the time it is low there.
+    """
+    time, (blk, vx, vddh) = _check(time, blk, vx, vddh)
+    if not time[0] <= begin < end <= time[-1]:
+        raise MeasureError("edge lies outside the waveform")
+    high = (blk - vx) > (vddh - vx) / 2
+    inside = (time >= begin) & (time <= end)
+    if inside.sum() < 2:
+        raise MeasureError("edge has too few points")
+    if not high[inside].all():
+        steps = np.diff(time)
+        low_time = float(np.sum(steps[~high[:-1] & inside[:-1]]))
+        return -max(low_time, float(np.min(steps[inside[:-1]])))
+    first = np.searchsorted(time, begin)
+    last = np.searchsorted(time, end, side="right") - 1
+    rise = first
+    while rise > 0 and high[rise - 1]:
+        rise -= 1
+    fall = last
+    while fall < time.size - 1 and high[fall + 1]:
+        fall += 1
+    return float(min(begin - time[rise], time[fall] - end))
+
+
+def droop_fraction(time, voa, vob, vx, vddh, start, stop, expected_high, vdr):
+    """Worst excursion of either latch node toward its wrong rail over [start, stop], in VDR."""
+    time, (voa, vob, vx, vddh) = _check(time, voa, vob, vx, vddh)
+    if vdr <= 0:
+        raise MeasureError("vdr must be positive")
+    mask = (time >= start) & (time <= stop)
+    if mask.sum() < 2:
+        raise MeasureError(f"window {start:.3e}..{stop:.3e} s holds too few points")
+    high_node, low_node = (voa, vob) if expected_high else (vob, voa)
+    excursion = np.maximum(vddh[mask] - high_node[mask], low_node[mask] - vx[mask])
+    return float(np.clip(np.max(excursion) / vdr, 0.0, 1.0))

@@ -129,32 +129,45 @@ def delay_figures(vectors, vdd, report):
         report("tpd_deadtime_ns", max(dead) * 1e9)
 
 
-def glitch_figures(vectors, vdd, vdr, found, report):
+def glitch_figures(vectors, vdd, vdr, vin, found, report):
     time = vectors["time"]
     vin_wave = rawfile.voltage(vectors, "in")
     out = rawfile.voltage(vectors, "out")
     vx = rawfile.voltage(vectors, "vx")
     vddh = rawfile.voltage(vectors, "vddh")
+    voa = rawfile.voltage(vectors, "xdut.voa")
+    vob = rawfile.voltage(vectors, "xdut.vob")
+    blk = rawfile.voltage(vectors, "xdut.blk")
     changes = [t for t, _ in input_edges(vectors, vdd)]
     groups = {"glitch_low_frac": [], "glitch_high_frac": [], "glitch_switch_frac": []}
-    for start, stop, _ in found:
+    droops, margins = [], []
+    for start, stop, sense in found:
         later = [t for t in changes if t > start]
         end = min([stop + WINDOW_AFTER, time[-1]] + later)
         high = measure.level_at(time, vin_wave, start) > vdd / 2
         fraction = measure.glitch_fraction(time, out, vx, vddh, start - 0.2e-9, end, high, vdr)
+        droops.append(measure.droop_fraction(time, voa, vob, vx, vddh, start - 0.2e-9, end,
+                                             high, vdr))
         held = not any(start - HELD_GAP <= t <= start for t in changes)
         key = "glitch_switch_frac" if not held else (
             "glitch_high_frac" if high else "glitch_low_frac")
         groups[key].append(fraction)
+        if not held and sense > 0:
+            begin, finish = measure.edge_span(time, vx, start - 1e-9, stop + 1e-9, 0.0, vin)
+            margins.append(measure.blanking_margin(time, blk, vx, vddh, begin, finish))
     for key in ("glitch_low_frac", "glitch_high_frac"):
         if not groups[key]:
             raise BenchError(f"no VX edge with IN held {'high' if 'high' in key else 'low'}")
+    if not margins:
+        raise BenchError("no positive edge of the converter's own to judge BLK by")
     every = []
     for key, values in groups.items():
         if values:
             report(key, max(values))
             every += values
     report("glitch_frac", max(every))
+    report("latch_droop_frac", max(droops))
+    report("blk_margin_ns", min(margins) * 1e9)
 
 
 def stress_figures(vectors, folder, report):
@@ -203,7 +216,7 @@ def main(argv=None):
         elif args.bench == "delay":
             delay_figures(vectors, vdd, report)
         elif args.bench.startswith("dvdt"):
-            glitch_figures(vectors, vdd, vdr, found, report)
+            glitch_figures(vectors, vdd, vdr, vin, found, report)
             stress_figures(vectors, args.dir, report)
         elif args.bench not in ("current", "static"):
             raise BenchError(f"no figures are defined for bench {args.bench}")
