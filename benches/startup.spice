@@ -22,7 +22,7 @@ vhand vx_hand 0 0
 * Newton iterations a time point settle it. The trapezoidal rule let the latch jump state in
 * one long step as the power-up RST ended on a 1 ms ramp (fast_hot, two mismatch samples that
 * hold with steps five times shorter); gear and a step of a thousandth of the ramp hold.
-.option rshunt=1e12 itl4=200 method=gear
+.option rshunt=1e12 itl4=200 method=gear gmin=1e-14
 .tran 100p 400n
 
 * out_max_frac is the worst (OUT - VX)/vdr over every case; IN never rises.

@@ -10,6 +10,7 @@ xbias IBIAS SA SB NSTV VDD VSS bias_mirror
 xcore SET RST SA SB VOA VOB V2A V2B BLK HOLD VDDH VX VSS hs_core
 xblank OUT BLK HOLD VDDH VX VSS blk_gen
 xbuffer VOA VOB OUT VDDH VX out_buf
+xdecap VDDH VX decap
 
 * ESTIMATED WIRING
 xwire_pulse SET RST VSS wires_pulse_gen

@@ -49,23 +49,4 @@ XCT TAIL VX sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as XCH, for TAIL
 XRA VOA HOLD VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ beats the copies' leakage, loses to a SET copy
 XRB VOB VX VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ equal load on VOB
 
-* DECOUPLING
-XCD1 VDDH VX sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ four of 1.4 pF, 5 pF at low cap
-XCD2 VDDH VX sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCD1
-XCD3 VDDH VX sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCD1
-XCD4 VDDH VX sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCD1
-
-* DAMPING
-* The decap rings with the bootstrap capacitor's ESL after every VX edge; a series RC of about
-* twice its capacitance and near its characteristic impedance takes the Q out of that loop.
-XCS1 VDDH SNUB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ eight of 1.4 pF, twice the decap
-XCS2 VDDH SNUB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCS1
-XCS3 VDDH SNUB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCS1
-XCS4 VDDH SNUB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCS1
-XCS5 VDDH SNUB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCS1
-XCS6 VDDH SNUB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCS1
-XCS7 VDDH SNUB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCS1
-XCS8 VDDH SNUB sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCS1
-XRS SNUB VX sky130_fd_pr__res_generic_po w=5 l=1 $ about 10 Ohm, near sqrt(ESL/C) of the loop
-
 .ends hs_core

@@ -1,6 +1,7 @@
-buck_hold floating supply impedance: VDDH to VX with the core's decap and the bootstrap loop
+buck_hold floating supply impedance: VDDH to VX with the decap block, the core and the bootstrap loop
 .include ../../build/kit/tt.spice
 .include ../../cells/hs_core.spice
+.include ../../cells/decap.spice
 .temp 27
 
 * BOOTSTRAP LOOP
@@ -10,7 +11,8 @@ cbst bst_plate 0 100n
 
 * CORE AT REST
 vvx vx 0 0
-xcore 0 0 0 0 voa vob v2a v2b 0 vddh vx 0 hs_core
+xcore 0 0 0 0 voa vob v2a v2b 0 0 vddh vx 0 hs_core
+xdecap vddh vx decap
 vbias bias 0 1.8
 lfeed bias vddh 1
 itest 0 vddh dc 0 ac 1

@@ -32,8 +32,8 @@ XSINKA sa bias 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=
 XSINKB sb bias 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * DEVICE UNDER TEST
-XCORE set rst sa sb voa vob v2a v2b blk vddh vx 0 hs_core
-XBLK v2a v2b blk vddh vx blk_gen
+XCORE set rst sa sb voa vob v2a v2b blk hold vddh vx 0 hs_core
+XBLK outv blk hold vddh vx 0 blk_gen
 * wire from the pair into the deep n-well, estimate
 CWA v2a 0 {cwire}
 CWB v2b 0 {cwire}
@@ -45,10 +45,13 @@ XLAP outa voa vddl vddh sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XLAN outa voa vx vx sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XLBP outb vob vddl vddh sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLBN outb vob vx vx sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* OUT for blk_gen, VOA's polarity
+XLVP outv outa vddl vddh sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLVN outv outa vx vx sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .save v(vx) v(vddh) v(set) v(rst) v(voa) v(vob) v(v2a) v(v2b) v(blk) i(VDR)
 + v(xcore.pua) v(xcore.pub) v(xcore.cra) v(xcore.crb) v(xcore.nga) v(xcore.ngb)
-+ v(xblk.mid) v(xblk.detect) v(xblk.sense) v(xblk.senseb) v(xcore.head) v(xcore.tail)
++ v(xblk.sense) v(xblk.edge) v(hold) v(outv) v(xcore.head) v(xcore.tail)
 
 * The default charge tolerance stalls the step at the second positive edge.
 .option method=gear abstol=1e-10 chgtol=1e-16
@@ -107,38 +110,7 @@ echo "p0a_vsg_p200_v = $&p0a_vsg_p200_v"
 echo "blk_lone_set_v = $&blk_lone_set_v"
 echo "blk_p50_v = $&blk_p50_v"
 
-* STRESS OF THE 1.8 V DEVICES
-let stress_v = 0
-let stress_edges_v = 0
-let stress_p200_v = 0
-let t = time
-let in50 = ((t gt 11.9n) and (t lt 21.9n)) or ((t gt 26.9n) and (t lt 31.9n))
-let in50 = in50 or ((t gt 35.9n) and (t lt 45.9n)) or ((t gt 50.9n) and (t lt 55.9n))
-let in200 = ((t gt 21.9n) and (t lt 26.9n)) or ((t gt 45.9n) and (t lt 50.9n))
-set first = ( vddh vddh v2a vddh v2a vddh vddh v2b vddh v2b xcore.nga vob vob blk blk xcore.ngb voa voa blk voa voa vob vddh vddh v2a v2b xblk.mid v2b vddh xblk.sense xblk.sense xblk.senseb xblk.senseb xblk.sense xblk.senseb blk vddh xcore.tail xcore.head vddh voa vob xcore.head xcore.head )
-set second = ( v2a xcore.pua xcore.pua xcore.cra xcore.cra v2b xcore.pub xcore.pub xcore.crb xcore.crb vx xcore.nga vx xcore.nga vx vx xcore.ngb vx xcore.ngb vob vddh vddh vx xblk.mid xblk.mid xblk.mid xblk.detect xblk.detect xblk.detect vx vddh vx vddh xblk.senseb blk vddh xcore.tail vx vx xcore.head xcore.tail xcore.tail voa vob )
-let k = 1
-while k <= 44
-  set n1 = $first[$&k]
-  set n2 = $second[$&k]
-  let across = abs(v($n1) - v($n2))
-  meas tran peak max across from=11.9n to=60n
-  if peak > stress_v
-    let stress_v = peak
-    set stress_a = $n1
-    set stress_b = $n2
-  end
-  let across50 = across*in50
-  meas tran peak50 max across50 from=11.9n to=60n
-  let stress_edges_v = max(stress_edges_v, peak50)
-  let across200 = across*in200
-  meas tran peak200 max across200 from=11.9n to=60n
-  let stress_p200_v = max(stress_p200_v, peak200)
-  let k = k + 1
-end
-echo "stress_v = $&stress_v between $stress_a and $stress_b"
-echo "stress_edges_v = $&stress_edges_v"
-echo "stress_p200_v = $&stress_p200_v"
+* The dvdt bench judges stress on every 1.8 V device of the whole shifter.
 let v2a_rise = v(v2a)-v(vddh)
 meas tran v2over max v2a_rise from=11.9n to=60n
 let v2a_over_vddh_v = v2over
