@@ -4,7 +4,7 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/buck_hold.sim
 
-.PHONY: all test pytest signoff sims plots blocks clean
+.PHONY: all test pytest signoff sims plots blocks cp1-margin clean
 
 # MAIN JOB
 all: plots
@@ -15,7 +15,7 @@ sims: $(PYTHON)
 
 plots: sims
 	MPLCONFIGDIR=build/matplotlib PYTHONPATH=python $(PYTHON) -m buckhold.plots \
-		$(SIM).function/spec/function/tt/function.raw $(SIM).dvdt/spec/dvdt/tt/dvdt.raw docs
+		$(SIM).function/spec/function/tt/function.raw $(SIM).dvdt/spec/dvdt/tt/dvdt.raw doc
 
 # TESTS AND SIGN-OFF
 test: pytest signoff
@@ -51,6 +51,15 @@ blocks: build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice build/kit/stdce
 		(cd build/blocks/$$name && ngspice -b ../../../$$deck > run.log 2>&1) || exit 1; \
 		grep ' = ' build/blocks/$$name/run.log | sed "s/^/$$name: /"; \
 	done
+
+# C_P1 MARGIN
+# outside CI: the dvdt bench with capacitance added on each pair drain, every corner, nominal
+cp1-margin: $(PYTHON)
+	mkdir -p build
+	for corner in tt slow_cold fast_hot; do \
+		signoff sim signoff/buck_hold.toml dvdt --corner $$corner --samples 0 \
+			--at cp1_extra=0,30f,60f,120f,240f || exit 1; \
+	done | tee build/cp1-margin.txt
 
 clean:
 	rm -rf build

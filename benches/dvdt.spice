@@ -5,6 +5,12 @@ buck_hold dvdt: VX edges with IN held low and high, and the converter's own edge
 
 xdut in vdd vss ibias vddh vx out buck_hold
 
+* C_P1 MARGIN
+* make cp1-margin adds capacitance on each pair drain; sign-off runs with none.
+.param cp1_extra=0
+ccp1a xdut.v2a vss {cp1_extra}
+ccp1b xdut.v2b vss {cp1_extra}
+
 * LATCH START
 * The latch starts from OUT low: an operating point with both supplies up
 * has no power-up history, and ngspice may settle it either way.

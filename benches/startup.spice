@@ -17,12 +17,13 @@ vstandin standin_on 0 0
 vhand vx_hand 0 0
 
 .save v(out) v(vx) v(boot_supply)
-* With VDDH still at VX the mirror nodes float on junction leakage, and the time step can
-* collapse on V2B as a power-up RST ends. 1 TOhm from every node to ground (1.8 pA) and more
-* Newton iterations a time point settle it. The trapezoidal rule let the latch jump state in
-* one long step as the power-up RST ended on a 1 ms ramp (fast_hot, two mismatch samples that
-* hold with steps five times shorter); gear and a step of a thousandth of the ramp hold.
-.option rshunt=1e12 itl4=200 method=gear gmin=1e-14
+* With VDDH still at VX the mirror nodes float on junction leakage, and at -40 C the time
+* step collapsed on PUB (P1B's drain, with MBB off) as a power-up RST ended. 10 GOhm from every
+* node to ground (0.2 nA at most) and more Newton iterations a time point settle it. With steps
+* of a hundredth of the ramp the latch jumped state in one step at the end of that RST (1 ms
+* ramps, fast_hot, two mismatch samples that hold with steps five times shorter), so the
+* longest step is a thousandth of the ramp.
+.option rshunt=1e10 itl4=200
 .tran 100p 400n
 
 * out_max_frac is the worst (OUT - VX)/vdr over every case; IN never rises.

@@ -1,4 +1,4 @@
-.subckt blk_gen OUT BLK HOLD VDDH VX VSS
+.subckt blk_gen OUT V2A V2B BLK HOLD VDDH VX VSS
 
 * EDGE SENSE
 * A positive VX edge pulls SENSE down through its capacitor to the substrate and the diode
@@ -33,6 +33,22 @@ XDNN2 DONEMID EDGEB VX VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 XDNP1 ENDB SEEN VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-up
 XDNP2 ENDB EDGEB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-up
 
+* RST DURING BLK
+* A RST pulls V2B down alone, a VX edge pulls V2A and V2B together. RSTSEEN rises only when
+* the B copy beats one and a half A copies, so a RST that comes before the converter's edge,
+* or without one, ends BLK and is carried.
+XKB KBDRAIN V2B VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a fifth of P1B
+XKA KADRAIN V2A VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XKB, equal load on V2A
+XKCB RSTSEEN VX KBDRAIN VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the copy's drain above VX while V2B rises past VDDH
+XKCA KMIRROR VX KADRAIN VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XKCB
+XKD KMIRROR KMIRROR VX VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ diode of the A copy
+XKM1 RSTSEEN KMIRROR VX VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one A copy
+XKM2 RSTSEEN KMIRROR KHALF VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half an A copy, two in series
+XKM3 KHALF KMIRROR VX VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half an A copy, two in series
+XKW RSTSEEN VDDH VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps RSTSEEN low at rest
+XKIN RSTB RSTSEEN VX VX sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold
+XKIP RSTB RSTSEEN VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, low threshold, hvt for leakage
+
 * LONGEST TIME
 * An RC on OUT ends BLK about 6 ns after OUT rises when no edge comes.
 XTR OUT TIMER VDDH sky130_fd_pr__res_high_po_0p35 l=40 $ about 40 kOhm
@@ -53,12 +69,14 @@ XHNP HOLDN HOLD VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12
 XHNN HOLDN HOLD VX VX sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, leads at power-up
 
 * BLK DRIVE
-XBN1 BLKB OUT BLKN1 VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3, OUT nearest the output for speed
-XBN2 BLKN1 ENDB BLKN2 VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3, three in series
-XBN3 BLKN2 TIMEB VX VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND3, three in series
-XBP1 BLKB OUT VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3 pull-up
-XBP2 BLKB ENDB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3 pull-up
-XBP3 BLKB TIMEB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND3 pull-up
+XBN1 BLKB OUT BLKN1 VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND4, OUT nearest the output for speed
+XBN2 BLKN1 ENDB BLKN2 VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND4, four in series
+XBN3 BLKN2 TIMEB BLKN3 VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND4, four in series
+XBN4 BLKN3 RSTB VX VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND4, four in series
+XBP1 BLKB OUT VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND4 pull-up
+XBP2 BLKB ENDB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND4 pull-up
+XBP3 BLKB TIMEB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND4 pull-up
+XBP4 BLKB RSTB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND4 pull-up
 XBDN BLK BLKB VX VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds BLK at VX while the MB gates couple on VX edges
 XBDP BLK BLKB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four blocking gates in about 50 ps
 

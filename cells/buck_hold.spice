@@ -8,7 +8,7 @@ xbias IBIAS SA SB NSTV VDD VSS bias_mirror
 
 * FLOATING DOMAIN
 xcore SET RST SA SB VOA VOB V2A V2B BLK HOLD VDDH VX VSS hs_core
-xblank OUT BLK HOLD VDDH VX VSS blk_gen
+xblank OUT V2A V2B BLK HOLD VDDH VX VSS blk_gen
 xbuffer VOA VOB OUT VDDH VX out_buf
 xdecap VDDH VX decap
 
