@@ -46,11 +46,77 @@ def test_function_clean_and_dropped(tmp_path, corner, capsys):
     assert "errors = 2" in capsys.readouterr().out
 
 
+IN_EDGES = [(20, 1), (50, -1), (110, 1), (120, -1), (170, 1), (205, -1), (225, 1), (260, -1),
+            (280, 1), (315, -1)]
+KNOWN_DELAYS = [1.0, 1.2, 0.9, 1.1, 2.0, 1.0, 2.5, 1.0, 3.5, 1.0]
+
+
+def delay_waves(delays, edges=IN_EDGES, levels=(-0.7, -0.75, -1.0)):
+    """IN edges at VX = 0, at VIN and in three dead-time windows; OUT after the given delays."""
+    time = np.linspace(0, 340 * NS, 340001)
+    points = [(0, 0), (80, 0), (105, 5.0), (125, 5.0), (150, 0)]
+    for start, level in zip((160, 215, 270), levels):
+        points += [(start, 0), (start + 2, level), (start + 40, level), (start + 42, 0)]
+    vx = np.interp(time, [t * NS for t, _ in points], [v for _, v in points])
+    vin = np.zeros_like(time)
+    high = np.zeros_like(time)
+    for (at, sense), delay in zip(edges, delays):
+        vin = np.where(time >= at * NS, 1.8 * (sense > 0), vin)
+        if delay is not None:
+            high = np.where(time >= (at + delay) * NS, 1.8 * (sense > 0), high)
+    return {"time": time, "v(in)": vin, "v(out)": vx + high, "v(vx)": vx, "v(vddh)": vx + 1.8}
+
+
+def delay_figures(printed):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in printed.splitlines() if " = " in line)}
+
+
 def test_delay_known_answer(tmp_path, corner, capsys):
-    write_raw(tmp_path / "delay.raw", bench_waves(out_delay=1.25 * NS))
+    write_raw(tmp_path / "delay.raw", delay_waves(KNOWN_DELAYS))
     assert post.main(["delay", "--dir", str(tmp_path)]) == 0
-    printed = capsys.readouterr().out
-    assert "tpd_ns = 1.25" in printed
+    figures = delay_figures(capsys.readouterr().out)
+    assert figures["tpd_rise_ns"] == pytest.approx(1.0, abs=0.01)
+    assert figures["tpd_fall_ns"] == pytest.approx(1.2, abs=0.01)
+    assert figures["tpd_ns"] == pytest.approx(1.2, abs=0.01)
+    assert figures["tpd_deadtime_ns"] == pytest.approx(2.5, abs=0.01)
+    assert figures["deadtime_vx_v"] == pytest.approx(-0.75, abs=0.01)
+    assert figures["tpd_deadtime_1v0_ns"] == pytest.approx(3.5, abs=0.01)
+    assert figures["deadtime_1v0_vx_v"] == pytest.approx(-1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 2.6), (2.6, 2.0)])
+def test_deadtime_worst_in_both_orders(tmp_path, corner, capsys, first, second):
+    delays = list(KNOWN_DELAYS)
+    delays[4], delays[6] = first, second
+    write_raw(tmp_path / "delay.raw", delay_waves(delays))
+    assert post.main(["delay", "--dir", str(tmp_path)]) == 0
+    figures = delay_figures(capsys.readouterr().out)
+    assert figures["tpd_deadtime_ns"] == pytest.approx(2.6, abs=0.01)
+    assert figures["tpd_ns"] == pytest.approx(1.2, abs=0.01)
+
+
+@pytest.mark.parametrize("dropped", [4, 8, 1])
+def test_missing_out_edge_fails(tmp_path, corner, capsys, dropped):
+    delays = list(KNOWN_DELAYS)
+    delays[dropped] = None
+    write_raw(tmp_path / "delay.raw", delay_waves(delays))
+    assert post.main(["delay", "--dir", str(tmp_path)]) == 1
+    assert f"no OUT edge after the IN edge at {IN_EDGES[dropped][0]}." in capsys.readouterr().err
+
+
+def test_falling_edge_in_dead_time_fails(tmp_path, corner, capsys):
+    edges = list(IN_EDGES)
+    edges[5] = (195, -1)
+    write_raw(tmp_path / "delay.raw", delay_waves(KNOWN_DELAYS, edges=edges))
+    assert post.main(["delay", "--dir", str(tmp_path)]) == 1
+    assert "falling IN edge at 195." in capsys.readouterr().err
+
+
+def test_deadtime_levels_must_both_be_there(tmp_path, corner, capsys):
+    write_raw(tmp_path / "delay.raw", delay_waves(KNOWN_DELAYS, levels=(-0.7, -0.75, -0.8)))
+    assert post.main(["delay", "--dir", str(tmp_path)]) == 1
+    assert "1.0 V level" in capsys.readouterr().err
 
 
 def test_wrong_slew_stops_the_bench(tmp_path, corner, capsys):

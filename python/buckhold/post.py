@@ -20,6 +20,8 @@ HELD_GAP = 20e-9
 WINDOW_AFTER = 20e-9
 VDR_TOLERANCE = 0.03
 SETTLE = 10e-9
+DEAD_TIME_VX = -0.3
+DEEP_DEAD_TIME_VX = -0.9
 
 
 class BenchError(RuntimeError):
@@ -99,34 +101,49 @@ def function_figures(vectors, vdd, report):
 
 
 def delay_figures(vectors, vdd, report):
+    """Delays at VX = 0 and VIN, and rising delays in dead time.
+
+    An IN edge with VX below DEAD_TIME_VX finds VX on the low side's body
+    diode. Rising edges there count at the 0.7 V level down to DEEP_DEAD_TIME_VX
+    and at the 1.0 V level below it. A missing OUT edge anywhere is an error.
+    """
     time = vectors["time"]
     vx = rawfile.voltage(vectors, "vx")
     pairs = measure.delays(input_edges(vectors, vdd), output_edges(vectors), time[-1],
                            strict=False)
-    normal, dead = [], []
+    normal, dead, deep, missing = [], [], [], []
     for start, sense, delay in pairs:
         level = measure.level_at(time, vx, start)
         shown = "none" if delay is None else f"{delay * 1e9:.3f} ns"
         print(f"edge at {start * 1e9:.2f} ns, {'rising' if sense > 0 else 'falling'}, "
               f"VX {level:.2f} V: {shown}")
-        if level > -0.3:
-            if delay is None:
-                raise BenchError(f"no OUT edge after the IN edge at {start * 1e9:.2f} ns")
+        if delay is None:
+            missing.append(f"{start * 1e9:.2f} ns (VX {level:.2f} V)")
+        elif level >= DEAD_TIME_VX:
             normal.append((sense, delay))
-        elif sense > 0:
-            if delay is None:
-                print(f"dead time: OUT did not rise after the IN edge at {start * 1e9:.2f} ns")
-            else:
-                dead.append(delay)
+        elif sense < 0:
+            raise BenchError(f"the falling IN edge at {start * 1e9:.2f} ns finds VX at "
+                             f"{level:.2f} V, and no figure covers falling edges in dead time")
+        elif level >= DEEP_DEAD_TIME_VX:
+            dead.append((delay, level))
+        else:
+            deep.append((delay, level))
+    if missing:
+        raise BenchError("no OUT edge after the IN edge at " + ", ".join(missing))
     rising = [d for s, d in normal if s > 0]
     falling = [d for s, d in normal if s < 0]
     if not rising or not falling:
         raise BenchError("the delay bench needs rising and falling edges away from dead time")
+    if not dead or not deep:
+        raise BenchError("the delay bench needs rising edges in dead time at the 0.7 V and "
+                         "the 1.0 V level")
     report("tpd_rise_ns", max(rising) * 1e9)
     report("tpd_fall_ns", max(falling) * 1e9)
     report("tpd_ns", max(rising + falling) * 1e9)
-    if dead:
-        report("tpd_deadtime_ns", max(dead) * 1e9)
+    report("tpd_deadtime_ns", max(d for d, _ in dead) * 1e9)
+    report("deadtime_vx_v", min(v for _, v in dead))
+    report("tpd_deadtime_1v0_ns", max(d for d, _ in deep) * 1e9)
+    report("deadtime_1v0_vx_v", min(v for _, v in deep))
 
 
 def glitch_figures(vectors, vdd, vdr, found, report):
