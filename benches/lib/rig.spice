@@ -34,12 +34,46 @@ xin_driver command_bar vss vss vdd_bench vdd_bench in sky130_fd_sc_hd__inv_2
 * edge does not depend on the device under test. The loop is on-chip (1 pH); a
 * 0.2 nH loop into 50 pF cannot pass a 27 ps edge. 0.2 Ohm damps it to zeta 0.7.
 bdrive drive 0 v={vin}*v(standin_ramp)*v(standin_on)+v(vx_hand)
-rloop drive loop 0.2
+ering drive_ringing drive ring 0 1
+rloop drive_ringing loop 0.2
 lloop loop vx 1p
 coss vx vss 50p
-dlow_side vss vx body_diode
-dhigh_side vx vin body_diode
+* The power stage's die rails ring with its loop, so the body diodes ride on the ring.
+ebody_low body_low 0 ring 0 1
+ebody_high body_high vin ring 0 1
+dlow_side body_low vx body_diode
+dhigh_side vx body_high body_diode
 .model body_diode d(is=1e-12 n=1 rs=0.02)
+
+* RINGING
+* A 0.2-1 nH power loop rings with the 50 pF node at about 1 GHz, 20% of VIN, 5 ns decay.
+* Only the last tenth of an edge's swing kicks the tank, and only in the edge's own sense,
+* and the ring is read from the tank inductor's current, which starts from zero, so the
+* ring starts where the edge ends and leaves its 20-80% slope alone. Each kick is sensed
+* through 20 ps of RC: a bare capacitor's trapezoidal current alternates, and rectified it
+* left a standing offset.
+.param ring_share=0.2 ring_frequency=1e9 ring_decay=5n
+.param ring_capacitance=1p ring_kick=1p ring_omega={2*3.14159265*ring_frequency}
+bedge_top edge_top 0 v=max(v(drive), 0.9*{vin})
+bedge_bottom edge_bottom 0 v=min(v(drive), 0.1*{vin})
+ckick_top edge_top kick_top_rc {ring_kick}
+rkick_top kick_top_rc kick_top 20
+vkick_top kick_top 0 0
+ckick_bottom edge_bottom kick_bottom_rc {ring_kick}
+rkick_bottom kick_bottom_rc kick_bottom 20
+vkick_bottom kick_bottom 0 0
+bkick 0 tank i=max(i(vkick_top), 0)+min(i(vkick_bottom), 0)
+ctank tank 0 {ring_capacitance}
+rtank tank 0 {ring_decay/(2*ring_capacitance)}
+ltank tank tank_current {1/(ring_omega*ring_omega*ring_capacitance)}
+vtank tank_current 0 0
+hring ring 0 vtank {ring_share*10*exp(0.25/(ring_frequency*ring_decay))/(ring_omega*ring_kick)}
+* A converter command damps the ring over the 2 ns before its edge, as the switch that
+* carries the loop's current leaves full conduction. Left on, the ring of a 3 ns pulse
+* moves the next edge's slope by up to 12%.
+squench tank tank_quench standin_pending 0 quench_switch
+rquench tank_quench 0 {0.5/(ring_omega*ring_capacitance)}
+.model quench_switch sw(vt=0.5 vh=0.1 ron=0.1 roff=1e12)
 
 * CONVERTER STAND-IN
 * The high side starts to switch 2 ns after OUT crosses VDR/2, as a driver and
@@ -48,14 +82,21 @@ bsense out_sense 0 v=v(out)-v(vx)
 astandin_adc [out_sense] [standin_command] standin_adc
 astandin_delay standin_command standin_delayed standin_delay
 astandin_dac [standin_delayed] [standin_ramp] standin_dac
+astandin_pending [standin_command standin_delayed] standin_pending_digital standin_xor
+astandin_pending_dac [standin_pending_digital] [standin_pending] standin_pending_dac
 .model standin_adc adc_bridge(in_low={vdr/2} in_high={vdr/2} rise_delay=1p fall_delay=1p)
 .model standin_delay d_buffer(rise_delay=2n fall_delay=2n input_load=1f)
 .model standin_dac dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=1f
 + t_rise={ramp_rise} t_fall={ramp_fall})
+.model standin_xor d_xor(rise_delay=1p fall_delay=1p input_load=1f)
+.model standin_pending_dac dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=1f
++ t_rise=10p t_fall=10p)
 
 * BOOTSTRAP
-* The switch closes only while the low side is on (drive at 0), 1 ns after it
-* settles, and opens at once, so VDDH never follows VX below 0.
+* The switch closes only while the low side is on (drive at 0), 20 ns after it
+* settles, and opens at once, so VDDH never follows VX below 0. The 20 ns let the
+* ring die out first: the bench switch and diode are near ideal, so closed on a ring
+* below VSS they would pin VDDH to the bench supply and swing VDR from 1.05 to 2.5 V.
 vboot boot_supply 0 pwl(0 {boot_initial} {boot_delay} {boot_initial} {boot_delay+boot_ramp} {vdr})
 dboot boot_supply boot_diode_out ideal_diode
 sboot boot_diode_out vddh_bench boot_control 0 boot_switch
@@ -65,7 +106,7 @@ cbst bst_plate vx 100n
 vprobe_vddh vddh_bench vddh 0
 bboot_low boot_low 0 v=1-min(1,abs(v(drive))*50)
 rboot_delay boot_low boot_control 1k
-cboot_delay boot_control 0 1p
+cboot_delay boot_control 0 30p
 dboot_open boot_control boot_low ideal_diode
 .model boot_switch sw(vt=0.5 vh=0.1 ron=0.05 roff=1e10)
 .model ideal_diode d(is=1e-6 n=0.05 eg=0 xti=0)
