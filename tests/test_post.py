@@ -103,3 +103,36 @@ def test_dvdt_without_its_netlist_fails(tmp_path, corner, capsys):
     write_raw(tmp_path / "dvdt.raw", dvdt_waves(0.1, 0.1))
     assert post.main(["dvdt", "--dir", str(tmp_path)]) == 1
     assert "run.sp" in capsys.readouterr().err
+
+
+def ringing_waves(share):
+    """The bench waves with a 1 GHz ring of share*VIN and 5 ns decay after each VX edge."""
+    waves = bench_waves()
+    time = waves["time"]
+    ring = np.zeros_like(time)
+    for end, sign in ((54 * NS + 0.1 * NS, 1.0), (154 * NS + 0.25 * NS, -1.0)):
+        after = np.clip(time - end, 0, None)
+        ring += np.where(time > end, sign * share * 5.0 * np.sin(2 * np.pi * 1e9 * after)
+                         * np.exp(-after / (5 * NS)), 0.0)
+    for name in ("v(vx)", "v(vddh)", "v(out)"):
+        waves[name] = waves[name] + ring
+    return waves
+
+
+def test_ring_is_not_an_edge(tmp_path, corner):
+    waves = ringing_waves(0.2)
+    reported = {}
+    found = post.rig_check(waves, 1.8, 5.0, 50.0, 20.0,
+                           lambda name, value: reported.update({name: value}))
+    assert [sense for _, _, sense in found] == [1, -1]
+    assert reported["vx_rise_vpns"] == pytest.approx(50, rel=0.03)
+    assert reported["vx_fall_vpns"] == pytest.approx(-20, rel=0.03)
+    assert reported["vx_peak_v"] == pytest.approx(5.0 + 0.2 * 5.0 * np.exp(-0.05), abs=0.03)
+    assert reported["vx_min_v"] == pytest.approx(-0.2 * 5.0 * np.exp(-0.05), abs=0.03)
+
+
+def test_ring_past_the_overshoot_limit_stops_the_bench(tmp_path, corner, capsys):
+    # 35% of VIN overshoots past 30%, and its half-cycles swing far enough to pass for edges
+    write_raw(tmp_path / "function.raw", ringing_waves(0.35))
+    assert post.main(["function", "--dir", str(tmp_path)]) == 1
+    assert "post function:" in capsys.readouterr().err
