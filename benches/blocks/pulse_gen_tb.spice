@@ -34,11 +34,15 @@ BOVERLAP overlap 0 V=min(v(set), v(rst)) > {vdd/2} ? 1 : 0
 
 * POWER-UP
 * IN held low. VDD ramps in 100 ns and in 1 ms with the reference present, and in 100 ns with the
-* reference arriving 1 us later.
+* reference arriving 1 us later or rising over 1 ms from 1 us.
 VFAST vfast 0 PWL(0 0 100n 0 200n {vdd})
 VSLOW vslow 0 PWL(0 0 100n 0 1.0001m {vdd})
 VLATE vlate 0 PWL(0 0 100n 0 200n {vdd})
 VLATEON lateon 0 PWL(0 0 1.2u 0 1.21u 1)
+VRAMP vramp 0 PWL(0 0 100n 0 200n {vdd})
+VRAMPON rampon 0 PWL(0 0 1u 0 1.001m 1)
+VRAMPA rampda 0 5
+VRAMPB rampdb 0 5
 VFASTA fastda 0 5
 VFASTB fastdb 0 5
 VSLOWA slowda 0 5
@@ -48,6 +52,7 @@ VLATEB latedb 0 5
 XFAST vfast fastin fastset fastrst fastda fastdb enable vfast vfast vfast rig
 XSLOW vslow slowin slowset slowrst slowda slowdb enable vslow vslow vslow rig
 XLATE vlate latein lateset laterst lateda latedb lateon vlate vlate vlate rig
+XRAMP vramp rampin rampset ramprst rampda rampdb rampon vramp vramp vramp rig
 BFASTRST fastrsthigh 0 V=v(fastrst) > {vdd/2} ? 1 : 0
 BSLOWRST slowrsthigh 0 V=v(slowrst) > {vdd/2} ? 1 : 0
 BLATERST latersthigh 0 V=v(laterst) > {vdd/2} ? 1 : 0
@@ -59,7 +64,7 @@ BSLOWSET slowsetison 0 V=-i(vslowa) > 150u ? 1 : 0
 BLATESET latesetison 0 V=-i(vlatea) > 150u ? 1 : 0
 
 .save vsupply in set rst overlap i(vpulse) fastrst slowrst laterst fastrsthigh slowrsthigh latersthigh
-+ fastison slowison lateison fastsetison slowsetison latesetison i(vlateb)
++ fastison slowison lateison fastsetison slowsetison latesetison i(vlateb) ramprst
 
 .control
 set num_threads=1
@@ -127,5 +132,12 @@ let rst_width_ramp_1ms_ns = slow_rst*1e9
 let rst_isig_ramp_1ms_ns = slow_isig*1e9
 let set_isig_ramp_1ms_ns = slow_set*1e9
 print rst_width_ramp_1ms_ns rst_isig_ramp_1ms_ns set_isig_ramp_1ms_ns
+
+* RELEASE ON A SLOW REFERENCE
+* The reference rises at 10 uA a millisecond; the power-up RST must last until a few uA.
+let half = v(vsupply)[0]/2
+meas tran ramp_release when v(ramprst)=$&half fall=1
+let rst_release_ibias_ua = (ramp_release - 1e-6)/1e-3*10
+print rst_release_ibias_ua
 .endc
 .end

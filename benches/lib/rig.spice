@@ -15,12 +15,13 @@
 vvss vss 0 0
 vvdd vdd_bench 0 pwl(0 {vdd_initial} {vdd_delay} {vdd_initial} {vdd_delay+vdd_ramp} {vdd})
 vprobe_vdd vdd_bench vdd 0
-* A real reference cannot push its pin above VDD, so from a cold start IBIAS arrives, within
-* 1 us, once VDD has passed 70% of its ramp; the clamp keeps the pin within 0.1 V of VDD
-* before that.
-.param ibias_initial={ibias_on*10u*vdd_initial/vdd} ibias_arrival={vdd_delay+0.7*vdd_ramp}
+* A real reference cannot push its pin above VDD, so from a cold start IBIAS arrives once
+* VDD has passed 70% of its ramp, ibias_late after that, and rises over ibias_rise; the
+* clamp keeps the pin within 0.1 V of VDD before that.
+.param ibias_rise=1u ibias_late=0
+.param ibias_initial={ibias_on*10u*vdd_initial/vdd} ibias_arrival={vdd_delay+0.7*vdd_ramp+ibias_late}
 ibias vdd ibias pwl(0 {ibias_initial} {ibias_arrival} {ibias_initial}
-+ {ibias_arrival+1u} {ibias_on*10u})
++ {ibias_arrival+ibias_rise} {ibias_on*10u})
 dibias_clamp ibias vdd ibias_clamp
 .model ibias_clamp d(is=1e-12 n=0.2 eg=0 xti=0)
 vvin vin 0 {vin}
