@@ -36,6 +36,10 @@ vlevel hand_level 0 pwl(0 0 80n 0 {80n+slow_move} {vin} 200n {vin} {200n+slow_mo
 vlow_off low_off 0 pwl(0 0 240n 0 241n 1 290n 1 292n 0
 + 320n 0 321n 1 370n 1 372n 0)
 bhand vx_hand 0 v=v(hand_level)*(1-v(low_off))+v(vx)*v(low_off)
+* No edge rings in dead time, and a following drive would feed the rig's ring back into the
+* pin until the time step collapsed, so the ring's tank is held at rest while the low side is off.
+sdead_quench tank 0 low_off 0 dead_quench
+.model dead_quench sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
 iload vx 0 pwl(0 0 245n 0 247n {load_low} 285n {load_low} 287n 0)
 
 * FORCED PIN

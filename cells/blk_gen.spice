@@ -30,6 +30,7 @@ XSBP2 SEENB SEEN SEENBMID VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24
 * EDGE DONE
 XDNN1 ENDB SEEN DONEMID VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND, series
 XDNN2 DONEMID EDGEB VX VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND, series
+XDNC VDDH DONEMID VDDH VDDH sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate as an 8 fF cap, inverted near VX; holds DONEMID when EDGEB falls with SEEN low
 XDNP1 ENDB SEEN VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-up
 XDNP2 ENDB EDGEB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-up
 
@@ -37,8 +38,8 @@ XDNP2 ENDB EDGEB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=
 * A RST pulls V2B down alone, a VX edge pulls V2A and V2B together. RSTSEEN rises only when
 * the B copy beats one and a half A copies, so a RST that comes before the converter's edge,
 * or without one, ends BLK and is carried.
-XKB KBDRAIN V2B VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a fifth of P1B
-XKA KADRAIN V2A VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XKB, equal load on V2A
+XKB KBDRAIN V2B VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about a fifteenth of P1B, long for leakage
+XKA KADRAIN V2A VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XKB, equal load on V2A
 XKCB RSTSEEN VX KBDRAIN VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the copy's drain above VX while V2B rises past VDDH
 XKCA KMIRROR VX KADRAIN VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XKCB
 XKD KMIRROR KMIRROR VX VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ diode of the A copy
@@ -62,11 +63,12 @@ XTOP TIMEB TIMER VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=
 * resist, and it copies none of the mirror leakage. While it holds, XRA in the core keeps
 * VOA low against the copies' leakage but loses to a SET; the first OUT high releases it
 * for good.
-XHP HOLD HOLDN VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, leads at power-up
+XHP HOLD HOLDN VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low threshold, leads at power-up, long for leakage at 125 C
 XHN HOLD HOLDN VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ standard Vt, trails at power-up
 XHO HOLD OUT VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ release, beats XHP once OUT is high
 XHNP HOLDN HOLD VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt, trails at power-up
-XHNN HOLDN HOLD VX VX sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, leads at power-up
+XHNC VDDH HOLDN VDDH VDDH sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate as a 16 fF cap, inverted while HOLDN is low; takes XHNN's channel charge as HOLD falls
+XHNN HOLDN HOLD VX VX sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, leads at power-up, long for leakage at 125 C
 
 * BLK DRIVE
 XBN1 BLKB OUT BLKN1 VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND4, OUT nearest the output for speed
