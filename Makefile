@@ -4,7 +4,7 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/buck_hold.sim
 
-.PHONY: all test pytest signoff sims plots blocks clean
+.PHONY: all test pytest signoff sims plots blocks layout clean
 
 # MAIN JOB
 all: plots
@@ -18,7 +18,7 @@ plots: sims
 		$(SIM).function/spec/function/tt/function.raw $(SIM).dvdt/spec/dvdt/tt/dvdt.raw docs
 
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: layout pytest signoff
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -26,6 +26,15 @@ pytest: $(PYTHON)
 signoff: $(PYTHON)
 	signoff lock
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# LAYOUT
+# the floating core, drawn from the kit's device generators into build/layout
+layout: build/layout/hs_core.mag
+
+build/layout/hs_core.mag: layout/hs_core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/hs_core.tcl < /dev/null > build/layout.log 2>&1
+	@! grep CLASH build/layout.log
+	@tail -1 build/layout.log
 
 # PYTHON
 $(PYTHON): requirements.txt

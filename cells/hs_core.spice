@@ -1,8 +1,8 @@
 .subckt hs_core SET RST SA SB VOA VOB V2A V2B BLK HOLD VDDH VX VSS
 
 * INPUT PAIR
-XM1A V2A SET SA VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 300 uA at SET 1.62 V, ss -40 C, sink keeps 0.3 V
-XM1B V2B RST SB VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches M1A, C_P1 matched
+XM1A V2A SET SA VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 300 uA at SET 1.62 V, ss -40 C, sink keeps 0.3 V
+XM1B V2B RST SB VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ matches M1A, C_P1 matched
 
 * MIRROR A
 * The copies are long lvt devices. At 125 C an lvt PMOS of l 0.35 leaks about 0.7 uA/um
@@ -15,7 +15,7 @@ XMCA NGA VX CRA VDDH sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=1
 XNDA NGA NGA VX VX sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirror diode, unity ratio
 XNCA VOB NGA VX VX sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ equal to NDA
 XMZA NGA BLK VX VX sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the mirror off during BLK
-XR1A V2A VDDH VDDH sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kOhm, clears the tail
+XR1A V2A VDDH VDDH sky130_fd_pr__res_high_po_0p35 l=20 $ about 20 kOhm, clears the tail
 XQA VDDH VDDH V2A VDDH sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ turns on when V2A rises past VDDH
 XD1A VX V2A sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4 $ 3 mA at 0.75 V
 
@@ -28,7 +28,7 @@ XMCB NGB VX CRB VDDH sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=1
 XNDB NGB NGB VX VX sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches NDA
 XNCB VOA NGB VX VX sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches NCA
 XMZB NGB BLK VX VX sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches MZA
-XR1B V2B VDDH VDDH sky130_fd_pr__res_high_po w=0.35 l=20 $ matches R1A
+XR1B V2B VDDH VDDH sky130_fd_pr__res_high_po_0p35 l=20 $ matches R1A
 XQB VDDH VDDH V2B VDDH sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches QA
 XD1B VX V2B sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4 $ matches D1A
 

@@ -1,0 +1,417 @@
+# SIZES
+# The input pair and the mirror diodes; other sizes follow cells/hs_core.spice.
+set pair_w 8.0        ;# each of the two fingers of M1A and of M1B
+set pair_l 0.5
+set p0_w 10.0
+set p0_l 0.35
+
+set out build/layout
+file delete -force $out
+file mkdir $out
+cd $out
+set grid 0.005
+set pitch 0.8         ;# metal 2 track pitch
+set gap 0.6           ;# between guard rings in a row
+
+# DEVICE CELLS
+# Each device is one generator cell. Its terminals are the metal 1 pieces (metal 4 for the
+# MIM's plates) read back from the cell's own file, merged where they touch.
+proc hs_snap {v} { return [format %.3f [expr {round($v / $::grid) * $::grid}]] }
+proc hs_um {args} { set r {}; foreach v $args { lappend r [hs_snap $v]um }; return $r }
+proc hs_rect {layer x1 y1 x2 y2} { box {*}[hs_um $x1 $y1 $x2 $y2]; paint $layer }
+
+proc hs_pieces {file types} {
+    set rects {}; set layer ""
+    set f [open $file]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[lsearch $types $layer] >= 0 && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            lappend rects [list [expr {$a*$::grid}] [expr {$b*$::grid}] [expr {$c*$::grid}] [expr {$d*$::grid}]]
+        }
+    }
+    close $f
+    set merged 1
+    while {$merged} {
+        set merged 0; set out {}
+        foreach r $rects {
+            set hit -1
+            for {set i 0} {$i < [llength $out]} {incr i} {
+                lassign [lindex $out $i] a b c d
+                lassign $r e f g h
+                if {$e <= $c && $g >= $a && $f <= $d && $h >= $b} { set hit $i; break }
+            }
+            if {$hit < 0} { lappend out $r } else {
+                lassign [lindex $out $hit] a b c d
+                lassign $r e f g h
+                lset out $hit [list [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]]
+                set merged 1
+            }
+        }
+        set rects $out
+    }
+    return $rects
+}
+
+proc hs_bounds {file} {
+    set xs {}; set ys {}; set layer ""
+    set f [open $file]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {$layer ne "checkpaint" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            lappend xs [expr {$a*$::grid}] [expr {$c*$::grid}]
+            lappend ys [expr {$b*$::grid}] [expr {$d*$::grid}]
+        }
+    }
+    close $f
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+
+# terminals of a cell by kind: mos gives guard gate left right, res guard bottom top,
+# diode guard cathode, mim bottom top
+proc hs_terminals {cell kind} {
+    set m1 [hs_pieces $cell.mag {metal1 viali via1}]
+    set bytop [lsort -real -index 3 $m1]
+    set byx [lsort -real -index 0 $m1]
+    switch $kind {
+        mos {
+            set guard [lindex $byx 0]
+            set rest [lrange $byx 1 end]
+            set gate [lindex [lsort -real -index 1 $rest] 0]
+            set sd [lsearch -all -inline -not -exact $rest $gate]
+            return [dict create guard $guard gate $gate left [lindex $sd 0] right [lindex $sd end]]
+        }
+        res {
+            set guard [lindex $byx 0]
+            set rest [lrange $byx 1 end]
+            set rest [lsort -real -index 1 $rest]
+            return [dict create guard $guard bottom [lindex $rest 0] top [lindex $rest end]]
+        }
+        diode {
+            return [dict create guard [lindex $byx 0] cathode [lindex $byx 1]]
+        }
+        mim {
+            set m4 [hs_pieces $cell.mag {metal4 via3 mimcapcontact}]
+            set byx4 [lsort -real -index 0 $m4]
+            set m3 [hs_pieces $cell.mag {metal3 via3}]
+            return [dict create top [lindex $byx4 0] bottom [lindex $m3 0]]
+        }
+    }
+}
+
+set cells {}
+proc hs_device {cell type params kind} {
+    if {[dict exists $::cells $cell]} return
+    load $cell -silent
+    set p [dict merge [sky130::${type}_defaults] $params]
+    catch {set p [sky130::${type}_check $p]}
+    sky130::${type}_draw $p
+    save $cell
+    dict set ::cells $cell [dict create kind $kind bounds [hs_bounds $cell.mag] terms [hs_terminals $cell $kind]]
+}
+
+set mos {topc 0 botc 1 viagl 100 nf 1}
+hs_device pair    sky130_fd_pr__nfet_g5v0d10v5  [dict merge $mos "w $pair_w l $pair_l"] mos
+hs_device mirror0 sky130_fd_pr__pfet_01v8_lvt   [dict merge $mos "w $p0_w l $p0_l"] mos
+hs_device mirror  sky130_fd_pr__pfet_01v8_lvt   [dict merge $mos {w 10 l 0.7}] mos
+hs_device clamp   sky130_fd_pr__pfet_01v8_lvt   [dict merge $mos {w 8 l 0.35}] mos
+hs_device block   sky130_fd_pr__pfet_g5v0d10v5  [dict merge $mos {w 6 l 0.5}] mos
+hs_device nmirror sky130_fd_pr__nfet_01v8       [dict merge $mos {w 1.5 l 0.25}] mos
+hs_device hold    sky130_fd_pr__nfet_01v8       [dict merge $mos {w 1 l 0.15}] mos
+hs_device nlatch  sky130_fd_pr__nfet_01v8       [dict merge $mos {w 0.42 l 0.5}] mos
+hs_device platch  sky130_fd_pr__pfet_01v8       [dict merge $mos {w 0.42 l 0.5}] mos
+hs_device nstarve sky130_fd_pr__nfet_01v8       [dict merge $mos {w 0.42 l 2}] mos
+hs_device pstarve sky130_fd_pr__pfet_01v8       [dict merge $mos {w 0.42 l 2}] mos
+hs_device pullup  sky130_fd_pr__res_high_po_0p35 {l 20 n_guard 1 viagl 100} res
+hs_device clampd  sky130_fd_pr__diode_pw2nd_05v5 {w 1 l 1 viagl 100} diode
+hs_device cap     sky130_fd_pr__cap_mim_m3_1    {w 2 l 2} mim
+
+# PLACEMENT
+# Rows from the bottom; each entry: instance cell orientation {terminal net ...}.
+# Side A lies left of x = 0, side B is its mirror image. Dummies have every terminal on one net.
+set rows {
+    {substrate {
+        {DPL pair n {gate VSS left VSS right VSS guard VSS}}
+        {M1A1 pair n {gate SET left SA right V2A guard VSS}}
+        {M1B1 pair n {gate RST left SB right V2B guard VSS}}
+        {M1B2 pair h {gate RST left SB right V2B guard VSS}}
+        {M1A2 pair h {gate SET left SA right V2A guard VSS}}
+        {DPR pair h {gate VSS left VSS right VSS guard VSS}}
+    }}
+    {pwell {
+        {D1A clampd n {guard VX cathode V2A}}
+        {MZA hold n {gate BLK left VX right NGA guard VX}}
+        {NDA nmirror n {gate NGA left VX right NGA guard VX}}
+        {NCA nmirror n {gate NGA left VX right VOB guard VX}}
+        {RA nstarve n {gate HOLD left VX right VOA guard VX}}
+        {NA nlatch n {gate VOB left TAIL right VOA guard VX}}
+        {NT nstarve n {gate VDDH left VX right TAIL guard VX}}
+        {NB nlatch h {gate VOA left TAIL right VOB guard VX}}
+        {RB nstarve h {gate VX left VX right VOB guard VX}}
+        {NCB nmirror h {gate NGB left VX right VOA guard VX}}
+        {NDB nmirror h {gate NGB left VX right NGB guard VX}}
+        {MZB hold h {gate BLK left VX right NGB guard VX}}
+        {D1B clampd h {guard VX cathode V2B}}
+    }}
+    {nwell {
+        {QA clamp n {gate VDDH left VDDH right V2A guard VDDH}}
+        {DMA mirror n {gate VDDH left VDDH right VDDH guard VDDH}}
+        {P1A mirror n {gate V2A left VDDH right PUA guard VDDH}}
+        {P0A mirror0 n {gate V2A left VDDH right V2A guard VDDH}}
+        {P2A mirror n {gate V2A left VDDH right CRA guard VDDH}}
+        {DNA mirror n {gate VDDH left VDDH right VDDH guard VDDH}}
+        {PA platch n {gate VOB left HEAD right VOA guard VDDH}}
+        {PT pstarve n {gate VX left VDDH right HEAD guard VDDH}}
+        {PB platch h {gate VOA left HEAD right VOB guard VDDH}}
+        {DNB mirror h {gate VDDH left VDDH right VDDH guard VDDH}}
+        {P2B mirror h {gate V2B left VDDH right CRB guard VDDH}}
+        {P0B mirror0 h {gate V2B left VDDH right V2B guard VDDH}}
+        {P1B mirror h {gate V2B left VDDH right PUB guard VDDH}}
+        {DMB mirror h {gate VDDH left VDDH right VDDH guard VDDH}}
+        {QB clamp h {gate VDDH left VDDH right V2B guard VDDH}}
+    }}
+    {hvwell {
+        {MCA block n {gate VX left CRA right NGA guard VDDH}}
+        {MBA block n {gate BLK left PUA right VOA guard VDDH}}
+        {MBB block h {gate BLK left PUB right VOB guard VDDH}}
+        {MCB block h {gate VX left CRB right NGB guard VDDH}}
+    }}
+    {nwell {
+        {R1A pullup n {guard VDDH bottom V2A top VDDH}}
+        {R1B pullup h {guard VDDH bottom V2B top VDDH}}
+    }}
+    {caps {
+        {CH cap n {top HEAD bottom VDDH}}
+        {CT cap h {top TAIL bottom VX}}
+    }}
+}
+
+# ROUTING PLAN
+# Gates and resistor bottoms leave their device downwards, drains, sources, ring taps and
+# resistor tops upwards, on metal 1, to metal 2 tracks in the channel between two rows.
+# Nets that reach several channels climb a metal 3 trunk at the side: side A nets on the
+# left, side B nets on the right at the mirrored place, shared nets on both sides.
+set ports {SET RST SA SB VOA VOB V2A V2B BLK HOLD VDDH VX VSS}
+set nrows [llength $rows]
+set goes_down {gate bottom}
+for {set c 0} {$c <= $nrows} {incr c} { set below($c) {}; set above($c) {} }
+set r 0
+foreach row $rows {
+    foreach d [lindex $row 1] {
+        lassign $d inst cell orient terms
+        if {$inst eq "SPACE"} continue
+        set kind [dict get $cells $cell kind]
+        dict for {term net} $terms {
+            set down [expr {[lsearch $goes_down $term] >= 0 || $kind eq "mim"}]
+            if {$down} { lappend above($r) $net } else { lappend below([expr {$r+1}]) $net }
+        }
+    }
+    incr r
+}
+# pair equalising: V2A and V2B tracks span the same length
+set extent_nets {V2A V2B}
+
+proc track_order {c} {
+    set lo {}; set hi {}
+    foreach n [lsort -unique $::below($c)] { lappend lo $n:lo }
+    foreach n [lsort -unique $::above($c)] { lappend hi $n:hi }
+    return [concat $lo $hi]
+}
+
+# ROW HEIGHTS
+set y 0.0
+set margin 0.9
+for {set c 0} {$c <= $nrows} {incr c} {
+    set order($c) [track_order $c]
+    set ybase $y
+    set i 0
+    foreach n $order($c) { set ytrack($c,$n) [expr {$ybase + $margin + $i * $pitch}]; incr i }
+    set y [expr {$ybase + 2 * $margin + ([llength $order($c)] - 1) * $pitch}]
+    set chan($c) [list $ybase $y]
+    if {$c == 1} { set dnbottom [expr {$y + 0.6}]; set y [expr {$y + 4.0}] }
+    if {$c == $nrows} break
+    set row [lindex $rows $c]
+    set h 0; set wsum 0
+    foreach d [lindex $row 1] {
+        if {[lindex $d 0] eq "SPACE"} { set wsum [expr {$wsum + [lindex $d 1]}]; continue }
+        lassign [dict get $cells [lindex $d 1] bounds] bx1 by1 bx2 by2
+        set h [expr {max($h, $by2 - $by1)}]
+        set wsum [expr {$wsum + $bx2 - $bx1 + $gap}]
+    }
+    set rowy($c) [list $y [expr {$y + $h}]]
+    set x [expr {-($wsum - $gap) / 2.0}]
+    set rowx($c) [list $x [expr {-$x}]]
+    foreach d [lindex $row 1] {
+        lassign $d inst cell orient terms
+        if {$inst eq "SPACE"} { set x [expr {$x + $cell}]; continue }
+        lassign [dict get $cells $cell bounds] bx1 by1 bx2 by2
+        set yo [expr {$y - $by1}]
+        if {$orient eq "h"} { set xo [expr {$x + $bx2}] } else { set xo [expr {$x - $bx1}] }
+        set place($inst) [list $cell $orient $xo $yo $terms $c]
+        set x [expr {$x + $bx2 - $bx1 + $gap}]
+    }
+    set y [expr {$y + $h}]
+}
+set ytop $y
+
+# TOP CELL
+load hs_core -silent
+box 0 0 0 0
+proc hs_transform {piece xo yo orient} {
+    lassign $piece a b c d
+    if {$orient eq "h"} { return [list [expr {$xo - $c}] [expr {$yo + $b}] [expr {$xo - $a}] [expr {$yo + $d}]] }
+    return [list [expr {$xo + $a}] [expr {$yo + $b}] [expr {$xo + $c}] [expr {$yo + $d}]]
+}
+proc hs_square {layer x y half} { hs_rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
+
+set stubs {}
+foreach inst [lsort [array names place]] {
+    lassign $place($inst) cell orient xo yo terms r
+    box {*}[hs_um $xo $yo $xo $yo]
+    if {$orient eq "h"} { getcell $cell h child 0 0 } else { getcell $cell child 0 0 }
+    identify $inst
+    set kind [dict get $cells $cell kind]
+    dict for {term net} $terms {
+        lassign [hs_transform [dict get $cells $cell terms $term] $xo $yo $orient] a b c d
+        set xc [expr {($a + $c) / 2.0}]
+        if {$kind eq "mim"} {
+            set net $net:hi
+            set yt $ytrack($r,$net)
+            if {$term eq "top"} {
+                hs_rect metal4 [expr {$xc-0.2}] [expr {$yt-0.2}] [expr {$xc+0.2}] [expr {$b+0.2}]
+                hs_square via3 $xc $yt 0.2
+                hs_rect metal3 [expr {$xc-0.2}] [expr {$yt-0.35}] [expr {$xc+0.2}] [expr {$yt+0.35}]
+            } else {
+                hs_rect metal3 [expr {$xc-0.2}] [expr {$yt-0.2}] [expr {$xc+0.2}] [expr {$b+0.2}]
+            }
+            hs_square via2 $xc $yt 0.2
+            lappend xs($r,$net) $xc
+            continue
+        }
+        set w [expr {min(0.23, $c - $a)}]
+        if {[lsearch $goes_down $term] >= 0} {
+            set net $net:hi; set ch $r; set yt $ytrack($ch,$net)
+            set s [list [expr {$xc-$w/2}] [expr {$yt-0.16}] [expr {$xc+$w/2}] [expr {$b+0.1}]]
+        } else {
+            set net $net:lo; set ch [expr {$r+1}]; set yt $ytrack($ch,$net)
+            set s [list [expr {$xc-$w/2}] [expr {$d-0.1}] [expr {$xc+$w/2}] [expr {$yt+0.16}]]
+        }
+        hs_rect metal1 {*}$s
+        hs_square via1 $xc $yt 0.16
+        lappend stubs [list $ch $net {*}$s $inst]
+        lappend xs($ch,$net) $xc
+    }
+}
+
+# m1 stubs of different nets too close in one channel
+foreach s1 $stubs {
+    foreach s2 $stubs {
+        lassign $s1 c1 n1 a1 b1 a2 b2 i1
+        lassign $s2 c2 n2 e1 f1 e2 f2 i2
+        if {$c1 == $c2 && $n1 ne $n2 && $a1 < $e2 + 0.19 && $e1 < $a2 + 0.19 && $b1 < $f2 + 0.19 && $f1 < $b2 + 0.19} {
+            puts stderr "CLASH channel $c1: $n1 ($i1) and $n2 ($i2) near x [hs_snap $a1]"
+        }
+    }
+}
+
+# WELLS
+set fx1 1e9; set fx2 -1e9
+for {set r 1} {$r < $nrows} {incr r} {
+    lassign $rowx($r) a b
+    set fx1 [expr {min($fx1, $a)}]; set fx2 [expr {max($fx2, $b)}]
+}
+set dnx1 [expr {$fx1 - 3.0}]
+set dnx2 [expr {$fx2 + 3.0}]
+set dntop [expr {$ytop - 1.0}]
+set r 0
+foreach row $rows {
+    lassign $rowy($r) y1 y2
+    lassign $rowx($r) x1 x2
+    switch [lindex $row 0] {
+        nwell - hvwell { hs_rect nwell [expr {$x1-0.4}] [expr {$y1-0.4}] [expr {$x2+0.4}] [expr {$y2+0.4}] }
+        pwell { hs_rect pwell [expr {$x1-0.2}] [expr {$y1-0.2}] [expr {$x2+0.2}] [expr {$y2+0.2}] }
+    }
+    incr r
+}
+# deep n-well at VDDH with its ring
+box {*}[hs_um $dnx1 $dnbottom $dnx2 $dntop]
+sky130::deep_nwell_draw
+# substrate guard ring round the pair
+lassign $rowy(0) py1 py2
+lassign $rowx(0) px1 px2
+set ring [list [expr {$px1-0.6}] [expr {$py1-0.6}] [expr {$px2+0.6}] [expr {$py2+0.6}]]
+box {*}[hs_um {*}$ring]
+sky130::mvsubconn_guard_draw
+foreach s $stubs {
+    lassign $s ch net a b c d inst
+    if {$net ne "VSS:lo" && $net ne "VSS:hi"} continue
+    foreach yr [list [lindex $ring 1] [lindex $ring 3]] {
+        if {$b < $yr && $d > $yr} { hs_rect viali $a [expr {$yr-0.085}] $c [expr {$yr+0.085}] }
+    }
+}
+
+# TRACKS AND TRUNKS
+set trunkpitch 0.9
+set k 0
+for {set c 0} {$c <= $nrows} {incr c} { foreach n $order($c) { dict incr count [lindex [split $n :] 0] } }
+set sides {}
+dict for {n cnt} $count {
+    if {$cnt < 2} continue
+    set base $n; set side both
+    if {[regexp {^(.*)A$} $n -> base]} { set side left } elseif {[regexp {^(.*)B$} $n -> base]} { set side right }
+    if {![dict exists $sides $base]} { dict set sides $base [incr k] }
+    set trunkx($n) [list $side [dict get $sides $base]]
+}
+set lx [expr {$dnx1 - 2.0}]
+set rx [expr {$dnx2 + 2.0}]
+foreach n [array names trunkx] {
+    lassign $trunkx($n) side i
+    set xl [expr {$lx - $i * $trunkpitch}]
+    set xr [expr {$rx + $i * $trunkpitch}]
+    switch $side { left { set trunkx($n) [list $xl] } right { set trunkx($n) [list $xr] } both { set trunkx($n) [list $xl $xr] } }
+}
+for {set c 0} {$c <= $nrows} {incr c} {
+    foreach key $order($c) {
+        set n [lindex [split $key :] 0]
+        set yt $ytrack($c,$key)
+        set x $xs($c,$key)
+        if {[info exists trunkx($n)]} { set x [concat $x $trunkx($n)] }
+        if {[lsearch $extent_nets $n] >= 0} {
+            foreach e $extent_nets { foreach h {lo hi} { if {[info exists xs($c,$e:$h)]} { set x [concat $x $xs($c,$e:$h)] } } }
+        }
+        set x1 [tcl::mathfunc::min {*}$x]; set x2 [tcl::mathfunc::max {*}$x]
+        hs_rect metal2 [expr {$x1-0.2}] [expr {$yt-0.16}] [expr {$x2+0.2}] [expr {$yt+0.16}]
+        if {[info exists trunkx($n)]} { foreach t $trunkx($n) { hs_square via2 $t $yt 0.2 } }
+        lappend trunky($n) $yt
+        # tie the deep n-well ring where a VDDH track crosses it
+        if {$n eq "VDDH" && $yt > $dnbottom && $yt < $dntop} {
+            foreach xe [list [expr {$dnx1-0.03}] [expr {$dnx2+0.03}]] {
+                hs_rect viali [expr {$xe-0.085}] [expr {$yt-0.2}] [expr {$xe+0.085}] [expr {$yt+0.2}]
+                hs_rect metal1 [expr {$xe-0.16}] [expr {$yt-0.25}] [expr {$xe+0.16}] [expr {$yt+0.25}]
+                hs_square via1 $xe $yt 0.16
+            }
+        }
+    }
+}
+foreach n [array names trunkx] {
+    set y1 [tcl::mathfunc::min {*}$trunky($n)]; set y2 [tcl::mathfunc::max {*}$trunky($n)]
+    foreach t $trunkx($n) { hs_rect metal3 [expr {$t-0.2}] [expr {$y1-0.2}] [expr {$t+0.2}] [expr {$y2+0.2}] }
+}
+
+# PORTS
+set i 0
+foreach n $ports {
+    incr i
+    set key ""
+    for {set c 0} {$c <= $nrows} {incr c} {
+        foreach h {lo hi} { if {$key eq "" && [info exists ytrack($c,$n:$h)]} { set key $n:$h } }
+        if {$key ne ""} break
+    }
+    set x [tcl::mathfunc::min {*}$xs($c,$key)]
+    box {*}[hs_um [expr {$x-0.1}] [expr {$ytrack($c,$key)-0.1}] [expr {$x+0.1}] [expr {$ytrack($c,$key)+0.1}]]
+    label $n c metal2
+    port make $i
+}
+save hs_core
+writeall force
+puts "hs_core: [llength [array names place]] devices, [hs_snap [expr {$rx - $lx}]] um wide, [hs_snap $ytop] um high"
+quit -noprompt
