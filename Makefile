@@ -4,7 +4,7 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/buck_hold.sim
 
-.PHONY: all test pytest signoff sims plots blocks layout clean
+.PHONY: all test pytest signoff sims plots blocks layout picture cp1 clean
 
 # MAIN JOB
 all: plots
@@ -35,6 +35,16 @@ build/layout/hs_core.mag: layout/hs_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/hs_core.tcl < /dev/null > build/layout.log 2>&1
 	@! grep CLASH build/layout.log
 	@tail -1 build/layout.log
+
+# C_P1 and the picture, from the extraction
+# doc/hs_core_layout.png is generated: make picture
+cp1: layout
+	signoff extract signoff/hs_core.toml hs_core
+	PYTHONPATH=python $(PYTHON) -m buckhold.layout cp1 build/extracted/hs_core.spice
+
+picture: layout
+	signoff extract signoff/hs_core.toml hs_core
+	PYTHONPATH=python $(PYTHON_EXE) -m buckhold.layout png build/extracted/hs_core.gds doc/hs_core_layout.png
 
 # PYTHON
 $(PYTHON): requirements.txt

@@ -15,7 +15,6 @@ xdecap VDDH VX decap
 * ESTIMATED WIRING
 xwire_pulse SET RST VSS wires_pulse_gen
 xwire_bias SA SB NSTV VSS wires_bias_mirror
-xwire_core V2A V2B VOA VOB VDDH VX VSS wires_hs_core
 xwire_blank V2A V2B BLK VX wires_blk_gen
 xwire_buffer OUT VX wires_out_buf
 .ends

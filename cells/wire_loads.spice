@@ -11,17 +11,6 @@ csb SB VSS 4f
 cnstv NSTV VSS 5f $ bias line along the delay cells
 .ends
 
-* The pair's drain wires cross from the substrate into the deep n-well, so their capacitance to
-* VSS adds to C_P1. The deep n-well itself (about 40 um x 40 um) is a diode to the substrate that
-* every VX edge charges.
-.subckt wires_hs_core V2A V2B VOA VOB VDDH VX VSS
-cv2a V2A VSS 3f $ 30 um from the pair into the well
-cv2b V2B VSS 3f
-cvoa VOA VX 2f $ latch to buffers
-cvob VOB VX 2f
-xwell VSS VDDH sky130_fd_pr__model__parasitic__diode_ps2dn area=1600 perim=160 $ deep n-well 40 um square
-.ends
-
 .subckt wires_blk_gen V2A V2B BLK VX
 cv2a V2A VX 1f $ sense taps on the mirror nodes
 cv2b V2B VX 1f

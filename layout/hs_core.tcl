@@ -10,7 +10,7 @@ file delete -force $out
 file mkdir $out
 cd $out
 set grid 0.005
-set pitch 0.8         ;# metal 2 track pitch
+set pitch 0.6         ;# metal 2 track pitch
 set gap 0.6           ;# between guard rings in a row
 
 # DEVICE CELLS
@@ -121,7 +121,7 @@ hs_device nlatch  sky130_fd_pr__nfet_01v8       [dict merge $mos {w 0.42 l 0.5}]
 hs_device platch  sky130_fd_pr__pfet_01v8       [dict merge $mos {w 0.42 l 0.5}] mos
 hs_device nstarve sky130_fd_pr__nfet_01v8       [dict merge $mos {w 0.42 l 2}] mos
 hs_device pstarve sky130_fd_pr__pfet_01v8       [dict merge $mos {w 0.42 l 2}] mos
-hs_device pullup  sky130_fd_pr__res_high_po_0p35 {l 20 n_guard 1 viagl 100} res
+hs_device pullup  sky130_fd_pr__res_high_po_0p35 {l 10 n_guard 1 viagl 100} res
 hs_device clampd  sky130_fd_pr__diode_pw2nd_05v5 {w 1 l 1 viagl 100} diode
 hs_device cap     sky130_fd_pr__cap_mim_m3_1    {w 2 l 2} mim
 
@@ -170,18 +170,16 @@ set rows {
         {QB clamp h {gate VDDH left VDDH right V2B guard VDDH}}
     }}
     {hvwell {
+        {R1A1 pullup n {guard VDDH bottom V2A top R1AM}}
+        {R1A2 pullup n {guard VDDH bottom VDDH top R1AM}}
+        {CH cap n {top HEAD bottom VDDH}}
         {MCA block n {gate VX left CRA right NGA guard VDDH}}
         {MBA block n {gate BLK left PUA right VOA guard VDDH}}
         {MBB block h {gate BLK left PUB right VOB guard VDDH}}
         {MCB block h {gate VX left CRB right NGB guard VDDH}}
-    }}
-    {nwell {
-        {R1A pullup n {guard VDDH bottom V2A top VDDH}}
-        {R1B pullup h {guard VDDH bottom V2B top VDDH}}
-    }}
-    {caps {
-        {CH cap n {top HEAD bottom VDDH}}
         {CT cap h {top TAIL bottom VX}}
+        {R1B2 pullup h {guard VDDH bottom VDDH top R1BM}}
+        {R1B1 pullup h {guard VDDH bottom V2B top R1BM}}
     }}
 }
 
@@ -219,7 +217,7 @@ proc track_order {c} {
 
 # ROW HEIGHTS
 set y 0.0
-set margin 0.9
+set margin 0.7
 for {set c 0} {$c <= $nrows} {incr c} {
     set order($c) [track_order $c]
     set ybase $y
@@ -414,4 +412,6 @@ foreach n $ports {
 save hs_core
 writeall force
 puts "hs_core: [llength [array names place]] devices, [hs_snap [expr {$rx - $lx}]] um wide, [hs_snap $ytop] um high"
+foreach r [lsort -integer [array names rowy]] { puts "row $r: y [hs_snap [lindex $rowy($r) 0]] to [hs_snap [lindex $rowy($r) 1]], x [hs_snap [lindex $rowx($r) 0]] to [hs_snap [lindex $rowx($r) 1]]" }
+puts "deep n-well: [hs_snap [expr {$dnx2 - $dnx1}]] x [hs_snap [expr {$dntop - $dnbottom}]] um"
 quit -noprompt
