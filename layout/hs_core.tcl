@@ -205,8 +205,6 @@ foreach row $rows {
     }
     incr r
 }
-# pair equalising: V2A and V2B tracks span the same length
-set extent_nets {V2A V2B}
 
 proc track_order {c} {
     set lo {}; set hi {}
@@ -373,9 +371,6 @@ for {set c 0} {$c <= $nrows} {incr c} {
         set yt $ytrack($c,$key)
         set x $xs($c,$key)
         if {[info exists trunkx($n)]} { set x [concat $x $trunkx($n)] }
-        if {[lsearch $extent_nets $n] >= 0} {
-            foreach e $extent_nets { foreach h {lo hi} { if {[info exists xs($c,$e:$h)]} { set x [concat $x $xs($c,$e:$h)] } } }
-        }
         set x1 [tcl::mathfunc::min {*}$x]; set x2 [tcl::mathfunc::max {*}$x]
         hs_rect metal2 [expr {$x1-0.2}] [expr {$yt-0.16}] [expr {$x2+0.2}] [expr {$yt+0.16}]
         if {[info exists trunkx($n)]} { foreach t $trunkx($n) { hs_square via2 $t $yt 0.2 } }
