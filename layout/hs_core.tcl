@@ -186,8 +186,7 @@ set rows {
 # ROUTING PLAN
 # Gates and resistor bottoms leave their device downwards, drains, sources, ring taps and
 # resistor tops upwards, on metal 1, to metal 2 tracks in the channel between two rows.
-# Nets that reach several channels climb a metal 3 trunk at the side: side A nets on the
-# left, side B nets on the right at the mirrored place, shared nets on both sides.
+# Nets that reach several channels climb a metal 3 trunk (see TRACKS AND TRUNKS).
 set ports {SET RST SA SB VOA VOB V2A V2B BLK HOLD VDDH VX VSS}
 set nrows [llength $rows]
 set goes_down {gate bottom}
@@ -260,6 +259,7 @@ proc hs_transform {piece xo yo orient} {
 proc hs_square {layer x y half} { hs_rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
 
 set stubs {}
+set capboxes {}
 foreach inst [lsort [array names place]] {
     lassign $place($inst) cell orient xo yo terms r
     box {*}[hs_um $xo $yo $xo $yo]
@@ -270,6 +270,11 @@ foreach inst [lsort [array names place]] {
         lassign [hs_transform [dict get $cells $cell terms $term] $xo $yo $orient] a b c d
         set xc [expr {($a + $c) / 2.0}]
         if {$kind eq "mim"} {
+            if {$term eq "top"} {
+                lassign [dict get $cells $cell bounds] bx1 by1 bx2 by2
+                lassign [hs_transform [list $bx1 $by1 $bx2 $by2] $xo $yo $orient] ca cb cc cd
+                lappend capboxes [list $ca [expr {min($cb, $ytrack($r,$net:hi) - 0.4)}] $cc [expr {max($cd, $ytrack($r,$net:hi) + 0.4)}]]
+            }
             set net $net:hi
             set yt $ytrack($r,$net)
             if {$term eq "top"} {
@@ -346,24 +351,71 @@ foreach s $stubs {
 }
 
 # TRACKS AND TRUNKS
+# A net on two or more tracks climbs a metal 3 trunk at the column nearest the median x of
+# its pins that is free over the trunk's height, so its metal 2 tracks run only from the
+# pins to the trunk. Side B trunks take the mirrored columns of side A's; shared nets take
+# the axis or a mirrored pair. The MIM caps' metal 3 plates and stubs are taken.
 set trunkpitch 0.9
-set k 0
-for {set c 0} {$c <= $nrows} {incr c} { foreach n $order($c) { dict incr count [lindex [split $n :] 0] } }
-set sides {}
-dict for {n cnt} $count {
-    if {$cnt < 2} continue
-    set base $n; set side both
-    if {[regexp {^(.*)A$} $n -> base]} { set side left } elseif {[regexp {^(.*)B$} $n -> base]} { set side right }
-    if {![dict exists $sides $base]} { dict set sides $base [incr k] }
-    set trunkx($n) [list $side [dict get $sides $base]]
+for {set c 0} {$c <= $nrows} {incr c} {
+    foreach key $order($c) {
+        set n [lindex [split $key :] 0]
+        dict incr count $n
+        lappend trunky($n) $ytrack($c,$key)
+        foreach x $xs($c,$key) { lappend pinx($n) $x }
+    }
 }
-set lx [expr {$dnx1 - 2.0}]
-set rx [expr {$dnx2 + 2.0}]
-foreach n [array names trunkx] {
-    lassign $trunkx($n) side i
-    set xl [expr {$lx - $i * $trunkpitch}]
-    set xr [expr {$rx + $i * $trunkpitch}]
-    switch $side { left { set trunkx($n) [list $xl] } right { set trunkx($n) [list $xr] } both { set trunkx($n) [list $xl $xr] } }
+set taken {}
+foreach box $capboxes {
+    lassign $box a b c d
+    # capm.11: 1.34 um from a MIM to unrelated metal 3
+    lappend taken [list [expr {$a - 1.4}] [expr {$c + 1.4}] [expr {$b - 1.4}] [expr {$d + 1.4}]]
+}
+proc column_free {x y1 y2} {
+    foreach t $::taken {
+        lassign $t a c b d
+        if {$x + 0.2 > $a && $x - 0.2 < $c && $y1 - 0.6 < $d && $y2 + 0.6 > $b} { return 0 }
+    }
+    return 1
+}
+proc column_take {x y1 y2} { lappend ::taken [list [expr {$x - 0.5}] [expr {$x + 0.5}] [expr {$y1 - 0.2}] [expr {$y2 + 0.2}]] }
+proc yrange {n} { list [tcl::mathfunc::min {*}$::trunky($n)] [tcl::mathfunc::max {*}$::trunky($n)] }
+proc median {values} {
+    set v [lsort -real $values]; set m [llength $v]
+    return [expr {($m % 2) ? [lindex $v [expr {$m / 2}]] : ([lindex $v [expr {$m / 2 - 1}]] + [lindex $v [expr {$m / 2}]]) / 2.0}]
+}
+# the fast nets choose first, the supplies last
+set first {VOA BLK V2A TAIL HEAD NGA PUA CRA HOLD}
+set multi {}
+dict for {n cnt} $count { if {$cnt >= 2} { lappend multi $n } }
+set queue {}
+foreach n [concat $first [lsort $multi]] {
+    if {[lsearch $multi $n] >= 0 && [lsearch $queue $n] < 0} { lappend queue $n }
+}
+foreach n $queue {
+    if {[info exists trunkx($n)]} continue
+    set partner ""
+    if {[regexp {^(.*)A$} $n -> base] && [lsearch $multi ${base}B] >= 0} { set partner ${base}B }
+    if {[regexp {^(.*)B$} $n -> base] && [lsearch $multi ${base}A] >= 0} { set partner ${base}A }
+    lassign [yrange $n] y1 y2
+    set k0 [expr {round([median $pinx($n)] / $trunkpitch)}]
+    if {$partner ne ""} {
+        lassign [yrange $partner] q1 q2
+        for {set i 0} {$i < 200} {incr i} {
+            set k [expr {$k0 + (($i % 2) ? ($i + 1) / 2 : -$i / 2)}]
+            set x [expr {$k * $trunkpitch}]
+            if {$k != 0 && [column_free $x $y1 $y2] && [column_free [expr {-$x}] $q1 $q2]} break
+        }
+        set trunkx($n) [list $x]; set trunkx($partner) [list [expr {-$x}]]
+        column_take $x $y1 $y2; column_take [expr {-$x}] $q1 $q2
+        continue
+    }
+    set k0 [expr {abs($k0)}]
+    for {set k $k0} {$k < $k0 + 200} {incr k} {
+        set x [expr {$k * $trunkpitch}]
+        if {$k == 0 && [column_free 0 $y1 $y2]} { set trunkx($n) [list 0.0]; break }
+        if {$k > 0 && [column_free $x $y1 $y2] && [column_free [expr {-$x}] $y1 $y2]} { set trunkx($n) [list [expr {-$x}] $x]; break }
+    }
+    foreach x $trunkx($n) { column_take $x $y1 $y2 }
 }
 for {set c 0} {$c <= $nrows} {incr c} {
     foreach key $order($c) {
@@ -371,12 +423,13 @@ for {set c 0} {$c <= $nrows} {incr c} {
         set yt $ytrack($c,$key)
         set x $xs($c,$key)
         if {[info exists trunkx($n)]} { set x [concat $x $trunkx($n)] }
+        # VDDH tracks reach the deep n-well ring and tie it
+        set tie [expr {$n eq "VDDH" && $yt > $dnbottom && $yt < $dntop}]
+        if {$tie} { lappend x [expr {$dnx1-0.03}] [expr {$dnx2+0.03}] }
         set x1 [tcl::mathfunc::min {*}$x]; set x2 [tcl::mathfunc::max {*}$x]
         hs_rect metal2 [expr {$x1-0.2}] [expr {$yt-0.16}] [expr {$x2+0.2}] [expr {$yt+0.16}]
         if {[info exists trunkx($n)]} { foreach t $trunkx($n) { hs_square via2 $t $yt 0.2 } }
-        lappend trunky($n) $yt
-        # tie the deep n-well ring where a VDDH track crosses it
-        if {$n eq "VDDH" && $yt > $dnbottom && $yt < $dntop} {
+        if {$tie} {
             foreach xe [list [expr {$dnx1-0.03}] [expr {$dnx2+0.03}]] {
                 hs_rect viali [expr {$xe-0.085}] [expr {$yt-0.2}] [expr {$xe+0.085}] [expr {$yt+0.2}]
                 hs_rect metal1 [expr {$xe-0.16}] [expr {$yt-0.25}] [expr {$xe+0.16}] [expr {$yt+0.25}]
@@ -385,9 +438,10 @@ for {set c 0} {$c <= $nrows} {incr c} {
         }
     }
 }
-foreach n [array names trunkx] {
-    set y1 [tcl::mathfunc::min {*}$trunky($n)]; set y2 [tcl::mathfunc::max {*}$trunky($n)]
+foreach n [lsort [array names trunkx]] {
+    lassign [yrange $n] y1 y2
     foreach t $trunkx($n) { hs_rect metal3 [expr {$t-0.2}] [expr {$y1-0.2}] [expr {$t+0.2}] [expr {$y2+0.2}] }
+    puts "trunk $n: x [join [lmap t $trunkx($n) {hs_snap $t}] {, }], y [hs_snap $y1] to [hs_snap $y2]"
 }
 
 # PORTS
@@ -406,7 +460,7 @@ foreach n $ports {
 }
 save hs_core
 writeall force
-puts "hs_core: [llength [array names place]] devices, [hs_snap [expr {$rx - $lx}]] um wide, [hs_snap $ytop] um high"
+puts "hs_core: [llength [array names place]] devices, [hs_snap [expr {$dnx2 - $dnx1}]] um wide, [hs_snap $ytop] um high"
 foreach r [lsort -integer [array names rowy]] { puts "row $r: y [hs_snap [lindex $rowy($r) 0]] to [hs_snap [lindex $rowy($r) 1]], x [hs_snap [lindex $rowx($r) 0]] to [hs_snap [lindex $rowx($r) 1]]" }
 puts "deep n-well: [hs_snap [expr {$dnx2 - $dnx1}]] x [hs_snap [expr {$dntop - $dnbottom}]] um"
 quit -noprompt
