@@ -145,6 +145,7 @@ set rows {
         {RA nstarve n {gate HOLD left VX right VOA guard VX}}
         {NA nlatch n {gate VOB left TAIL right VOA guard VX}}
         {NT nstarve n {gate VDDH left VX right TAIL guard VX}}
+        {CT cap n {top TAIL bottom VX}}
         {NB nlatch h {gate VOA left TAIL right VOB guard VX}}
         {RB nstarve h {gate VX left VX right VOB guard VX}}
         {NCB nmirror h {gate NGB left VX right VOA guard VX}}
@@ -160,6 +161,7 @@ set rows {
         {P2A mirror n {gate V2A left VDDH right CRA guard VDDH}}
         {DNA mirror n {gate VDDH left VDDH right VDDH guard VDDH}}
         {PA platch n {gate VOB left HEAD right VOA guard VDDH}}
+        {CH cap h {top HEAD bottom VDDH}}
         {PT pstarve n {gate VX left VDDH right HEAD guard VDDH}}
         {PB platch h {gate VOA left HEAD right VOB guard VDDH}}
         {DNB mirror h {gate VDDH left VDDH right VDDH guard VDDH}}
@@ -172,24 +174,27 @@ set rows {
     {hvwell {
         {R1A1 pullup n {guard VDDH bottom V2A top R1AM}}
         {R1A2 pullup n {guard VDDH bottom VDDH top R1AM}}
-        {CH cap n {top HEAD bottom VDDH}}
         {MCA block n {gate VX left CRA right NGA guard VDDH}}
         {MBA block n {gate BLK left PUA right VOA guard VDDH}}
         {MBB block h {gate BLK left PUB right VOB guard VDDH}}
         {MCB block h {gate VX left CRB right NGB guard VDDH}}
-        {CT cap h {top TAIL bottom VX}}
         {R1B2 pullup h {guard VDDH bottom VDDH top R1BM}}
         {R1B1 pullup h {guard VDDH bottom V2B top R1BM}}
     }}
 }
 
 # ROUTING PLAN
-# Gates and resistor bottoms leave their device downwards, drains, sources, ring taps and
-# resistor tops upwards, on metal 1, to metal 2 tracks in the channel between two rows.
+# Gates and resistor bottoms leave their device downwards, drains, sources, ring taps,
+# resistor tops and MIM plates upwards, on metal 1, to metal 2 tracks in the channel
+# between two rows. In the top row drains and sources go down too, to the mirrors' channel,
+# so PU and CR stay in one channel and VOA, VOB and NG end there.
 # Nets that reach several channels climb a metal 3 trunk (see TRACKS AND TRUNKS).
 set ports {SET RST SA SB VOA VOB V2A V2B BLK HOLD VDDH VX VSS}
 set nrows [llength $rows]
-set goes_down {gate bottom}
+proc leaves_down {r kind term} {
+    if {$term in {gate bottom}} { return 1 }
+    return [expr {$r == $::nrows - 1 && $kind eq "mos" && $term in {left right}}]
+}
 for {set c 0} {$c <= $nrows} {incr c} { set below($c) {}; set above($c) {} }
 set r 0
 foreach row $rows {
@@ -198,7 +203,7 @@ foreach row $rows {
         if {$inst eq "SPACE"} continue
         set kind [dict get $cells $cell kind]
         dict for {term net} $terms {
-            set down [expr {[lsearch $goes_down $term] >= 0 || $kind eq "mim"}]
+            set down [leaves_down $r $kind $term]
             if {$down} { lappend above($r) $net } else { lappend below([expr {$r+1}]) $net }
         }
     }
@@ -221,6 +226,8 @@ for {set c 0} {$c <= $nrows} {incr c} {
     set i 0
     foreach n $order($c) { set ytrack($c,$n) [expr {$ybase + $margin + $i * $pitch}]; incr i }
     set y [expr {$ybase + 2 * $margin + ([llength $order($c)] - 1) * $pitch}]
+    # the top channel keeps the high-voltage n-well 2 um from the deep n-well's ring
+    if {$c == $nrows} { set y [expr {max($y, $ybase + 5.0)}] }
     set chan($c) [list $ybase $y]
     if {$c == 1} { set dnbottom [expr {$y + 0.6}]; set y [expr {$y + 4.0}] }
     if {$c == $nrows} break
@@ -270,26 +277,30 @@ foreach inst [lsort [array names place]] {
         lassign [hs_transform [dict get $cells $cell terms $term] $xo $yo $orient] a b c d
         set xc [expr {($a + $c) / 2.0}]
         if {$kind eq "mim"} {
+            set net $net:lo; set ch [expr {$r+1}]; set yt $ytrack($ch,$net)
             if {$term eq "top"} {
                 lassign [dict get $cells $cell bounds] bx1 by1 bx2 by2
                 lassign [hs_transform [list $bx1 $by1 $bx2 $by2] $xo $yo $orient] ca cb cc cd
-                lappend capboxes [list $ca [expr {min($cb, $ytrack($r,$net:hi) - 0.4)}] $cc [expr {max($cd, $ytrack($r,$net:hi) + 0.4)}]]
-            }
-            set net $net:hi
-            set yt $ytrack($r,$net)
-            if {$term eq "top"} {
-                hs_rect metal4 [expr {$xc-0.2}] [expr {$yt-0.2}] [expr {$xc+0.2}] [expr {$b+0.2}]
+                lappend capboxes [list $ca $cb $cc [expr {max($cd, $yt + 0.4)}]]
+                hs_rect metal4 [expr {$xc-0.2}] [expr {$d-0.2}] [expr {$xc+0.2}] [expr {$yt+0.2}]
                 hs_square via3 $xc $yt 0.2
                 hs_rect metal3 [expr {$xc-0.2}] [expr {$yt-0.35}] [expr {$xc+0.2}] [expr {$yt+0.35}]
             } else {
-                hs_rect metal3 [expr {$xc-0.2}] [expr {$yt-0.2}] [expr {$xc+0.2}] [expr {$b+0.2}]
+                hs_rect metal3 [expr {$xc-0.2}] [expr {$d-0.2}] [expr {$xc+0.2}] [expr {$yt+0.2}]
             }
             hs_square via2 $xc $yt 0.2
-            lappend xs($r,$net) $xc
+            lappend xs($ch,$net) $xc
             continue
         }
         set w [expr {min(0.23, $c - $a)}]
-        if {[lsearch $goes_down $term] >= 0} {
+        if {$term in {left right} && [leaves_down $r $kind $term]} {
+            # a drain going down keeps 0.14 um from the gate contact: the outer edge of its strip
+            set w 0.14
+            set gate [hs_transform [dict get $cells $cell terms gate] $xo $yo $orient]
+            set gx [expr {([lindex $gate 0] + [lindex $gate 2]) / 2.0}]
+            set xc [expr {$xc > $gx ? $c - 0.07 : $a + 0.07}]
+        }
+        if {[leaves_down $r $kind $term]} {
             set net $net:hi; set ch $r; set yt $ytrack($ch,$net)
             set s [list [expr {$xc-$w/2}] [expr {$yt-0.16}] [expr {$xc+$w/2}] [expr {$b+0.1}]]
         } else {
