@@ -210,10 +210,20 @@ foreach row $rows {
     incr r
 }
 
+# Above the pair, tracks in name order: V2A and V2B see the same quiet neighbours.
+# Higher up, side A tracks, then shared ones, then side B, so VOA runs apart from VOB.
+proc side_order {c nets} {
+    if {$c <= 1} { return [lsort -unique $nets] }
+    set a {}; set m {}; set b {}
+    foreach n [lsort -unique $nets] {
+        if {[regexp {A$} $n]} { lappend a $n } elseif {[regexp {B$} $n]} { lappend b $n } else { lappend m $n }
+    }
+    return [concat $a $m $b]
+}
 proc track_order {c} {
     set lo {}; set hi {}
-    foreach n [lsort -unique $::below($c)] { lappend lo $n:lo }
-    foreach n [lsort -unique $::above($c)] { lappend hi $n:hi }
+    foreach n [side_order $c $::below($c)] { lappend lo $n:lo }
+    foreach n [side_order $c $::above($c)] { lappend hi $n:hi }
     return [concat $lo $hi]
 }
 
@@ -388,14 +398,17 @@ proc column_free {x y1 y2} {
     }
     return 1
 }
-proc column_take {x y1 y2} { lappend ::taken [list [expr {$x - 0.5}] [expr {$x + 0.5}] [expr {$y1 - 0.2}] [expr {$y2 + 0.2}]] }
+# trunks keep 1.4 um apart, so that neighbours couple little
+proc column_take {x y1 y2} { lappend ::taken [list [expr {$x - 1.4}] [expr {$x + 1.4}] [expr {$y1 - 0.2}] [expr {$y2 + 0.2}]] }
 proc yrange {n} { list [tcl::mathfunc::min {*}$::trunky($n)] [tcl::mathfunc::max {*}$::trunky($n)] }
 proc median {values} {
     set v [lsort -real $values]; set m [llength $v]
     return [expr {($m % 2) ? [lindex $v [expr {$m / 2}]] : ([lindex $v [expr {$m / 2 - 1}]] + [lindex $v [expr {$m / 2}]]) / 2.0}]
 }
-# the fast nets choose first, the supplies last
+# the fast nets choose first; the supplies go outside the rows, clear of them
 set first {VOA BLK V2A TAIL HEAD NGA PUA CRA HOLD}
+set supplies {VDDH VX VSS}
+set edge [expr {int(ceil(($dnx2 + 1.0) / $trunkpitch))}]
 set multi {}
 dict for {n cnt} $count { if {$cnt >= 2} { lappend multi $n } }
 set queue {}
@@ -421,6 +434,7 @@ foreach n $queue {
         continue
     }
     set k0 [expr {abs($k0)}]
+    if {$n in $supplies} { set k0 $edge }
     for {set k $k0} {$k < $k0 + 200} {incr k} {
         set x [expr {$k * $trunkpitch}]
         if {$k == 0 && [column_free 0 $y1 $y2]} { set trunkx($n) [list 0.0]; break }
