@@ -128,7 +128,6 @@ hs_device cap     sky130_fd_pr__cap_mim_m3_1    {w 2 l 2} mim
 # PLACEMENT
 # Rows from the bottom; each entry: instance cell orientation {terminal net ...}.
 # Side A lies left of x = 0, side B is its mirror image. Dummies have every terminal on one net.
-# The spaces between the latch's starving devices and its capacitors leave the axis to BLK.
 set rows {
     {substrate {
         {DPL pair n {gate VSS left VSS right VSS guard VSS}}
@@ -146,7 +145,6 @@ set rows {
         {RA nstarve n {gate HOLD left VX right VOA guard VX}}
         {NA nlatch n {gate VOB left TAIL right VOA guard VX}}
         {NT nstarve n {gate VDDH left VX right TAIL guard VX}}
-        {SPACE 2.6}
         {CT cap n {top TAIL bottom VX}}
         {NB nlatch h {gate VOA left TAIL right VOB guard VX}}
         {RB nstarve h {gate VX left VX right VOB guard VX}}
@@ -164,7 +162,6 @@ set rows {
         {DNA mirror n {gate VDDH left VDDH right VDDH guard VDDH}}
         {PA platch n {gate VOB left HEAD right VOA guard VDDH}}
         {CH cap h {top HEAD bottom VDDH}}
-        {SPACE 2.6}
         {PT pstarve n {gate VX left VDDH right HEAD guard VDDH}}
         {PB platch h {gate VOA left HEAD right VOB guard VDDH}}
         {DNB mirror h {gate VDDH left VDDH right VDDH guard VDDH}}
