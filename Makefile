@@ -34,6 +34,7 @@ layout: build/layout/hs_core.mag
 build/layout/hs_core.mag: layout/hs_core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/hs_core.tcl < /dev/null > build/layout.log 2>&1
 	@! grep CLASH build/layout.log
+	@test -f $@ || { grep -i error build/layout.log; exit 1; }
 	@tail -1 build/layout.log
 
 # C_P1 and the picture, from the extraction
