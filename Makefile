@@ -4,7 +4,7 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/buck_hold.sim
 
-.PHONY: all test pytest signoff sims plots blocks cp1-margin clean
+.PHONY: all test pytest signoff sims plots blocks layout picture cp1 cp1-margin clean
 
 # MAIN JOB
 all: plots
@@ -18,7 +18,7 @@ plots: sims
 		$(SIM).function/spec/function/tt/function.raw $(SIM).dvdt/spec/dvdt/tt/dvdt.raw doc
 
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: layout pytest signoff
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -26,6 +26,26 @@ pytest: $(PYTHON)
 signoff: $(PYTHON)
 	signoff lock
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# LAYOUT
+# the floating core, drawn from the kit's device generators into build/layout
+layout: build/layout/hs_core.mag
+
+build/layout/hs_core.mag: layout/hs_core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/hs_core.tcl < /dev/null > build/layout.log 2>&1
+	@! grep CLASH build/layout.log
+	@test -f $@ || { grep -i error build/layout.log; exit 1; }
+	@tail -1 build/layout.log
+
+# C_P1 and the picture, from the extraction
+# doc/hs_core_layout.png is generated: make picture
+cp1: layout
+	signoff extract signoff/hs_core.toml hs_core
+	PYTHONPATH=python $(PYTHON) -m buckhold.layout cp1 build/extracted/hs_core.spice
+
+picture: layout
+	signoff extract signoff/hs_core.toml hs_core
+	PYTHONPATH=python $(PYTHON_EXE) -m buckhold.layout png build/extracted/hs_core.gds doc/hs_core_layout.png
 
 # PYTHON
 $(PYTHON): requirements.txt
