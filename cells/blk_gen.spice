@@ -79,7 +79,10 @@ XBP1 BLKB OUT VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 p
 XBP2 BLKB ENDB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND4 pull-up
 XBP3 BLKB TIMEB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND4 pull-up
 XBP4 BLKB RSTB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND4 pull-up
-XBDN BLK BLKB VX VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds BLK at VX while the MB gates couple on VX edges
-XBDP BLK BLKB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four blocking gates in about 50 ps
+* BLK = not (BLKB and EDGEB): a sensed positive edge blanks the copies while IN is held, too.
+XBDN1 BLK BLKB BLKDN VX sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds BLK at VX while the MB gates couple on VX edges
+XBDN2 BLKDN EDGEB VX VX sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in series with XBDN1
+XBDP1 BLK BLKB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four blocking gates in about 50 ps
+XBDP2 BLK EDGEB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four blocking gates in about 50 ps, on a sensed edge
 
 .ends blk_gen

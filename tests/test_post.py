@@ -73,35 +73,50 @@ def delay_figures(printed):
 
 
 def test_delay_known_answer(tmp_path, corner, capsys):
-    write_raw(tmp_path / "delay.raw", delay_waves(KNOWN_DELAYS))
+    normal = [0, 1, 2, 3, 5, 7, 9]
+    edges = [IN_EDGES[i] for i in normal]
+    write_raw(tmp_path / "delay.raw", delay_waves([KNOWN_DELAYS[i] for i in normal], edges=edges))
     assert post.main(["delay", "--dir", str(tmp_path)]) == 0
     figures = delay_figures(capsys.readouterr().out)
     assert figures["tpd_rise_ns"] == pytest.approx(1.0, abs=0.01)
     assert figures["tpd_fall_ns"] == pytest.approx(1.2, abs=0.01)
     assert figures["tpd_ns"] == pytest.approx(1.2, abs=0.01)
+    assert "tpd_deadtime_ns" not in figures
+
+
+def test_deadtime_known_answer(tmp_path, corner, capsys):
+    write_raw(tmp_path / "deadtime.raw", delay_waves(KNOWN_DELAYS))
+    assert post.main(["deadtime", "--dir", str(tmp_path)]) == 0
+    figures = delay_figures(capsys.readouterr().out)
     assert figures["tpd_deadtime_ns"] == pytest.approx(2.5, abs=0.01)
     assert figures["deadtime_vx_v"] == pytest.approx(-0.75, abs=0.01)
     assert figures["tpd_deadtime_1v0_ns"] == pytest.approx(3.5, abs=0.01)
     assert figures["deadtime_1v0_vx_v"] == pytest.approx(-1.0, abs=0.01)
+    assert "tpd_ns" not in figures
+
+
+def test_delay_bench_with_dead_time_edges_fails(tmp_path, corner, capsys):
+    write_raw(tmp_path / "delay.raw", delay_waves(KNOWN_DELAYS))
+    assert post.main(["delay", "--dir", str(tmp_path)]) == 1
+    assert "deadtime bench" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("first, second", [(2.0, 2.6), (2.6, 2.0)])
 def test_deadtime_worst_in_both_orders(tmp_path, corner, capsys, first, second):
     delays = list(KNOWN_DELAYS)
     delays[4], delays[6] = first, second
-    write_raw(tmp_path / "delay.raw", delay_waves(delays))
-    assert post.main(["delay", "--dir", str(tmp_path)]) == 0
+    write_raw(tmp_path / "deadtime.raw", delay_waves(delays))
+    assert post.main(["deadtime", "--dir", str(tmp_path)]) == 0
     figures = delay_figures(capsys.readouterr().out)
     assert figures["tpd_deadtime_ns"] == pytest.approx(2.6, abs=0.01)
-    assert figures["tpd_ns"] == pytest.approx(1.2, abs=0.01)
 
 
 def test_lost_turn_on_at_one_volt_is_counted(tmp_path, corner, capsys):
     delays = list(KNOWN_DELAYS)
     delays[8] = None
     delays[9] = None
-    write_raw(tmp_path / "delay.raw", delay_waves(delays))
-    assert post.main(["delay", "--dir", str(tmp_path)]) == 0
+    write_raw(tmp_path / "deadtime.raw", delay_waves(delays))
+    assert post.main(["deadtime", "--dir", str(tmp_path)]) == 0
     figures = delay_figures(capsys.readouterr().out)
     assert figures["deadtime_1v0_lost"] == 1
     assert "tpd_deadtime_1v0_ns" not in figures
@@ -112,22 +127,22 @@ def test_lost_turn_on_at_one_volt_is_counted(tmp_path, corner, capsys):
 def test_missing_out_edge_fails(tmp_path, corner, capsys, dropped):
     delays = list(KNOWN_DELAYS)
     delays[dropped] = None
-    write_raw(tmp_path / "delay.raw", delay_waves(delays))
-    assert post.main(["delay", "--dir", str(tmp_path)]) == 1
+    write_raw(tmp_path / "deadtime.raw", delay_waves(delays))
+    assert post.main(["deadtime", "--dir", str(tmp_path)]) == 1
     assert f"no OUT edge after the IN edge at {IN_EDGES[dropped][0]}." in capsys.readouterr().err
 
 
 def test_falling_edge_in_dead_time_fails(tmp_path, corner, capsys):
     edges = list(IN_EDGES)
     edges[5] = (195, -1)
-    write_raw(tmp_path / "delay.raw", delay_waves(KNOWN_DELAYS, edges=edges))
-    assert post.main(["delay", "--dir", str(tmp_path)]) == 1
+    write_raw(tmp_path / "deadtime.raw", delay_waves(KNOWN_DELAYS, edges=edges))
+    assert post.main(["deadtime", "--dir", str(tmp_path)]) == 1
     assert "falling IN edge at 195." in capsys.readouterr().err
 
 
 def test_deadtime_levels_must_both_be_there(tmp_path, corner, capsys):
-    write_raw(tmp_path / "delay.raw", delay_waves(KNOWN_DELAYS, levels=(-0.7, -0.75, -0.8)))
-    assert post.main(["delay", "--dir", str(tmp_path)]) == 1
+    write_raw(tmp_path / "deadtime.raw", delay_waves(KNOWN_DELAYS, levels=(-0.7, -0.75, -0.8)))
+    assert post.main(["deadtime", "--dir", str(tmp_path)]) == 1
     assert "1.0 V level" in capsys.readouterr().err
 
 

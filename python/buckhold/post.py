@@ -107,13 +107,15 @@ def function_figures(vectors, vdd, report):
     report("errors", measure.edge_errors(expected, output_edges(vectors)), integer=True)
 
 
-def delay_figures(vectors, vdd, report):
+def delay_figures(vectors, vdd, report, dead_time=False):
     """Delays at VX = 0 and VIN, and rising delays in dead time.
 
     An IN edge with VX below DEAD_TIME_VX finds VX on the low side's body
     diode. Rising edges there count at the 0.7 V level down to DEEP_DEAD_TIME_VX
     and at the 1.0 V level below it. A missing OUT edge is an error, but at the
     1.0 V level, which the datasheet reports and no row judges, it is counted.
+    The delay bench reports the edges away from dead time and may hold none in it;
+    the deadtime bench reports the dead-time edges.
     """
     time = vectors["time"]
     vx = rawfile.voltage(vectors, "vx")
@@ -148,12 +150,17 @@ def delay_figures(vectors, vdd, report):
     falling = [d for s, d in normal if s < 0]
     if not rising or not falling:
         raise BenchError("the delay bench needs rising and falling edges away from dead time")
+    if not dead_time:
+        if dead or deep:
+            raise BenchError("the delay bench holds rising edges in dead time, which the "
+                             "deadtime bench reports")
+        report("tpd_rise_ns", max(rising) * 1e9)
+        report("tpd_fall_ns", max(falling) * 1e9)
+        report("tpd_ns", max(rising + falling) * 1e9)
+        return
     if not dead or not deep:
-        raise BenchError("the delay bench needs rising edges in dead time at the 0.7 V and "
+        raise BenchError("the deadtime bench needs rising edges in dead time at the 0.7 V and "
                          "the 1.0 V level")
-    report("tpd_rise_ns", max(rising) * 1e9)
-    report("tpd_fall_ns", max(falling) * 1e9)
-    report("tpd_ns", max(rising + falling) * 1e9)
     report("tpd_deadtime_ns", max(d for d, _ in dead) * 1e9)
     report("deadtime_vx_v", min(v for _, v in dead))
     carried = [d for d, _ in deep if d is not None]
@@ -247,8 +254,8 @@ def main(argv=None):
         found = rig_check(vectors, vdr, vin, args.rise, args.fall, report)
         if args.bench == "function":
             function_figures(vectors, vdd, report)
-        elif args.bench == "delay":
-            delay_figures(vectors, vdd, report)
+        elif args.bench in ("delay", "deadtime"):
+            delay_figures(vectors, vdd, report, dead_time=args.bench == "deadtime")
         elif args.bench.startswith("dvdt"):
             glitch_figures(vectors, vdd, vdr, vin, found, report)
             stress_figures(vectors, args.dir, report)
