@@ -61,5 +61,23 @@ cp1-margin: $(PYTHON)
 			--at cp1_extra=0,30f,60f,120f,240f || exit 1; \
 	done | tee build/cp1-margin.txt
 
+# CROSSINGS
+# outside CI: each bench once at each crossing of the specification's ranges, nominal
+CROSSINGS := slow_hot fast_cold fast_hot_low_supply vdd_high_vdr_low vdd_low_vdr_high \
+	slow_passives_low fast_passives_high
+.PHONY: crossings
+crossings: $(PYTHON)
+	mkdir -p build
+	signoff validate benches/crossings.toml
+	status=0; \
+	for corner in $(CROSSINGS); do \
+		for bench in function delay dvdt static startup; do \
+			echo "== $$bench $$corner"; \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+				|| { status=1; echo "== $$bench $$corner exited non-zero"; }; \
+		done; \
+	done > build/crossings.txt 2>&1; \
+	cat build/crossings.txt; exit $$status
+
 clean:
 	rm -rf build
