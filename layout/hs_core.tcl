@@ -220,10 +220,10 @@ foreach row $rows {
     incr r
 }
 
-# Above the pair, tracks in name order: V2A and V2B see the same quiet neighbours.
-# Higher up, side A tracks, then shared ones, then side B, so VOA runs apart from VOB.
-proc side_order {c nets} {
-    if {$c <= 1} { return [lsort -unique $nets] }
+# The pair's tracks in name order: V2A and V2B see the same quiet neighbours.
+# Elsewhere, side A tracks, then shared ones, then side B, so VOA runs apart from VOB.
+proc side_order {c h nets} {
+    if {$c == 0 || ($c == 1 && $h eq "lo")} { return [lsort -unique $nets] }
     set a {}; set m {}; set b {}
     foreach n [lsort -unique $nets] {
         if {[regexp {A$} $n]} { lappend a $n } elseif {[regexp {B$} $n]} { lappend b $n } else { lappend m $n }
@@ -232,8 +232,8 @@ proc side_order {c nets} {
 }
 proc track_order {c} {
     set lo {}; set hi {}
-    foreach n [side_order $c $::below($c)] { lappend lo $n:lo }
-    foreach n [side_order $c $::above($c)] { lappend hi $n:hi }
+    foreach n [side_order $c lo $::below($c)] { lappend lo $n:lo }
+    foreach n [side_order $c hi $::above($c)] { lappend hi $n:hi }
     return [concat $lo $hi]
 }
 
@@ -243,13 +243,22 @@ set margin 0.7
 for {set c 0} {$c <= $nrows} {incr c} {
     set order($c) [track_order $c]
     set ybase $y
-    set i 0
-    foreach n $order($c) { set ytrack($c,$n) [expr {$ybase + $margin + $i * $pitch}]; incr i }
-    set y [expr {$ybase + 2 * $margin + ([llength $order($c)] - 1) * $pitch}]
+    set yt [expr {$ybase + $margin}]
+    foreach n $order($c) {
+        # the deep n-well's edge crosses channel 1 between the pair's tracks and the floating ones
+        if {$c == 1 && ![info exists dnbottom] && [string match *:hi $n]} {
+            set dnbottom [expr {$yt - $pitch + $margin + 0.6}]
+            set yt [expr {$dnbottom + 0.6}]
+        }
+        set ytrack($c,$n) $yt
+        set yt [expr {$yt + $pitch}]
+    }
+    set y [expr {$yt - $pitch + $margin}]
     # the top channel keeps the high-voltage n-well 2 um from the deep n-well's ring
     if {$c == $nrows} { set y [expr {max($y, $ybase + 5.0)}] }
+    # and channel 1 keeps the p-well row 3.4 um inside the deep n-well's edge
+    if {$c == 1} { set y [expr {max($y, $dnbottom + 3.4)}] }
     set chan($c) [list $ybase $y]
-    if {$c == 1} { set dnbottom [expr {$y + 0.6}]; set y [expr {$y + 4.0}] }
     if {$c == $nrows} break
     set row [lindex $rows $c]
     set h 0; set wsum 0
