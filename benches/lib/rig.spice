@@ -110,7 +110,9 @@ rboot_delay boot_low boot_control 1k
 cboot_delay boot_control 0 30p
 dboot_open boot_control boot_low ideal_diode
 .model boot_switch sw(vt=0.5 vh=0.1 ron=0.05 roff=1e10)
-.model ideal_diode d(is=1e-6 n=0.05 eg=0 xti=0)
+.model ideal_diode d(is=1e-3 n=0.3 eg=0 xti=0)
+* The bench diode drops under 20 mV up to 10 mA; a sharper one (n 0.05) stopped the startup
+* bench with a time step too small on boot_diode_out (slow_cold, one mismatch sample).
 
 * GATE DRIVER FIRST STAGE
 xdriver_p driver_stage out vddh_bench vddh_bench sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -107,3 +107,64 @@ schematic runs of the block benches in benches/blocks/ or of the row benches, at
   cancellation. With 40 fF on each drain the intact design still gave 0.016 VDR; the same run without
   NCB did not finish in five minutes and was stopped. The planned cross pull-down fault therefore
   needs the drawn core's C_P1, or a larger edge, before a row can catch it.
+
+## Blocking, power-up hold and dead time (second round)
+
+Figures in this section are from `signoff sim signoff/buck_hold.toml BENCH --corner C --samples 0`
+runs of 2026-12-23 on the schematic, unless they say extracted (the drawn core, `signoff extract`
+with capacitance only) or name a block bench.
+
+- **Start-up failed in 12 of 30 samples at fast_hot** (1 ms and 2 us ramps, OUT high). At 125 C the
+  lvt copies leak into both latch nodes, and while VDR passes 0.6-0.7 V the starved latch is weaker
+  than the mismatch of those leakages, so it decides on the leakage. The channel-length skew could
+  not beat that. A power-up hold latch in blk_gen (lvt against hvt devices, no copy leakage into
+  it) comes up holding and drives XRA, which keeps VOA low with far more current than the copies
+  leak; the first OUT high releases it. The latch halves are now equal.
+- **The first hold lost the first command.** It was released by a copy of V2A and also forced BLK:
+  the release took 1.6 ns (HOLDN loaded by a long lvt gate), the SET ended first, and VOA fell back
+  (dvdt, tt). The hold no longer drives BLK, XRA is a weak device that a SET copy beats, and OUT
+  high releases the hold.
+- **HOLDN was kicked 0.71 V below VX** as HOLD fell (stress 2.51 V, dvdt tt), by the channel charge
+  of the turning-off lvt pull-down. Shorter devices and a 16 fF PMOS gate capacitor on HOLDN hold it
+  (2.17 V at fast_hot).
+- **A thick-oxide inverter on SENSE was too slow**: EDGE peaked at 0.48 V in a 130 ps dip (dvdt,
+  tt). A wide g5v0d10v5 PMOS with a weak NMOS pull-down and 10 kOhm on SENSE now give a full EDGE.
+- **BLK ended 4.3 ns after the edge at slow_cold**, because the stretch came from an hvt PMOS
+  charging a MIM capacitor, so the RST of the 3 ns high was lost (function errors 1, delay bench no
+  OUT edge, slow_cold). The stretch now comes from EDGE's weak pull-down alone: BLK margin 0.48 ns
+  at tt, 0.79 ns at slow_cold, 0.38 ns at fast_hot (dvdt, schematic).
+- **A RST during BLK with no VX edge was lost** (hs_core_tb: SET, then RST 4 ns later, no edge;
+  t_rst_flip_ns 56.7). A differential copy in blk_gen (B copy against 1.5 A copies) now ends BLK on a
+  RST that comes alone: the RST flips the latch 1.6 ns after it starts in that bench.
+- **The RST copies saw 2.49 V** on negative VX edges (V2B above VDDH, drain at VX). Thick cascodes
+  (XKCA, XKCB) now hold their drains up (stress 2.14 V at fast_hot).
+- **Stack nodes in blk_gen left the rails**: DONEMID 0.23 V below VX when EDGEB fell with SEEN low
+  (2.24 V, crossing fast_passives_high). A PMOS gate capacitor holds it. A capacitor on SEEN slowed
+  the SEEN latch so much that it missed the edge (BLK margin 1.89 ns at fast_hot), and was taken out.
+- **Static VDDH current reached 2.57 uA at fast_hot**, after the copies were widened for dead time.
+  The hold latch's short lvt devices and the RST copies were lengthened: 1.79 uA (static, fast_hot).
+- **Dead-time turn-on took 6.2 ns at VX -0.745 V and was lost at -0.81 V** (slow_cold): VDDH is only
+  0.81 V above VSS there, which caps the copies' V_SG near 0.78 V. P0 was narrowed to 5 um, the
+  copies widened to 30 um and R1 raised to 30 kOhm: 2.69 ns on the schematic. Three earlier sizings
+  are recorded in doc/design_review.rst (R15). On the extracted core the turn-on at -0.83 V is lost
+  again, and at -1.0 V it is lost on the schematic too.
+- **The latch stayed at mid-rail for 20 ns at dead time** with the skewed latch: the weak copy and
+  the slowly discharging NMOS mirror gate balanced the skew. The equal latch flips (6.7 ns before the
+  copies were widened).
+- **The startup bench flipped the latch in one time step**: with steps of a hundredth of a 1 ms ramp
+  the latch jumped state as the power-up RST ended (fast_hot, two samples that hold with steps five
+  times shorter). Gear integration stopped with a time step too small on PUB at slow_cold. The bench
+  now takes a thousandth of the ramp, the trapezoidal rule and 10 GOhm from every node to ground.
+- **The delay bench's dead-time drive stopped ngspice** once the rig rang: the drive copied the pin,
+  and the ring fed back into it. The ring's tank is now held at rest while the low side is off.
+- **The delay bench could not pass its own overshoot check at VIN 3.0 V**, since the pin is held at
+  -1.0 V on purpose. Overshoot is now judged in the windows after edges.
+- **The first drawn core missed delay and stress**: every net that reached two channels ran to a
+  trunk outside the deep n-well, which put 50 fF on VOA and VOB and 40 fF on BLK (delay 3.46 ns at
+  tt, extracted). Trunks now sit near their pins: VOA 21.9 fF, VOB 21.0 fF, C_P1 7.5 and 7.3 fF.
+- **Latch nodes coupled to the substrate in the drawn core**: about 1 fF from VOA and VOB to VSS,
+  where the p-well row's gates come down into the channel outside the deep n-well, pulled VOB 0.27 V
+  below VX on a held +50 V/ns edge (stress 2.25 V, fast_hot, extracted).
+- **The fall after a 3 ns high takes 3.33 ns at slow_cold on the extracted core**: the RST arrives
+  just before the converter's edge, the tail of the SET on V2A keeps the RST detector quiet, and BLK
+  ends 1.1 ns after the edge. An lvt stretch device made it 3.41 ns and was taken back.
