@@ -16,6 +16,12 @@ vcommand command 0 0
 vstandin standin_on 0 0
 vhand vx_hand 0 0
 
+* No VX edge rings here. The rig's ring tank is held at rest: after a reset between cases it
+* started from a state that slowed a 2 us case from seconds to more than 30 minutes.
+vquiet quiet 0 1
+squiet tank 0 quiet 0 quiet_switch
+.model quiet_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
+
 .save v(out) v(vx) v(boot_supply)
 * With VDDH still at VX the mirror nodes float on junction leakage, and at -40 C the time
 * step collapsed on PUB (P1B's drain, with MBB off) as a power-up RST ended. 10 GOhm from every

@@ -67,7 +67,7 @@ XHP HOLD HOLDN VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 
 XHN HOLD HOLDN VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ standard Vt, trails at power-up
 XHO HOLD OUT VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ release, beats XHP once OUT is high
 XHNP HOLDN HOLD VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hvt, trails at power-up
-XHNC VDDH HOLDN VDDH VDDH sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate as a 16 fF cap, inverted while HOLDN is low; takes XHNN's channel charge as HOLD falls
+XHNC HOLDN VX sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF to VX: takes XHNN's channel charge as HOLD falls, and holds HOLDN low while VDDH ramps
 XHNN HOLDN HOLD VX VX sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, leads at power-up, long for leakage at 125 C
 
 * BLK DRIVE

@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was read against the specification three times. The first reading gave findings R1 to
+R10 and a second gave cases S1 to S4, both before the first cut. A third reading of the first cut's
+netlists and run files gave R11 to R16. Each row names the failing case, its severity, the fix (or
+the reason for none) and the bench, row or run that covers it, with what that run gave.
+
+Rows R1 to S4 quote the whole ``signoff run signoff/buck_hold.toml`` of 2026-12-22 on the
+schematic, as they were closed then. Rows R11 to R16 quote the runs of 2026-12-23 named in them:
+"CI run" is the whole ``.ci/run`` of that day, whose figures the README's table gives, and the
+other figures come from ``signoff sim ... --samples 0`` at the corner named. "Extracted" means the
+drawn hs_core from ``signoff extract`` (capacitance only) with the other blocks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - R1
+     - SET stack needs about 1.8 V of the 1.62 V there at VX = 0, ss, -40 C; 0.92 V in dead time
+     - high
+     - 1.8 V lvt mirror, single-device sink cascoded by M1A, blocking PMOS after the copy
+     - delay bench at slow_cold: 1.44 ns at VX = 0 (2026-12-22); dead time is R15
+   * - R2
+     - charge guard C2 too small at fast_hot and too slow at slow_cold
+     - high
+     - cross-shunt cancellation on each latch node, C2 removed, C_P1 kept small in layout
+     - dvdt row, 30 samples at every corner (CI run)
+   * - R3
+     - bench bootstrap charges VDR to vdr + 0.7 V when VX dips
+     - medium
+     - bootstrap switch closed only while the low side is on; every bench checks VDR within 3%
+     - the post script's VDR window on every bench with VX edges
+   * - R4
+     - VX source was an undamped tank that rang 10-90%
+     - medium
+     - switch node of 50 pF with body diodes, damped drive; slope and overshoot checked
+     - the post script's slope (10%) and overshoot (30%) checks on every bench
+   * - R5
+     - about 0.2 pF of floating domain to VSS bounces VDR past 2.2 V without a local decap
+     - high
+     - 5.6 pF decap with a damped series RC across VDDH-VX (block decap)
+     - decap_ac block bench, tt: 12.9 Ohm peak at 2.19 GHz (2026-12-23); stress row
+   * - R6
+     - RST of a 10 ns high lost inside a fixed blanking window
+     - high
+     - no fixed window: BLK ends on the sensed end of the VX edge, or on a RST seen alone
+     - delay bench (3 ns and 10 ns highs with VX switching) and function bench (3 ns pulse)
+   * - R7
+     - symmetric latch comes up OUT high on about half of the seeds
+     - high
+     - power-up hold in blk_gen with XRA in the core; power-up RST from pulse_gen
+     - startup row, 30 samples at every corner; restart row
+   * - R8
+     - the function checker counted the planned stretch as errors
+     - low
+     - expected OUT is IN; dropped or truncated pulses count 2
+     - tests/test_measure.py
+   * - R9
+     - a model noise term applied to both sides cancels itself
+     - medium
+     - the model is not written yet
+     - open, in signoff/pending
+   * - R10
+     - delay split left out the mirror turn-on charge
+     - medium
+     - turn-on charge counted; the flip of the drawn core has its own row
+     - hs_core.toml row flip (extracted), and the delay row
+   * - S1
+     - short on-times missed the 3 ns falling delay
+     - high
+     - as R6
+     - delay row over the 3 ns high
+   * - S2
+     - OUT stays high when VDD restarts with the bootstrap charged
+     - high
+     - RST held while the bias is not good, released one Tp after it is
+     - restart row
+   * - S3
+     - start-up was tested only with fast ramps
+     - medium
+     - 100 ns, 2 us and 1 ms ramps in both orders
+     - startup row
+   * - S4
+     - negative VX edges put about 2.4 V across P2
+     - high
+     - g5v0d10v5 PMOS MCA/MCB between P2 and the NMOS mirror
+     - stress row
+   * - R11
+     - BLK never asserted: it peaked at 0.008-0.033 V; a detector on V2A/V2B comes 0.1-0.4 ns
+       after the copies conduct
+     - high
+     - BLK rises from OUT, 1.8-2 ns ahead of the converter's edge, and falls after a capacitive
+       edge sensor (SENSE to VSS, thick devices, clamp to VX) has seen the edge end, or on a RST
+       seen alone, or after about 6 ns; BLK also rises on any sensed positive edge. Blocked nodes:
+       PU (held at VDDH by P1), NG (clamped to VX by MZ); V2A and V2B stay on P0's diode, and D1 is
+       the last stop
+     - own row blocking (dvdt.blk_margin_ns at least 0.3 ns, 30 samples at every corner) and
+       dvdt.latch_droop_frac printed beside the glitch (CI run); RST alone during BLK: hs_core_tb,
+       tt, flips 1.6 ns after the RST starts
+   * - R12
+     - holding shown only at the schematic's C_P1; stress reached 2.51 V with 120 fF more
+     - medium
+     - ``make cp1-margin`` sweeps extra capacitance on each pair drain at the three corners
+     - the sweep's results are in the README (run of 2026-12-23); extracted C_P1 from ``make cp1``
+   * - R13
+     - no ringing in the rig
+     - medium
+     - a 1 GHz ring of 20% of VIN and 5 ns decay after every edge, added to the drive
+     - every glitch and stress figure, with the rig's checks (tests/test_post.py)
+   * - R14
+     - slowly rising IBIAS at restart left OUT high at slow_cold
+     - high
+     - the power-up hold in pulse_gen also waits for about 4 uA of IBIAS, by an absolute check
+       against a kit resistor
+     - restart row: VDD ramps of 100 ns, 2 us and 1 ms with IBIAS over 1 us, 100 us, 1 ms and
+       20 us late
+   * - R15
+     - dead-time turn-on 6.2 ns at slow_cold, and the figure dropped those edges
+     - high
+     - P0 narrowed to 5 um, copies 30 um, R1 30 kOhm (attempts: copies 20 um, 10.3 ns; P0 5 um
+       with R1 40 kOhm and copies 20 um, 3.20 ns; the kept sizing, 2.69 ns; P0 4 um, 2.58 ns but a
+       slower fall after a 3 ns high), all at VX -0.81 V, slow_cold, schematic
+     - own row deadtime on its own bench; a missing edge fails the bench. Extracted: lost at
+       slow_cold (pending); -1.0 V printed as deadtime_1v0_lost
+   * - R16
+     - start-up failed in 12 of 30 samples at fast_hot; the lock ran samples at tt alone
+     - high
+     - lock copied (30 samples at every corner); power-up hold and XRA cut the copies' leakage
+       out of the decision; latch halves equal
+     - startup row, 30 samples at every corner (CI run)
