@@ -32,6 +32,7 @@ signoff: $(PYTHON)
 layout: build/layout/hs_core.mag
 
 build/layout/hs_core.mag: layout/hs_core.tcl
+	mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/hs_core.tcl < /dev/null > build/layout.log 2>&1
 	@! grep CLASH build/layout.log
 	@test -f $@ || { grep -i error build/layout.log; exit 1; }
