@@ -35,44 +35,13 @@ XRSTSQP RSTDONE RSTSLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 XGOODUNIT GOODMIRROR NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one unit, about 0.7 uA
 XGOODDIODE GOODMIRROR GOODMIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ low threshold, mirrors from VDD of 0.8 V
 XGOODLOAD BIASLOW GOODMIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1 ad=0.3 as=0.3 pd=2.68 ps=2.68 $ 1.25 units, about 70% of the replica with its Vds
-* One l 8 leak device held BIASLOW up at ff, 125 C until IBIAS reached 8.5 uA; two in series
-* let go near 5 uA.
-XGOODLEAKA BIASLOW NSTV GOODLEAKMID VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, about 0.5 uA with NSTV at VSS
-XGOODLEAKB GOODLEAKMID NSTV VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series
+XGOODLEAK BIASLOW NSTV VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tens of nA biased, about 1 uA with NSTV at VSS
 XGOODPAIR BIASLOW VDD GOODFOOT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ near pair density at two units; at l 3.5 it never released at ss, 125 C, VDD 1.62
 XGOODSINKA GOODFOOT NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, narrow devices only
 XGOODSINKB GOODFOOT NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, narrow devices only
-
-* ABSOLUTE BIAS CHECK
-* The replica is ratiometric, so on a slow IBIAS it lets go at a few percent of the full
-* current, and its one RST is too weak to flip the latch. The hold also waits until four
-* units drop one PMOS threshold across 800 kOhm, about 4 uA of IBIAS.
-XABSSINKA ABSDROP NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-XABSSINKB ABSDROP NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-XABSSINKC ABSDROP NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-XABSSINKD ABSDROP NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
-XABSRESA VDD ABSRESB VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
-XABSRESB ABSRESB ABSRESC VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
-XABSRESC ABSRESC ABSRESD VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
-XABSRESD ABSRESD ABSRESE VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
-XABSRESE ABSRESE ABSRESF VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
-XABSRESF ABSRESF ABSRESG VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
-XABSRESG ABSRESG ABSRESH VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
-XABSRESH ABSRESH ABSDROP VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
-XABSSENSE ABSGOOD ABSDROP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold of the check
-XABSPULL ABSGOOD NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half a unit
-* Without bias ABSGOOD has no pull-down but leakage, so the replica's verdict clears it.
-XABSCLEAR ABSGOOD BIASLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ threshold near 1 V, as XGOODN
-XABSBADN ABSBAD ABSGOOD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, small crowbar on a slow input
-XABSBADP ABSBAD ABSGOOD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, small crowbar on a slow input
-
-* HOLD
-* HOLDB = NOR(BIASLOW, ABSBAD). BIASLOW only falls to the replica pair's source, about 0.5 V,
-* so its NMOS is thick.
+* BIASLOW only falls to the replica pair's source, about 0.5 V, so its inverter has a thick NMOS.
 XGOODN HOLDB BIASLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ threshold near 1 V
-XABSN HOLDB ABSBAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR pull-down
-XABSP HOLDTOP ABSBAD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, twice as wide
-XGOODP HOLDB BIASLOW HOLDTOP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, twice as wide
+XGOODP HOLDB BIASLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, small crowbar on a slow input
 * A low VDD raises NSTV and the starving current with it, so the hold also opens the delay's foot.
 XHOLDCAP HOLDB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 8 fF, keeps RSTEN's drain from kicking HOLDB above VDD
 XHOLD RSTSLOW HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only fights leakage

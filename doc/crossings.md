@@ -98,3 +98,12 @@ at least 0.3 ns, ivddh_ua 2 uA, out_max_frac 0.5.
   signoff/buck_hold.toml judges the same figure with the check on.
 
 Not run: the current, dvdt200 and restart benches, and mismatch samples at the crossings.
+
+## Since these runs
+
+The runs above were made before four later changes: the stack nodes and the hold latch in blk_gen
+were given capacitors and longer devices (stress and static current), the overshoot check now
+judges only the windows after edges (so the deadtime bench passes its rig check at VIN 3.0 V), the
+dead-time turn-ons moved to a deadtime bench of their own, and the floating core is now simulated
+from its drawn and extracted layout. The crossings have not been run again since, so the misses
+above are listed in signoff/pending until they are.
