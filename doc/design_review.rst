@@ -116,10 +116,11 @@ drawn hs_core from ``signoff extract`` (capacitance only) with the other blocks 
    * - R14
      - slowly rising IBIAS at restart left OUT high at slow_cold
      - high
-     - the power-up hold in pulse_gen also waits for about 4 uA of IBIAS, by an absolute check
-       against a kit resistor
-     - restart row: VDD ramps of 100 ns, 2 us and 1 ms with IBIAS over 1 us, 100 us, 1 ms and
-       20 us late
+     - open: an absolute check in pulse_gen's power-up hold (about 4 uA of IBIAS, against a kit
+       resistor) passed every restart case at the three corners, but on slow VDD ramps its release
+       made the start-up bench crawl past 30 minutes, so it was taken out again
+     - restart row, now with VDD ramps of 100 ns, 2 us and 1 ms and IBIAS over 1 us, 100 us, 1 ms
+       and 20 us late: missed at slow_cold (out_end_frac 1), in signoff/pending
    * - R15
      - dead-time turn-on 6.2 ns at slow_cold, and the figure dropped those edges
      - high

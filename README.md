@@ -5,19 +5,13 @@ converter. It carries the PWM command from the 1.8 V control domain (VDD, VSS) t
 floating gate-drive domain (VDDH, VX) in under 3 ns, and it holds its state while the switching node
 VX slews at +50 V/ns and -20 V/ns. It is a pulse-triggered active-coupled (PTAC) shifter: each edge
 of IN becomes a current pulse in one of two g5v0d10v5 input devices, and 1.8 V mirrors in a deep
-n-well copy that pulse onto a floating latch. The common-mode noise current C_P1·dv/dt that a VX edge
-pulls out of both input drains is cancelled on each latch node, because every side pushes its own
-node up and pulls the other one down. Diodes clamp the mirror nodes to VX. In the schematic a whole
-VX edge moves only about 30 fC through each input drain, far less than a flip needs, so the state
-also holds by that margin; the drawn core's C_P1 will show how much the cancellation has to carry.
-
-This is the first cut: every block is a hand-written schematic brought up at the three corners, and
-no layout is drawn yet. It differs from the reviewed plan in a few places. There is no fixed blanking
-window and no minimum on-time, so a short command is never swallowed. A detector is meant to raise
-BLK while both mirror nodes fall together, but it does not assert yet, so the held state rests on the
-cancellation. The latch is starved and skewed by channel length so that it comes up with OUT low at
-any ramp rate, and the pulse generator sends one RST when VDD and IBIAS become valid with IN low.
-docs/design-notes.md and docs/review.md give the reasons.
+n-well copy that pulse onto a floating latch. Each side pushes its own latch node up and pulls the
+other down, so the common-mode noise current C_P1·dv/dt that a VX edge draws from both input drains
+cancels on each node. Around the converter's own turn-on edge the copies are blocked altogether:
+BLK rises from OUT well before the edge, cuts every path from the mirrors to the latch (g5v0d10v5
+switches MB, clamps MZ that hold the cross mirrors at VX), and falls once a capacitive sensor has
+seen the edge end, or as soon as a turn-off command arrives alone. The floating core is drawn in
+Magic from the kit's generators, and every bench simulates its extraction.
 
 ## Block diagram
 
@@ -25,14 +19,20 @@ docs/design-notes.md and docs/review.md give the reasons.
  control domain (VSS..VDD)                 |  floating domain (VX..VDDH), deep n-well at VDDH
                                            |
  IN ──> pulse_gen ── SET ──> M1A ── V2A ───┼──> P0A diode ─┬─ P1A ─[MBA, gate BLK]──> VOA (push up)
-        (starved delay,  RST ──> M1B ── V2B┼──> P0B diode  └─ P2A ─[MCA]─> NMOS mirror ─> VOB (pull down)
-         NOR interlock,        │           |    (side B the same, crossed)
+        (starved delay,  RST ──> M1B ── V2B┼──> P0B diode  └─ P2A ─[MCA]─> NMOS mirror ─> VOB (pull down,
+         NOR interlock,        │           |    (side B the same, crossed)                 MZA holds it off in BLK)
          power-up reset)       SA/SB       |    D1A/D1B: VX ─>|─ V2A/V2B      R1: V2A/V2B to VDDH
-                               │           |    blk_gen: BLK while V2A and V2B are both low
- IBIAS ──> bias_mirror ── 300 uA sinks     |    latch VOA/VOB (skewed: VOA comes up low)
-           └─ NSTV (starving bias)         |    decap 5.6 pF with a damped RC across VDDH-VX
+                               │           |    latch VOA/VOB (starved), XRA: power-up reset of VOA
+ IBIAS ──> bias_mirror ── 300 uA sinks     |    blk_gen: BLK from OUT; ends on the sensed end of the VX edge
+           └─ NSTV (starving bias)         |             (SENSE: 10 fF to VSS), on a lone RST, or at 6 ns;
+                                           |             power-up hold until the first OUT high
+                                           |    decap 5.6 pF with a damped RC across VDDH-VX
                                            |    out_buf: VOA ──> OUT ──> gate driver's first stage
 ```
+
+Drawn and extracted: hs_core (input pair, mirrors, blocking switches, clamps, latch), 84 um x 69 um
+of deep n-well (doc/hs_core_layout.png, written by `make picture`). The other blocks are schematics
+with estimated wire loads.
 
 | port | domain | meaning |
 |---|---|---|
@@ -44,65 +44,80 @@ docs/design-notes.md and docs/review.md give the reasons.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one whole
-`signoff run signoff/buck_hold.toml` on this machine (run on 2026-12-22; `make test` repeats it and
-writes the table to build/signoff/buck_hold/spec/table.md). Corners: tt (27 C, 1.8 V), slow_cold
-(ss, -40 C, 1.62 V, VIN 5.5 V), fast_hot (ff, 125 C, 1.98 V, VIN 5.5 V); the static row runs at
-125 C at each corner, and dvdt and startup also run 30 fixed-seed mismatch samples at tt.
+Figures from the whole `.ci/run` of 2026-12-23 on this machine (`make test`, which writes
+build/signoff/buck_hold/spec/table.md). The floating core is its drawn and extracted layout
+(capacitance only); the other blocks are schematics with estimated wire loads. Corners: tt (27 C,
+1.8 V, VIN 5.0 V), slow_cold (ss, -40 C, 1.62 V, VIN 5.5 V), fast_hot (ff, 125 C, 1.98 V, VIN 5.5 V);
+static runs at 125 C at each corner, and dvdt, blocking and startup run 30 fixed-seed mismatch
+samples at every corner.
 
-| row | limit | figure | worst at | source | status |
-|---|---|---|---|---|---|
-| function_tt: output edges missed or added | 0 | 0 | tt | schematic | met |
-| function: the same at every corner | 0 | 0 | all three | schematic | met |
-| delay: propagation delay, either edge | 3 ns | 1.51 ns | slow_cold | schematic | met |
-| dvdt: glitch toward the wrong rail, +50/-20 V/ns | 0.5 VDR | 0.013 VDR | tt, mismatch | schematic | met |
-| dvdt, held-input edges at tt (IN low / IN high) | 0.5 VDR | 0.0019 / 0.0125 VDR | tt | schematic | met |
-| stress: largest voltage across a 1.8 V device | 2.2 V | 2.16 V | fast_hot | schematic | met |
-| current: VDD plus VDDH, 10 MHz, 50% | 150 uA | 37.4 uA | tt | schematic | met |
-| static: VDDH current, input held, 125 C | 2 uA | 0.66 uA | fast_hot | schematic | met |
-| startup: OUT while the supplies ramp | 0.5 VDR | 0.077 VDR | tt, mismatch | schematic | met |
-| restart: OUT after VDD returns with the bootstrap charged | 0.5 VDR | 1.1e-7 VDR | fast_hot | schematic | met (own row) |
-| model: Verilog-A delay against the transistors | 15% | none | | | pending: no model yet |
-| dvdt_200 (stretch): glitch at +200 V/ns | 0.5 VDR | 0.023 VDR | slow_cold | schematic | met, gates nothing |
-| delay_2ns (stretch) | 2 ns | 1.51 ns | slow_cold | schematic | met, gates nothing |
+| row | limit | figure | worst at | status |
+|---|---|---|---|---|
+| function_tt, function: output edges missed or added | 0 | 0 | all three | met |
+| delay: propagation delay, either edge | 3 ns | 3.25 ns (tt 1.81, fast_hot 1.33) | slow_cold, fall after the 3 ns high | missed, pending |
+| deadtime (own row): turn-on with VX on the body diode | 3 ns | lost at -0.83 V (tt 1.41, fast_hot 1.11) | slow_cold | missed, pending |
+| dvdt: glitch toward the wrong rail, +50/-20 V/ns | 0.5 VDR | 0.105 VDR | slow_cold, sample 24 | met |
+| blocking (own row): BLK's margin round the converter's edge | at least 0.3 ns | 0.353 ns | fast_hot, sample 17 | met |
+| stress: largest voltage across a 1.8 V device | 2.2 V | 2.193 V (2.200 V at worst in mismatch, not judged) | fast_hot | met |
+| current: VDD plus VDDH, 10 MHz, 50% | 150 uA | 51.3 uA | tt | met |
+| static: VDDH current, input held, 125 C | 2 uA | 1.81 uA | fast_hot | met |
+| startup: OUT while the supplies ramp | 0.5 VDR | at most 0.026 VDR in the samples that ran | slow_cold | pending: two tt samples do not finish |
+| restart (own row): OUT after VDD returns, IBIAS slow or late | 0.5 VDR | 1.0 (tt 1.1e-7) | slow_cold, fast_hot | missed, pending |
+| model: Verilog-A delay against the transistors | 15% | none | | pending: no model yet |
+| dvdt_200 (stretch): glitch at +200 V/ns | 0.5 VDR | 0.113 VDR | slow_cold | met, gates nothing |
+| delay_2ns (stretch) | 2 ns | 3.25 ns | slow_cold | missed, gates nothing |
 
-The specification asks for delay, dvdt and stress on extracted transistors. Those figures are
-schematic ones until the core is drawn, and signoff/pending lists the layout. Rising delay with VX
-held at -0.7 V (dead time) is 1.18 ns at tt and 6.2 ns at slow_cold (delay bench in the same run,
-schematic); the slow_cold figure misses the plan's 3 ns target and is listed too.
+The drawn core: 7817 um2, DRC clean in the kit's KLayout deck and Magic, LVS match (`signoff run
+signoff/hs_core.toml` in the same run, with its own row, the SET or RST flip of hs_core alone,
+at most 1.36 ns at slow_cold against 1.5 ns). C_P1 on the extraction is 8.39 fF on V2A and 8.68 fF
+on V2B (`make cp1`). The latch droop printed beside the glitch is at most 0.29 VDR (fast_hot,
+sample 10). `make cp1-margin` (2026-12-23, tt, nominal) holds the glitch under 0.09 VDR up to 120 fF
+added on each drain and under 0.32 VDR at 240 fF, but stress passes 2.2 V between 60 fF and
+120 fF (2.07 V at 60 fF, 2.38 V at 120 fF), so the margin is about seven times the extracted C_P1,
+short of the ten that was aimed at.
+
+Departures from the reviewed plan, each with its reason in doc/design-notes.md and
+doc/design_review.rst: BLK is not a fixed window but rises from OUT and ends on a sensed edge end,
+a RST seen alone or a 6 ns limit; the power-up state comes from a hold latch in blk_gen and XRA,
+not from a skewed latch; C2 was removed; the decoupling and its damping form a block of their own.
 
 ## Using it
 
 Two commands, from the project's root:
 
-    make          # sets up the Python tools, runs the function and dvdt benches at tt, plots them in docs/
-    make test     # the measurement tests, then `signoff run` on every configuration in signoff/
+    make          # sets up the Python tools, runs the function and dvdt benches at tt, plots them in doc/
+    make test     # draws the core, runs the measurement tests, then `signoff run` on every configuration in signoff/
 
-The project needs ngspice, make, python3 and the kit at $PDK_ROOT (sky130A), and `signoff`, the
-machine's sign-off command, which judges every row. Its last line is the verdict, and only
+The project needs ngspice, Magic, make, python3 and the kit at $PDK_ROOT (sky130A), and `signoff`,
+the machine's sign-off command, which judges every row, draws nothing and runs DRC, LVS and the
+extraction of the drawn core. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 `.ci/run` installs the pinned Python packages (requirements.txt) in build/venv, runs `make test` and
 prints signoff/pending. A whole `.ci/run` from a clean clone, with an empty HOME, took 118 s on
 8 cores.
 
 While working on one bench: `signoff sim signoff/buck_hold.toml BENCH --corner tt`. The block
-benches in benches/blocks/ are plain ngspice decks; `make blocks` runs them at tt.
+benches in benches/blocks/ are plain ngspice decks; `make blocks` runs them at tt. Outside CI,
+`make cp1-margin` sweeps extra capacitance on the pair drains, `make crossings` runs the benches at
+the crossing corners (benches/crossings.toml), and `make cp1` and `make picture` print the
+extracted C_P1 and redraw doc/hs_core_layout.png.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a block, the top cell buck_hold.spice and the estimated wire loads |
-| benches/ | one deck a row, the shared board (benches/lib/rig.spice) and the block benches |
+| layout/ | hs_core.tcl, the Magic script that draws the floating core from the kit's generators |
+| benches/ | one deck a row, the shared board (benches/lib/rig.spice), the block benches and the crossings |
 | python/buckhold/ | raw-file reader, delay, edge, glitch and stress extraction, the benches' post script, plots |
-| tests/ | pytest cases for the measurement code; tests/cases/ holds the inputs they need |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| docs/ | design notes, the review table and the plots |
+| tests/ | pytest cases for the measurement code; tests/cases/ holds their inputs, tests/faults/ the planted faults |
+| signoff/ | the sign-off configurations (buck_hold, hs_core), the locked limits and the pending list |
+| doc/ | design notes, the review table (design_review.rst), the crossings and the plots |
 
 ## References
 
 - Y. Yang et al., "A Level Shifter With Almost Full Immunity to Positive dv/dt for Buck
   Converters", sections II (the conventional PTAC latch under dv/dt) and III (blocking the noise
-  current, the clamp diodes).
+  current, the clamp diodes) and IV (BLK's timing over corners).
 - B. Wicht, "Analog Building Blocks of DC-DC Converters", the parts "High-Side Gate Supply:
   Bootstrapping" and "Basic Level Shifter Configurations".

@@ -168,3 +168,17 @@ with capacitance only) or name a block bench.
 - **The fall after a 3 ns high takes 3.33 ns at slow_cold on the extracted core**: the RST arrives
   just before the converter's edge, the tail of the SET on V2A keeps the RST detector quiet, and BLK
   ends 1.1 ns after the edge. An lvt stretch device made it 3.41 ns and was taken back.
+- **A slowly rising IBIAS left OUT high after a restart** (restart bench, slow_cold, IBIAS over
+  100 us): the ratiometric bias-good detector releases the power-up RST at a few percent of IBIAS.
+  An absolute check (four bias units through 800 kOhm against a PMOS threshold, about 4 uA) passed
+  all twelve restart cases at the three corners, but with it the start-up bench crawled for more
+  than 30 minutes in mismatch samples on 1 ms and 2 us VDD ramps, at the moment the hold released
+  (a 0.82 ms point took over a minute against 2 s without it). It was taken out, and the restart
+  row with slow IBIAS stays open in signoff/pending. The check needs hysteresis before it returns.
+- **The start-up bench crawled after a reset between cases**: the rig's ring tank, excited by
+  nothing in that bench, started each later case from a state that slowed a 2 us case from seconds
+  to more than 30 minutes. The start-up and restart benches hold the tank at rest.
+- **Two start-up samples crawl** (tt, samples 7 and 19, CI run of 2026-12-23): once the power-up
+  hold releases during the 2 us VDD ramp with IBIAS present, ngspice takes minutes for what other
+  samples do in seconds; up to 1.1 us of that case runs in seconds. The cause was not found in the
+  time left.
