@@ -14,14 +14,12 @@ xdut in vdd vss ibias vddh vx out buck_hold
 
 * COMMAND
 * Edges at VX = 0 (20, 60 ns) and at VIN (140, 180 ns); rising edges in dead
-* time (270, 350 ns), each followed by a fall at VX = 0 (300, 380 ns); then
-* highs of 3 ns and 10 ns with the converter switching.
+* time (270, 350 ns), each followed by a fall at VX = 0 (300, 380 ns). The
+* short highs with the converter switching are the delay bench's.
 vcommand command 0 pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0
 + 140n 0 140.1n {vdd} 180n {vdd} 180.1n 0
 + 270n 0 270.1n {vdd} 300n {vdd} 300.1n 0
-+ 350n 0 350.1n {vdd} 380n {vdd} 380.1n 0
-+ 460n 0 460.1n {vdd} 463n {vdd} 463.1n 0
-+ 560n 0 560.1n {vdd} 570n {vdd} 570.1n 0)
++ 350n 0 350.1n {vdd} 380n {vdd} 380.1n 0)
 
 * SWITCHING NODE
 * VX moves at 0.2 V/ns between the static edges, too slow to count as an edge.
@@ -50,10 +48,10 @@ vforce pin_target 0 pwl(0 0 325n 0 327n -1 365n -1 367n 0)
 vforce_on force_on 0 pwl(0 0 322n 0 322.1n 1 368n 1 368.1n 0)
 sforce vx pin_target force_on 0 force_switch
 .model force_switch sw(vt=0.5 vh=0.1 ron=1m roff=1e12)
-vstandin standin_on 0 pwl(0 0 420n 0 420.1n 1)
+vstandin standin_on 0 0
 
 .save v(in) v(out) v(vx) v(vddh)
-.tran 10p 660n 0 50p
+.tran 10p 420n 0 50p
 
 .control
 set num_threads=1

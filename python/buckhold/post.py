@@ -58,7 +58,7 @@ def rig_check(vectors, vdr, vin, rise, fall, report):
     peak, low = float(np.max(vx)), float(np.min(vx))
     report("vx_peak_v", peak)
     report("vx_min_v", low)
-    # Overshoot is judged after the edges only: the delay bench holds the pin at -1.0 V in
+    # Overshoot is judged after the edges only: the deadtime bench holds the pin at -1.0 V in
     # dead time on purpose, which is past 30% of a VIN of 3.0 V.
     ringing = np.zeros_like(time, dtype=bool)
     for start, stop, _ in found:
