@@ -178,7 +178,34 @@ with capacitance only) or name a block bench.
 - **The start-up bench crawled after a reset between cases**: the rig's ring tank, excited by
   nothing in that bench, started each later case from a state that slowed a 2 us case from seconds
   to more than 30 minutes. The start-up and restart benches hold the tank at rest.
-- **Two start-up samples crawl** (tt, samples 7 and 19, CI run of 2026-12-23): once the power-up
-  hold releases during the 2 us VDD ramp with IBIAS present, ngspice takes minutes for what other
-  samples do in seconds; up to 1.1 us of that case runs in seconds. The cause was not found in the
-  time left.
+- **Two start-up samples crawled** (tt, samples 7 and 19, CI run of 2026-12-23): in the 2 us VDD ramp
+  with IBIAS present, the bias-good detector releases the power-up hold at 1.71 us while VDDH still
+  sits at VX. The falling power-up RST kicks V2B and SB about 80 mV below ground through M1B's
+  overlap, and the undamped trapezoidal rule rang on those floating nodes: 0.5 ns of that case took
+  more than three minutes (plain ngspice on the CI run's deck of sample 7, cut to that case). With
+  `xmu=0.4` the whole deck of either sample runs in 36 s and gives 0.020, and gear integration gives
+  the same case in 4 s. The start-up bench now damps the trapezoidal rule.
+
+## Dead time on the drawn core (third round)
+
+Figures from `signoff sim signoff/buck_hold.toml deadtime --corner slow_cold --samples 0` on
+2026-12-23, extracted unless marked schematic, and from plain ngspice on copies of that run's deck
+with the extracted hs_core edited (what-ifs, not drawings).
+
+- **The turn-on at VX -0.83 V is lost at slow_cold on the extracted core** (schematic 2.97 ns at that
+  pin voltage; the 2.69 ns of R15 was at -0.81 V). Each copy gives about 18 uA at V_SG 0.76 V, and
+  that current must carry charge through two threshold crossings on the pull path (the thick
+  cascode, then the NMOS mirror at about 0.85 V) into 13-21 fF of wire on each of VOA/VOB, PU, CR and
+  NG, while the latch takes 10-12 uA through TAIL and PUB's charge flows into the falling VOB
+  through MBB. The SET lasts 2.38 ns and the latch must flip within it. The copies cannot grow,
+  since their leakage sets the static current at fast_hot (1.81 of 2 uA). Three attempts on the
+  drawn core, none kept:
+  - metal 2 at 1.0 um pitch instead of 0.6 um: still lost, since the wire capacitance is area and
+    fringe, not coupling between tracks (VOA 21.9 fF);
+  - the four mirror NMOS as nfet_01v8_lvt: still lost extracted, 2.90 ns on the schematic, static
+    1.91 uA at fast_hot;
+  - what-ifs on the extracted netlist: every wire capacitance removed gives 3.04 ns, the wire on PU,
+    CR, NG and VO removed with the lvt mirror 3.00 ns, copies at l 0.5 3.23 ns (static 5.88 uA),
+    a 2.76 ns SET still lost. MB/MC width, latch and starve lengths and a bleed on NG gave nothing.
+  No drawing of this sizing can reach 3 ns, so the row stays open: it needs a pull path with one
+  threshold, a longer pulse at dead time, or a copy whose V_SG is not capped by VDDH - VSS.
