@@ -13,6 +13,11 @@ XSP EDGE SENSE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 
 XSN EDGE VDDH VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-down, sets the stretch
 XEBN EDGEB EDGE VX VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast on a new edge
 XEBP EDGEB EDGE VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ hvt for leakage
+* A second, lightly loaded inverter with a high threshold tells the DONE gate that the
+* edge is over as soon as EDGE starts to fall. EDGEB itself stays slow, since it also
+* blanks the held edges.
+XEDN EDGEDONE EDGE VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, high threshold
+XEDP EDGEDONE EDGE VDDH VDDH sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on whenever the input is held, so standard Vt
 
 * EDGE SEEN
 * A NOR latch, set by an edge while OUT is high and cleared by OUT low.
@@ -28,11 +33,18 @@ XSBP1 SEENBMID EDGE VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 
 XSBP2 SEENB SEEN SEENBMID VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-up, series
 
 * EDGE DONE
-XDNN1 ENDB SEEN DONEMID VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND, series
-XDNN2 DONEMID EDGEB VX VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND, series
-XDNC VDDH DONEMID VDDH VDDH sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate as an 8 fF cap, inverted near VX; holds DONEMID when EDGEB falls with SEEN low
-XDNP1 ENDB SEEN VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-up
-XDNP2 ENDB EDGEB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-up
+* SEEN reaches the DONE gate two inverters late. When the edge is short (fast, hot) SEEN
+* is the last input and the delay keeps BLK past the edge; when the edge is stretched
+* (slow, cold) EDGEDONE comes later still and the delay is hidden.
+XSDN1 SEENX SEEN VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, delay only
+XSDP1 SEENX SEEN VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, hvt for leakage
+XSDN2 SEENLATE SEENX VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, delay only
+XSDP2 SEENLATE SEENX VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, hvt for leakage
+XDNN1 ENDB SEENLATE DONEMID VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND, series
+XDNN2 DONEMID EDGEDONE VX VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND, series
+XDNC VDDH DONEMID VDDH VDDH sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate as an 8 fF cap, inverted near VX; holds DONEMID when EDGEDONE falls with SEEN low
+XDNP1 ENDB SEENLATE VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-up
+XDNP2 ENDB EDGEDONE VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND pull-up
 
 * RST DURING BLK
 * A RST pulls V2B down alone, a VX edge pulls V2A and V2B together. RSTSEEN rises only when
@@ -76,12 +88,14 @@ XBN2 BLKN1 ENDB BLKN2 VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XBN3 BLKN2 TIMEB BLKN3 VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND4, four in series
 XBN4 BLKN3 RSTB VX VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND4, four in series
 XBP1 BLKB OUT VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND4 pull-up
-XBP2 BLKB ENDB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND4 pull-up
+XBP2 BLKB ENDB VDDH VDDH sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends BLK after the edge; off only while BLKB is high, so standard Vt
 XBP3 BLKB TIMEB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND4 pull-up
 XBP4 BLKB RSTB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND4 pull-up
 * BLK = not (BLKB and EDGEB): a sensed positive edge blanks the copies while IN is held, too.
-XBDN1 BLK BLKB BLKDN VX sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds BLK at VX while the MB gates couple on VX edges
-XBDN2 BLKDN EDGEB VX VX sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in series with XBDN1
+* A faster fall of BLK kicks the low latch node below VX through the MB gates while VDR
+* still rings after the edge (stress at fast_hot), so the pull-down is kept at w 2.
+XBDN1 BLK BLKB BLKDN VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds BLK at VX while the MB gates couple on VX edges
+XBDN2 BLKDN EDGEB VX VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in series with XBDN1
 XBDP1 BLK BLKB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four blocking gates in about 50 ps
 XBDP2 BLK EDGEB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four blocking gates in about 50 ps, on a sensed edge
 
