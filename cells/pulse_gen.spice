@@ -39,9 +39,54 @@ XGOODLEAK BIASLOW NSTV VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.1
 XGOODPAIR BIASLOW VDD GOODFOOT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ near pair density at two units; at l 3.5 it never released at ss, 125 C, VDD 1.62
 XGOODSINKA GOODFOOT NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, narrow devices only
 XGOODSINKB GOODFOOT NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, narrow devices only
-* BIASLOW only falls to the replica pair's source, about 0.5 V, so its inverter has a thick NMOS.
-XGOODN HOLDB BIASLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ threshold near 1 V
-XGOODP HOLDB BIASLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, small crowbar on a slow input
+
+* ABSOLUTE BIAS CHECK
+* The replica is ratiometric, so on a slow IBIAS it lets go at a few percent of the full
+* current, and its one RST is too weak to flip the latch. The hold also waits until four
+* units drop one PMOS threshold across 700 kOhm, about 4.3 uA of IBIAS at tt.
+* The check's gates load NSTV by about 90 fF, which changed Tp and slowed the fall after a
+* 3 ns high by 13 ps; a filter keeps them off it.
+XABSFILTER NSTV ABSBIAS VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm, about 9 ns with the gates
+XABSSINKA ABSDROP ABSBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+XABSSINKB ABSDROP ABSBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+XABSSINKC ABSDROP ABSBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+XABSSINKD ABSDROP ABSBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
+XABSRESA VDD ABSRESB VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm, shorted until good
+XABSRESB ABSRESB ABSRESC VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
+XABSRESC ABSRESC ABSRESD VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
+XABSRESD ABSRESD ABSRESE VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
+XABSRESE ABSRESE ABSRESF VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
+XABSRESF ABSRESF ABSRESG VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
+XABSRESG ABSRESG ABSRESH VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
+XABSRESH ABSRESH ABSDROP VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
+XABSSENSE ABSGOOD ABSDROP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold of the check
+XABSPULL ABSGOOD ABSBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half a unit
+* Without hysteresis this crossing made the start-up bench crawl in mismatch samples. Until
+* the check passes, a switch shorts one eighth of the string, so a pass adds
+* 100 kOhm of drop and snaps; the hold returns below about 3.8 uA.
+XABSHYST ABSRESB ABSGOOD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a few kOhm on, against 100 kOhm
+* Without bias ABSGOOD has no pull-down but leakage, so the replica's verdict clears it.
+XABSCLEAR ABSGOOD BIASLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ threshold near 1 V, as XGOODN
+XABSBADN ABSBAD ABSGOOD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, small crowbar on a slow input
+XABSBADP ABSBAD ABSGOOD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, small crowbar on a slow input
+
+* HOLD
+* BIASGOOD = NOR(BIASLOW, ABSBAD). BIASLOW only falls to the replica pair's source, about 0.5 V,
+* so its NMOS is thick.
+XGOODN BIASGOOD BIASLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ threshold near 1 V
+XABSN BIASGOOD ABSBAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR pull-down
+XABSP HOLDTOP ABSBAD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, twice as wide
+XGOODP BIASGOOD BIASLOW HOLDTOP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, twice as wide
+* The replica's verdict also crosses slowly, and the start-up bench crawled at that release on
+* a 2 us VDD ramp, so the hold comes from a Schmitt trigger.
+XSCHMITTPA SCHMITTP BIASGOOD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ Schmitt stack
+XSCHMITTPB POWERHOLD BIASGOOD SCHMITTP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ Schmitt stack
+XSCHMITTPF VSS POWERHOLD SCHMITTP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback, sets the lower threshold
+XSCHMITTNA SCHMITTN BIASGOOD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Schmitt stack
+XSCHMITTNB POWERHOLD BIASGOOD SCHMITTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ Schmitt stack
+XSCHMITTNF VDD POWERHOLD SCHMITTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback, sets the upper threshold
+XHOLDBN HOLDB POWERHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XHOLDBP HOLDB POWERHOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS
 * A low VDD raises NSTV and the starving current with it, so the hold also opens the delay's foot.
 XHOLDCAP HOLDB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 8 fF, keeps RSTEN's drain from kicking HOLDB above VDD
 XHOLD RSTSLOW HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only fights leakage
@@ -71,7 +116,10 @@ XSETD2P SET SETDRIVE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 
 * RST DRIVER
 XRSTD1N RSTDRIVE RSTGATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper of three
 XRSTD1P RSTDRIVE RSTGATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper of three
-XRSTD2N RST RSTDRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 30 fF pair gate in about 50 ps
+* The power-up RST can end while VDDH is still at VX, and a fast fall kicked V2B below VX
+* through M1B's overlap and stopped the start-up bench on a too small time step. A weaker
+* pull-down ends RST in about 90 ps; only its rise sets the delay.
+XRSTD2N RST RSTDRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow fall, see above
 XRSTD2P RST RSTDRIVE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 30 fF pair gate in about 50 ps
 
 .ends pulse_gen

@@ -34,15 +34,20 @@ BOVERLAP overlap 0 V=min(v(set), v(rst)) > {vdd/2} ? 1 : 0
 
 * POWER-UP
 * IN held low. VDD ramps in 100 ns and in 1 ms with the reference present, and in 100 ns with the
-* reference arriving 1 us later or rising over 1 ms from 1 us.
+* reference arriving 1 us later or rising over 1 ms from 1 us, and in 100 ns with the reference
+* falling from 10 uA to zero over 1 ms from 10 us.
 VFAST vfast 0 PWL(0 0 100n 0 200n {vdd})
 VSLOW vslow 0 PWL(0 0 100n 0 1.0001m {vdd})
 VLATE vlate 0 PWL(0 0 100n 0 200n {vdd})
 VLATEON lateon 0 PWL(0 0 1.2u 0 1.21u 1)
 VRAMP vramp 0 PWL(0 0 100n 0 200n {vdd})
 VRAMPON rampon 0 PWL(0 0 1u 0 1.001m 1)
+VDROOP vdroop 0 PWL(0 0 100n 0 200n {vdd})
+VDROOPON droopon 0 PWL(0 0 1u 0 2u 1 10u 1 1.01m 0)
 VRAMPA rampda 0 5
 VRAMPB rampdb 0 5
+VDROOPA droopda 0 5
+VDROOPB droopdb 0 5
 VFASTA fastda 0 5
 VFASTB fastdb 0 5
 VSLOWA slowda 0 5
@@ -53,6 +58,7 @@ XFAST vfast fastin fastset fastrst fastda fastdb enable vfast vfast vfast rig
 XSLOW vslow slowin slowset slowrst slowda slowdb enable vslow vslow vslow rig
 XLATE vlate latein lateset laterst lateda latedb lateon vlate vlate vlate rig
 XRAMP vramp rampin rampset ramprst rampda rampdb rampon vramp vramp vramp rig
+XDROOP vdroop droopin droopset drooprst droopda droopdb droopon vdroop vdroop vdroop rig
 BFASTRST fastrsthigh 0 V=v(fastrst) > {vdd/2} ? 1 : 0
 BSLOWRST slowrsthigh 0 V=v(slowrst) > {vdd/2} ? 1 : 0
 BLATERST latersthigh 0 V=v(laterst) > {vdd/2} ? 1 : 0
@@ -64,7 +70,7 @@ BSLOWSET slowsetison 0 V=-i(vslowa) > 150u ? 1 : 0
 BLATESET latesetison 0 V=-i(vlatea) > 150u ? 1 : 0
 
 .save vsupply in set rst overlap i(vpulse) fastrst slowrst laterst fastrsthigh slowrsthigh latersthigh
-+ fastison slowison lateison fastsetison slowsetison latesetison i(vlateb) ramprst
++ fastison slowison lateison fastsetison slowsetison latesetison i(vlateb) ramprst drooprst
 
 .control
 set num_threads=1
@@ -86,6 +92,9 @@ meas tran tp_rst_1ns trig v(rst) val=$&half rise=3 targ v(rst) val=$&half fall=3
 meas tran tp_set_after_1ns trig v(set) val=$&half rise=4 targ v(set) val=$&half fall=4
 meas tran tp_rst_after_10ns trig v(rst) val=$&half rise=4 targ v(rst) val=$&half fall=4
 meas tran overlap integ v(overlap) from=0 to=160n
+let rst_upper = 0.8*v(vsupply)[0]
+let rst_lower = 0.2*v(vsupply)[0]
+meas tran rst_fall trig v(rst) val=$&rst_upper fall=1 targ v(rst) val=$&rst_lower fall=1
 meas tran ivdd_low avg i(vpulse) from=60n to=80n
 meas tran ivdd_high avg i(vpulse) from=130n to=150n
 let t_in_set_ns = t_in_set*1e9
@@ -99,11 +108,12 @@ let tp_rst_1ns_low_ns = tp_rst_1ns*1e9
 let tp_set_after_1ns_low_ns = tp_set_after_1ns*1e9
 let tp_rst_after_10ns_high_ns = tp_rst_after_10ns*1e9
 let overlap_ns = overlap*1e9
+let rst_fall_ns = rst_fall*1e9
 let ivdd_static_in_low_ua = -ivdd_low*1e6
 let ivdd_static_in_high_ua = -ivdd_high*1e6
 print t_in_set_ns t_in_rst_ns tp_set_ns tp_rst_ns
 print tp_set_3ns_high_ns tp_rst_3ns_low_ns tp_set_1ns_high_ns tp_rst_1ns_low_ns
-print tp_set_after_1ns_low_ns tp_rst_after_10ns_high_ns overlap_ns
+print tp_set_after_1ns_low_ns tp_rst_after_10ns_high_ns overlap_ns rst_fall_ns
 print ivdd_static_in_low_ua ivdd_static_in_high_ua
 
 * POWER-UP RESET
@@ -139,5 +149,11 @@ let half = v(vsupply)[0]/2
 meas tran ramp_release when v(ramprst)=$&half fall=1
 let rst_release_ibias_ua = (ramp_release - 1e-6)/1e-3*10
 print rst_release_ibias_ua
+
+* HOLD AGAIN ON A FALLING REFERENCE
+* The hold comes back below the release level by the check's hysteresis.
+meas tran droop_hold when v(drooprst)=$&half rise=1 td=20u
+let rst_hold_again_ibias_ua = (1 - (droop_hold - 10e-6)/1e-3)*10
+print rst_hold_again_ibias_ua
 .endc
 .end
