@@ -178,15 +178,10 @@ with capacitance only) or name a block bench.
 - **The start-up bench crawled after a reset between cases**: the rig's ring tank, excited by
   nothing in that bench, started each later case from a state that slowed a 2 us case from seconds
   to more than 30 minutes. The start-up and restart benches hold the tank at rest.
-- **Two start-up samples crawled** (tt, samples 7 and 19, CI run of 2026-12-23): in the 2 us VDD ramp
-  with IBIAS present, the bias-good detector releases the power-up hold at 1.71 us while VDDH still
-  sits at VX. The falling power-up RST kicks V2B and SB about 80 mV below ground through M1B's
-  overlap, and the undamped trapezoidal rule rang on those floating nodes: 0.5 ns of that case took
-  more than three minutes (plain ngspice on the CI run's deck of sample 7, cut to that case). With
-  `xmu=0.4` the whole deck of either sample runs in 36 s and gives 0.020, and gear integration gives
-  the same case in 4 s. The start-up bench now damps the trapezoidal rule.
+- **Two start-up samples crawled** (tt, samples 7 and 19, CI run of 2026-12-23). See the third
+  round below.
 
-## Dead time on the drawn core (third round)
+## Third round: the drawn core at slow_cold, restart and the start-up crawl
 
 Figures from `signoff sim signoff/buck_hold.toml deadtime --corner slow_cold --samples 0` on
 2026-12-23, extracted unless marked schematic, and from plain ngspice on copies of that run's deck
@@ -209,3 +204,45 @@ with the extracted hs_core edited (what-ifs, not drawings).
     a 2.76 ns SET still lost. MB/MC width, latch and starve lengths and a bleed on NG gave nothing.
   No drawing of this sizing can reach 3 ns, so the row stays open: it needs a pull path with one
   threshold, a longer pulse at dead time, or a copy whose V_SG is not capped by VDDH - VSS.
+- **The fall after a 3 ns high took 3.25 ns at slow_cold on the extracted core** (delay bench). BLK
+  ended about 1.1 ns after the edge, spent in the EDGE stretch (0.22 ns), the hvt EDGEB inverter
+  driving the BLK stage (0.33 ns), the DONE gate (0.11 ns), the hvt w 1 BLKB pull-up (0.30 ns) and
+  the BLK stage (0.13 ns). Attempts: an lvt stretch device, 3.41 ns; thick RST-detector cascodes
+  at w 8, 3.16 ns. Kept: a lightly loaded inverter (XEDN/XEDP) feeds the DONE gate while EDGEB
+  still blanks the held edges, the BLKB pull-up is a w 2 standard-Vt device (off only while BLKB is
+  high, so no static cost), SEEN reaches the DONE gate through two inverters so that BLK's end at
+  fast_hot does not move, and the BLK pull-downs are w 2. Delay 2.92 ns at slow_cold, 1.71 ns at tt,
+  1.32 ns at fast_hot; BLK margin 0.67, 0.44 and 0.37 ns.
+- **The RST detector fires about 0.75 ns after the edge at slow_cold**: its thick cascodes (gate at
+  VX) need about 1.3 V of V_SG at ss and -40 C, which caps the B copy near 25-35 uA against the SET
+  tail. Wider cascodes and mirror ratios of 1.0 and 1.25 gave 3.05-3.16 ns. It is off the critical
+  path now.
+- **Ending BLK sooner raised the stress at fast_hot**: a faster BLK fall kicks VOB about 0.25 V below
+  VX through the MB gates while VDR still rings (about 0.45 mV of stress for every ps earlier; a
+  lone standard-Vt BLKB pull-up gave 2.246 V and a margin of 0.291 ns). The SEEN delay and the
+  narrower BLK pull-downs brought it back to 2.193 V. A standard-Vt EDGEB inverter lost the small
+  BLK bump on held edges (2.2006 V) and was not kept.
+- **EDGE's swing at fast_hot is thin**: in one of 30 mismatch samples at fast_hot (dvdt, sample 15,
+  after the change above) EDGE peaked at 1.01 V of 2.06 V, SEEN never set and BLK ended by its
+  timer; the BLK margin there still held, and the stress of that sample was 2.227 V, where the
+  stress row is judged on the nominal run. The new inverter lowered EDGE's nominal peak from 1.16 V
+  to 1.06 V. Open in signoff/pending as edge-sense-swing.
+- **A slowly rising IBIAS left OUT high after a restart.** The absolute check is back (four bias
+  units through eight 100 kOhm sections against a PMOS threshold), now with hysteresis: a PMOS
+  shorts one section until the check passes, so it releases at 4.28 uA and holds again below
+  3.76 uA (pulse_gen_tb, tt). BIASGOOD (the ratiometric and absolute checks together) drives the
+  hold through a Schmitt trigger, so the release snaps. Restart out_end_frac 1.7e-8, 3.3e-9 and
+  1.1e-7 at slow_cold, tt and fast_hot. The check's gates hang off NSTV through 100 kOhm, since
+  their load made the fall after a 3 ns high 13 ps slower.
+- **The start-up bench crawled at the power-up RST's end** (tt, samples 7 and 19, and the nominal tt
+  run once the check came back). With VDDH still at VX, the falling RST kicks V2B about 0.1 V
+  below VX through M1B's overlap. That forward-biases the pw2nd clamp diode D1B just past
+  fc·php = 0.1 V, where the kit's diode model changes its sidewall charge expression, and there
+  ngspice took femtosecond steps: removing the two clamp diodes from a copy of the deck ran the same
+  case in 2 s (plain ngspice on the deck of sample 25). A ramp across the diode alone shows its
+  current ringing just past 0.1 V under the trapezoidal rule. Damping the trapezoidal rule (xmu 0.4
+  or 0.2) and gear integration each moved the crawl to other samples (tt, 30 samples each); chgtol
+  1e-13 ran all 30 tt samples, but it loosens the charge control of every node and was not kept. The
+  RST's last pull-down is now w 1 instead of w 3, so its fall is slower and the kick smaller; only the
+  RST's rise sets the pulse timing.
+
