@@ -102,7 +102,8 @@ drawn hs_core from ``signoff extract`` (capacitance only) with the other blocks 
        the last stop
      - own row blocking (dvdt.blk_margin_ns at least 0.3 ns, 30 samples at every corner) and
        dvdt.latch_droop_frac printed beside the glitch (CI run); RST alone during BLK: hs_core_tb,
-       tt, flips 1.6 ns after the RST starts
+       tt, flips 1.6 ns after the RST starts; the 3 ns high whose RST meets the edge: delay row,
+       2.92 ns at slow_cold on the extracted core once BLK ends sooner after the edge
    * - R12
      - holding shown only at the schematic's C_P1; stress reached 2.51 V with 120 fF more
      - medium
@@ -116,22 +117,30 @@ drawn hs_core from ``signoff extract`` (capacitance only) with the other blocks 
    * - R14
      - slowly rising IBIAS at restart left OUT high at slow_cold
      - high
-     - open: an absolute check in pulse_gen's power-up hold (about 4 uA of IBIAS, against a kit
-       resistor) passed every restart case at the three corners, but on slow VDD ramps its release
-       made the start-up bench crawl past 30 minutes, so it was taken out again
-     - restart row, now with VDD ramps of 100 ns, 2 us and 1 ms and IBIAS over 1 us, 100 us, 1 ms
-       and 20 us late: missed at slow_cold (out_end_frac 1), in signoff/pending
+     - pulse_gen's power-up hold also waits for an absolute bias check (four bias units through
+       800 kOhm against a PMOS threshold) with hysteresis, releasing at 4.28 uA and holding again
+       below 3.76 uA, and a Schmitt trigger drives the hold, so the release snaps; the first attempt
+       without hysteresis made the start-up bench crawl and was taken out
+     - restart row, with VDD ramps of 100 ns, 2 us and 1 ms and IBIAS over 1 us, 100 us, 1 ms and
+       20 us late: out_end_frac 1.7e-8 (slow_cold), 3.3e-9 (tt), 1.1e-7 (fast_hot), nominal; the
+       startup row's 30 samples at every corner
    * - R15
      - dead-time turn-on 6.2 ns at slow_cold, and the figure dropped those edges
      - high
      - P0 narrowed to 5 um, copies 30 um, R1 30 kOhm (attempts: copies 20 um, 10.3 ns; P0 5 um
        with R1 40 kOhm and copies 20 um, 3.20 ns; the kept sizing, 2.69 ns; P0 4 um, 2.58 ns but a
-       slower fall after a 3 ns high), all at VX -0.81 V, slow_cold, schematic
-     - own row deadtime on its own bench; a missing edge fails the bench. Extracted: lost at
-       slow_cold (pending); -1.0 V printed as deadtime_1v0_lost
+       slower fall after a 3 ns high), all at VX -0.81 V, slow_cold, schematic. On the extracted
+       core the turn-on at -0.83 V is lost; three attempts there (wider metal pitch, lvt mirror,
+       what-ifs with the wire removed, best 3.00 ns) show no drawing of this sizing reaches 3 ns,
+       so the row is out of reach without a new pull path or pulse (design notes)
+     - own row deadtime on its own bench, with its three records as out_of_reach; a missing edge
+       fails the bench. Extracted: lost at slow_cold (pending); -1.0 V printed as
+       deadtime_1v0_lost
    * - R16
      - start-up failed in 12 of 30 samples at fast_hot; the lock ran samples at tt alone
      - high
      - lock copied (30 samples at every corner); power-up hold and XRA cut the copies' leakage
-       out of the decision; latch halves equal
-     - startup row, 30 samples at every corner (CI run)
+       out of the decision; latch halves equal. The power-up RST's pull-down is weaker, so that its
+       fall no longer drives V2B past the clamp diode's model knee, where ngspice crawled
+     - startup row, 30 samples at every corner: 0.0177-0.0212 (tt), 0.0233-0.0266 (slow_cold),
+       0.0120-0.0172 (fast_hot), runs of 2026-12-23 on the merged design
