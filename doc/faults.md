@@ -1,0 +1,42 @@
+# Planted faults
+
+Two circuit faults are listed as [[fault]] in signoff/buck_hold.toml, beside the layout fault of
+signoff/hs_core.toml (tests/faults/pair_drain_swapped.patch, caught by LVS). Each patch is applied
+by signoff to a copy of the project. Figures are from nominal runs (`--samples 0`) of 2026-12-23,
+with the extracted hs_core and the other blocks as schematics: `signoff sim
+signoff/buck_hold.toml BENCH --corner C --samples 0`, on the project and on a patched copy.
+
+## buffer_pull_down_long
+
+The slip: Xna2 in out_buf, the NMOS that pulls OUT down, is drawn at l 1.5 instead of l 0.15, a
+length off by a decade. OUT falls about ten times slower, and the longer gate also slows the first
+stage. The buffer delay, one of the figures that the behavioural model is fitted to, moves from
+150 to 267 ps rising and from 150 to 453 ps falling (out_buf_tb, tt, plain ngspice).
+
+The delay row catches it: delay.tpd_ns is 3.50 ns at slow_cold against the limit of 3.0 ns
+(fall 3.50, rise 2.10 ns), where the project gives 2.93 ns (fall 2.93, rise 1.90 ns). At tt it
+is 2.20 against 1.71 ns, at fast_hot 1.81 against 1.33 ns. `signoff run signoff/buck_hold.toml
+--only faults` gives the same 3.4965 ns at slow_cold for the patched copy
+(build/signoff/buck_hold/faults/buffer_pull_down_long/run).
+
+## timer_reset_gate_swapped
+
+The slip: XTRS in blk_gen, which empties the BLK timer while OUT is low, has OUT on its gate
+instead of OUTB, one net name. While OUT is high it shorts TIMER to VX against the 40 kOhm
+resistor from OUT, a static path from VDDH.
+
+The static row catches it at every corner: static.ivddh_ua at 125 C is 38.1 uA at tt, 30.3 uA at
+slow_cold and 48.6 uA at fast_hot against the limit of 2 uA, where the project gives 0.34, 0.065
+and 1.81 uA. The excess flows only with IN high, in both VX states. `signoff run
+signoff/buck_hold.toml --only faults` gives the same 48.585 uA at fast_hot
+(build/signoff/buck_hold/faults/timer_reset_gate_swapped/run).
+
+## Candidates not kept
+
+- The SET-side sink of bias_mirror at w 5 instead of w 50 cuts Isig tenfold, but then no SET
+  flips the latch: the delay bench finds no OUT edge at all at tt and gives no value, which is
+  no catch.
+- The SENSE clamp diode in blk_gen drawn the wrong way round stops ngspice in the static bench
+  (time step too small as VX rises, tt), so that row gives no value either.
+- The BLK pull-up XBDP1 drawn as a standard-Vt PMOS adds only 0.6 uA at fast_hot (static 2.41 uA)
+  and 0.06 uA at tt: caught, by a thin margin.
