@@ -4,7 +4,7 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/buck_hold.sim
 
-.PHONY: all test pytest signoff sims plots blocks layout picture cp1 cp1-margin clean
+.PHONY: all test pytest signoff sims plots blocks layout picture cp1 cp1-margin model clean
 
 # MAIN JOB
 all: plots
@@ -18,7 +18,7 @@ plots: sims
 		$(SIM).function/spec/function/tt/function.raw $(SIM).dvdt/spec/dvdt/tt/dvdt.raw doc
 
 # TESTS AND SIGN-OFF
-test: layout pytest signoff
+test: layout model pytest signoff
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -37,6 +37,14 @@ build/layout/hs_core.mag: layout/hs_core.tcl
 	@! grep CLASH build/layout.log
 	@test -f $@ || { grep -i error build/layout.log; exit 1; }
 	@tail -1 build/layout.log
+
+# MODEL
+# the Verilog-A model, compiled by OpenVAF; the model bench fits and runs it
+model: build/model/buck_hold.osdi
+
+build/model/buck_hold.osdi: model/buck_hold.va
+	mkdir -p build/model
+	openvaf model/buck_hold.va -o $@
 
 # C_P1 and the picture, from the extraction
 # doc/hs_core_layout.png is generated: make picture
