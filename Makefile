@@ -46,6 +46,26 @@ build/model/buck_hold.osdi: model/buck_hold.va
 	mkdir -p build/model
 	openvaf model/buck_hold.va -o $@
 
+# MODEL SWEEPS
+# outside CI: the model fitted at each corner by its bench, then swept in VX slew and in duty
+MODEL_CORNERS := tt slow_cold fast_hot
+.PHONY: model-dvdt model-duty
+build/model-fit/%.txt: build/layout/hs_core.mag build/model/buck_hold.osdi \
+		$(wildcard benches/model/*.spice) python/buckhold/model_fit.py
+	mkdir -p build/model-fit
+	signoff sim signoff/buck_hold.toml model --corner $* --samples 0 --out build/model-fit/$* > $@.part
+	mv $@.part $@
+
+model-dvdt model-duty: model-%: $(PYTHON) $(MODEL_CORNERS:%=build/model-fit/%.txt)
+	status=0; \
+	for corner in $(MODEL_CORNERS); do \
+		echo "== $$corner"; \
+		PYTHONPATH=python $(PYTHON) -m buckhold.model_sweep $* \
+			--fit build/model-fit/$$corner/spec/model/$$corner --work build/model-$*/$$corner \
+			|| { status=1; echo "== $$corner exited non-zero"; }; \
+	done > build/model-$*.txt 2>&1; \
+	cat build/model-$*.txt; exit $$status
+
 # C_P1 and the picture, from the extraction
 # doc/hs_core_layout.png is generated: make picture
 cp1: layout

@@ -152,3 +152,27 @@ def test_lenient_pairing_marks_the_missing_edge(time):
     pairs = measure.delays(measure.edges(time, vin, 0.9), measure.edges(time, flat, 0.9),
                            time[-1], strict=False)
     assert [p[2] for p in pairs] == [None, None]
+
+
+# LOST AND EXTRA EDGES
+def test_mismatch_splits_lost_and_extra():
+    expected = [(10 * NS, 1), (20 * NS, -1), (30 * NS, 1), (40 * NS, -1)]
+    assert measure.edge_mismatch(expected, [(11 * NS, 1), (21 * NS, -1)]) == (2, 0)
+    assert measure.edge_mismatch(expected[:2], [(11 * NS, 1), (21 * NS, -1), (25 * NS, 1),
+                                                (26 * NS, -1)]) == (0, 2)
+
+
+@pytest.mark.parametrize("expected, actual, counts", [
+    ([(10 * NS, 1), (20 * NS, -1)], [(11 * NS, 1)], (1, 0)),
+    ([(10 * NS, 1), (20 * NS, -1)], [(21 * NS, -1)], (1, 0)),
+    ([(10 * NS, 1)], [(11 * NS, -1), (12 * NS, 1)], (0, 1)),
+])
+def test_mismatch_either_edge_lost_or_extra(expected, actual, counts):
+    assert measure.edge_mismatch(expected, actual) == counts
+    assert measure.edge_errors(expected, actual) == sum(counts)
+
+
+@pytest.mark.parametrize("actual", [[(11 * NS, 0)], [(float("nan"), 1)], [(11 * NS,)]])
+def test_mismatch_garbled_edge_fails(actual):
+    with pytest.raises(measure.MeasureError):
+        measure.edge_mismatch([(10 * NS, 1)], actual)

@@ -121,6 +121,15 @@ def edge_errors(expected, actual, window=5e-9):
     An actual edge matches an expected one of the same sense that lies at or
     before it by at most window. A dropped or truncated pulse counts 2.
     """
+    return sum(edge_mismatch(expected, actual, window))
+
+
+def edge_mismatch(expected, actual, window=5e-9):
+    """(expected edges lost, actual edges extra), matched as in edge_errors."""
+    for edge_list in (expected, actual):
+        for edge in edge_list:
+            if len(edge) != 2 or edge[1] not in (1, -1) or not np.isfinite(edge[0]):
+                raise MeasureError(f"not an edge: {edge!r}")
     used = [False] * len(actual)
     missed = 0
     for time, sense in expected:
@@ -133,7 +142,7 @@ def edge_errors(expected, actual, window=5e-9):
             missed += 1
         else:
             used[match] = True
-    return missed + used.count(False)
+    return missed, used.count(False)
 
 
 # SWITCHING NODE

@@ -14,7 +14,6 @@ import shutil
 import subprocess
 import sys
 
-import numpy as np
 from scipy.optimize import brentq
 
 from . import measure, post, rawfile

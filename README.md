@@ -63,7 +63,7 @@ samples at every corner.
 | static: VDDH current, input held, 125 C | 2 uA | 1.81 uA | fast_hot | met |
 | startup: OUT while the supplies ramp | 0.5 VDR | at most 0.026 VDR in the samples that ran | slow_cold | pending: two tt samples do not finish |
 | restart (own row): OUT after VDD returns, IBIAS slow or late | 0.5 VDR | 1.0 (tt 1.1e-7) | slow_cold, fast_hot | missed, pending |
-| model: Verilog-A delay against the transistors | 15% | none | | pending: no model yet |
+| model: Verilog-A delay against the transistors, worse edge | 15% | 11.08% (tt 7.93, fast_hot 7.73), from `signoff sim` of the model bench, not from the CI run | slow_cold, rise | met |
 | dvdt_200 (stretch): glitch at +200 V/ns | 0.5 VDR | 0.113 VDR | slow_cold | met, gates nothing |
 | delay_2ns (stretch) | 2 ns | 3.25 ns | slow_cold | missed, gates nothing |
 
@@ -88,7 +88,7 @@ Two commands, from the project's root:
     make          # sets up the Python tools, runs the function and dvdt benches at tt, plots them in doc/
     make test     # draws the core, runs the measurement tests, then `signoff run` on every configuration in signoff/
 
-The project needs ngspice, Magic, make, python3 and the kit at $PDK_ROOT (sky130A), and `signoff`,
+The project needs ngspice, OpenVAF, Magic, make, python3 and the kit at $PDK_ROOT (sky130A), and `signoff`,
 the machine's sign-off command, which judges every row, draws nothing and runs DRC, LVS and the
 extraction of the drawn core. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
@@ -100,7 +100,8 @@ While working on one bench: `signoff sim signoff/buck_hold.toml BENCH --corner t
 benches in benches/blocks/ are plain ngspice decks; `make blocks` runs them at tt. Outside CI,
 `make cp1-margin` sweeps extra capacitance on the pair drains, `make crossings` runs the benches at
 the crossing corners (benches/crossings.toml), and `make cp1` and `make picture` print the
-extracted C_P1 and redraw doc/hs_core_layout.png.
+extracted C_P1 and redraw doc/hs_core_layout.png. `make model` compiles the Verilog-A model with
+OpenVAF, and `make model-dvdt` and `make model-duty` sweep it at each corner (doc/model.md).
 
 ## Layout of the repository
 
@@ -108,8 +109,9 @@ extracted C_P1 and redraw doc/hs_core_layout.png.
 |---|---|
 | cells/ | one subcircuit a block, the top cell buck_hold.spice and the estimated wire loads |
 | layout/ | hs_core.tcl, the Magic script that draws the floating core from the kit's generators |
-| benches/ | one deck a row, the shared board (benches/lib/rig.spice), the block benches and the crossings |
-| python/buckhold/ | raw-file reader, delay, edge, glitch and stress extraction, the benches' post script, plots |
+| model/ | buck_hold.va, the Verilog-A model of the whole shifter (doc/model.md) |
+| benches/ | one deck a row, the shared board (benches/lib/rig.spice), the block benches, the model bench's decks (benches/model/) and the crossings |
+| python/buckhold/ | raw-file reader, delay, edge, glitch and stress extraction, the benches' post script, the model's fit and sweeps, plots |
 | tests/ | pytest cases for the measurement code; tests/cases/ holds their inputs, tests/faults/ the planted faults |
 | signoff/ | the sign-off configurations (buck_hold, hs_core), the locked limits and the pending list |
 | doc/ | design notes, the review table (design_review.rst), the crossings and the plots |

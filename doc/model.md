@@ -1,0 +1,162 @@
+# Verilog-A model
+
+model/buck_hold.va is a behavioural model of the whole shifter, written as a continuous
+bistable with no events, so that OpenVAF compiles it (`make model` writes
+build/model/buck_hold.osdi) and ngspice loads it with `pre_osdi`. It runs the long sweeps that
+the transistors cannot run in CI, and the model bench holds its delay to the transistors' at
+every corner.
+
+## How it works
+
+The latch is two nodes, VOA and VOB, each a capacitance c_latch to VX driven by the other
+node through a tanh inverter (at most i_latch, gain set by v_latch). Each side has a copy
+current, copy_ratio times its pair current. Side A's copy pushes VOA up and pulls VOB down, and
+side B's does the reverse, so a current that is equal on both sides cancels on each node.
+
+The pair current of side A is i_signal while SET is on, plus C_P1A times the rising slope of
+VDDH, plus its share of the NOISE pin's current. Side B is the same with RST and C_P1B. Only
+the mismatch of C_P1A and C_P1B (and copy_mismatch) reaches the latch.
+
+The helpers are first-order states with smooth thresholds:
+- SET and RST: a command state follows IN after t_set or t_rst; each edge has its own timer
+  that resets fast on the other edge, so each pulse lasts t_pulse_set or t_pulse_rst.
+- Mirror turn-on: the copy reaches full current t_mirror_set or t_mirror_rst after its pulse.
+- Blanking: BLK rises with OUT and ends t_blank_lag after a rising VX edge (a slope above
+  edge_slew), or t_blank after OUT rose if no edge comes. The BLK pin adds to it, and
+  `blanking=0` leaves the pin alone.
+- Output: OUT follows VOA through VDR/2 after t_buffer_rise or t_buffer_fall, through r_out
+  to VDDH or VX.
+- Floating supply: c_decap, and c_snubber with r_snubber, from VDDH to VX.
+
+| port | meaning |
+|---|---|
+| IN, VDD, VSS | command and control supply |
+| VDDH, VX | floating supply |
+| OUT | output, VX..VDDH |
+| BLK | blocks the copies while above VDR/2 (referred to VX) |
+| NOISE | common-mode noise current in, sunk through r_noise to VSS |
+| VOA, VOB | the latch nodes, for .ic and probes |
+
+## Parameters from block runs
+
+The model bench (`signoff sim signoff/buck_hold.toml model --corner C`) runs the block decks in
+benches/model/ at the corner, with the corner's header and the netlist that signoff gives it
+(the extracted hs_core):
+- pulse_gen.spice: the pulse generator driven by a kit inverter, into the drawn pair, gives
+  t_set, t_rst and both pulse widths.
+- core.spice: hs_core, blk_gen, out_buf, bias_mirror and the decoupling on the bench board,
+  with SET and RST from bench sources, gives i_signal, the flip times, the buffer delays, t_blank
+  (a SET with no edge), t_blank_lag and the flip after BLK ends (a RST that arrives inside BLK,
+  as in the delay bench's 3 ns high).
+- decap.spice: an .ac of the decoupling cell gives c_decap, c_snubber and r_snubber.
+- The netlist itself gives C_P1A and C_P1B (hs_core's capacitors from V2A or V2B to quiet nets)
+  and c_latch (the mean wiring capacitance of VOA and VOB).
+
+Then copy_ratio is fitted (Brent's method, in model runs of model_flip.spice) so that the
+model's flip after BLK ends equals the core's, and the mirror delays are what remains of the
+core's flip from a fresh pulse. The bench stops with an error if a block run fails, the fit does
+not bracket or converge, or the fitted model misses the core's flips by more than 2%.
+
+Fitted at each corner on 2026-12-23 (`signoff sim signoff/buck_hold.toml model --corner C
+--samples 0`, extracted hs_core, other blocks schematic):
+
+| parameter | unit | tt | slow_cold | fast_hot | from |
+|---|---|---|---|---|---|
+| t_set | ns | 0.255 | 0.397 | 0.199 | pulse_gen.spice |
+| t_rst | ns | 0.197 | 0.314 | 0.151 | pulse_gen.spice |
+| t_pulse_set | ns | 1.789 | 2.305 | 1.425 | pulse_gen.spice |
+| t_pulse_rst | ns | 1.927 | 2.487 | 1.538 | pulse_gen.spice |
+| i_signal | uA | 394.8 | 396.4 | 389.7 | core.spice |
+| c_p1a, c_p1b | fF | 8.39, 8.68 | 8.39, 8.68 | 8.39, 8.68 | netlist |
+| c_latch | fF | 19.9 | 19.9 | 19.9 | netlist |
+| copy_ratio | | 0.105 | 0.082 | 0.114 | fit |
+| t_mirror_set | ns | 0.312 | 0.484 | 0.149 | fit |
+| t_mirror_rst | ns | 0.481 | 1.423 | 0.365 | fit |
+| t_buffer_rise | ns | 0.263 | 0.516 | 0.215 | core.spice |
+| t_buffer_fall | ns | 0.264 | 0.436 | 0.194 | core.spice |
+| t_blank | ns | 6.19 | 9.78 | 4.71 | core.spice |
+| t_blank_lag | ns | 0.460 | 0.677 | 0.389 | core.spice |
+| c_decap | pF | 6.34 | 7.12 | 5.61 | decap.spice |
+| c_snubber | pF | 12.7 | 14.2 | 11.2 | decap.spice |
+| r_snubber | Ohm | 9.75 | 10.67 | 9.29 | decap.spice |
+
+i_latch (10 uA), v_latch (0.1 V), edge_slew (15 V/ns, as blk_gen's edge sense), r_out (100 Ohm)
+and copy_mismatch (0) are set, not fitted. The extraction is capacitance only and does not
+change with the corner, so C_P1 and c_latch are the same at all three.
+
+## Delay against the transistors
+
+The model bench then runs the delay bench's IN edges and board (the lines of
+benches/delay.spice, taken from it at run time) on the model and on the whole shifter, and
+measures both with the delay bench's own figures. delay_err_pct is the worse of the rising and
+falling errors. Runs of 2026-12-23, nominal:
+
+| corner | model rise / fall (ns) | transistors rise / fall (ns) | error rise / fall | delay_err_pct |
+|---|---|---|---|---|
+| tt | 1.405 / 1.850 | 1.402 / 1.714 | 0.2% / 7.9% | 7.93 |
+| slow_cold | 2.113 / 3.079 | 1.902 / 2.931 | 11.1% / 5.1% | 11.08 |
+| fast_hot | 1.140 / 1.428 | 1.135 / 1.325 | 0.4% / 7.7% | 7.73 |
+
+The worse fall is the one after the 3 ns high, where the RST waits for BLK to end. The model's
+rise at slow_cold is slow by the sum of its block delays, which exceeds the whole shifter's by
+0.2 ns (the bench's ideal SET edge against the pulse generator's own).
+
+## Sweeps
+
+Both are make targets outside CI. They fit the model at each corner with the model bench
+(build/model-fit/), run only the model, and write build/model-dvdt.txt and build/model-duty.txt.
+Every figure here comes from the model.
+
+`make model-dvdt`: VX edges of 1 to 5000 V/ns from 0 to VIN and back (VDDH ideal on VX), with
+IN held low, held high, and at the converter's own edges (2 ns after OUT, from the model's
+delay). "With BLK" holds the BLK pin high over each held edge and keeps the model's own
+blanking; "without" has neither.
+
+| corner | flips | OUT glitch (VDR) | latch droop with BLK (VDR) | latch droop without BLK (VDR) |
+|---|---|---|---|---|
+| tt | 0 in 24 runs | below 1e-13 | 0.002 | 0.027 |
+| slow_cold | 0 in 24 runs | below 1e-13 | 9.4e-06 | 0.028 |
+| fast_hot | 0 in 24 runs | below 1e-13 | 0.002 | 0.028 |
+
+Each run has six edges, and each corner has 24 runs (twelve slews, with and without BLK). With
+BLK the largest droop is at the converter's edge at 1 V/ns: a slope under edge_slew is no edge to
+the model, so its BLK ends on the timer while VX still moves. Without BLK the droop grows with
+the slew and saturates above about 100 V/ns: the charge left on a latch node is copy_ratio times
+the C_P1 mismatch (0.28 fF) times VIN, whatever the slew once the edge is shorter than the
+latch's own recovery, and the model's mirror never runs out
+of headroom. The model therefore holds at any slew, while the transistors' limit comes from what
+the model leaves out (P0's V_SG and the V2 nodes' own dynamics at high dv/dt), so the model says
+nothing about the 200 V/ns stretch row.
+
+`make model-duty`: 20 periods at 10 MHz at each duty, with the converter following OUT on the
+bench board; edges lost and extra against IN, with no stretch rule.
+
+Of 40 commanded edges at each duty (runs of 2026-12-23):
+
+| duty (%) | tt lost / extra | slow_cold lost / extra | fast_hot lost / extra |
+|---|---|---|---|
+| 1 | 20 / 0 | 40 / 0 | 20 / 0 |
+| 2 | 20 / 0 | 20 / 0 | 20 / 0 |
+| 5 | 0 / 0 | 0 / 0 | 0 / 0 |
+| 10 | 0 / 0 | 0 / 0 | 0 / 0 |
+| 20 | 0 / 0 | 0 / 0 | 0 / 0 |
+| 30 | 0 / 0 | 0 / 0 | 0 / 0 |
+| 50 | 0 / 0 | 0 / 0 | 0 / 0 |
+| 70 | 0 / 0 | 0 / 0 | 0 / 0 |
+| 80 | 0 / 0 | 0 / 0 | 0 / 0 |
+| 90 | 0 / 0 | 0 / 0 | 0 / 0 |
+| 95 | 0 / 0 | 0 / 0 | 0 / 0 |
+| 98 | 0 / 0 | 38 / 0 | 0 / 0 |
+| 99 | 0 / 0 (board check out) | 38 / 0 | 0 / 0 (board check out) |
+
+At 99% the low lasts 1 ns, so the converter's falling VX edge is cut short by the next rise, and
+the board's slope check (the delay bench's, reused) fails at tt and fast_hot, where the model
+still follows every edge.
+
+The losses come from what the model leaves out. After a 1 or 2 ns high the RST starts before
+OUT has risen, so the model's BLK, which rises with OUT, blocks it until after the converter's
+edge, by which time the RST is over, and OUT stays high (one lost edge a period). At slow_cold a
+1 ns high is too short to flip the latch at all, and the SET of a 1 or 2 ns low cuts the RST
+short before the mirror has turned on (t_mirror_rst is 1.42 ns there). The pulse generator of
+the transistors stretches short highs and lows, and blk_gen ends BLK on a RST that comes alone;
+the model has neither.
