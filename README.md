@@ -63,7 +63,7 @@ samples at every corner.
 | static: VDDH current, input held, 125 C | 2 uA | 1.81 uA | fast_hot | met |
 | startup: OUT while the supplies ramp | 0.5 VDR | at most 0.026 VDR in the samples that ran | slow_cold | pending: two tt samples do not finish |
 | restart (own row): OUT after VDD returns, IBIAS slow or late | 0.5 VDR | 1.0 (tt 1.1e-7) | slow_cold, fast_hot | missed, pending |
-| model: Verilog-A delay against the transistors, worse edge | 15% | 11.08% (tt 7.93, fast_hot 7.73), from `signoff sim` of the model bench, not from the CI run | slow_cold, rise | met |
+| model: Verilog-A delay against the transistors, worse edge | 15% | 10.66% (tt 7.93, fast_hot 7.73), from `signoff sim` of the model bench, not from the CI run | slow_cold, rise | met |
 | dvdt_200 (stretch): glitch at +200 V/ns | 0.5 VDR | 0.113 VDR | slow_cold | met, gates nothing |
 | delay_2ns (stretch) | 2 ns | 3.25 ns | slow_cold | missed, gates nothing |
 

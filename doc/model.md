@@ -89,12 +89,13 @@ change with the corner, so C_P1 and c_latch are the same at all three.
 The model bench then runs the delay bench's IN edges and board (the lines of
 benches/delay.spice, taken from it at run time) on the model and on the whole shifter, and
 measures both with the delay bench's own figures. delay_err_pct is the worse of the rising and
-falling errors. Runs of 2026-12-23, nominal:
+falling errors. Runs of 2026-12-23, nominal (`signoff sim signoff/buck_hold.toml model --corner C
+--samples 0 --out build/model-fit/C`, as `make model-dvdt` runs it):
 
 | corner | model rise / fall (ns) | transistors rise / fall (ns) | error rise / fall | delay_err_pct |
 |---|---|---|---|---|
 | tt | 1.405 / 1.850 | 1.402 / 1.714 | 0.2% / 7.9% | 7.93 |
-| slow_cold | 2.113 / 3.079 | 1.902 / 2.931 | 11.1% / 5.1% | 11.08 |
+| slow_cold | 2.105 / 3.079 | 1.902 / 2.931 | 10.7% / 5.1% | 10.66 |
 | fast_hot | 1.140 / 1.428 | 1.135 / 1.325 | 0.4% / 7.7% | 7.73 |
 
 The worse fall is the one after the 3 ns high, where the RST waits for BLK to end. The model's
