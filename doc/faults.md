@@ -19,6 +19,12 @@ is 2.20 against 1.71 ns, at fast_hot 1.81 against 1.33 ns. `signoff run signoff/
 --only faults` gives the same 3.4965 ns at slow_cold for the patched copy
 (build/signoff/buck_hold/faults/buffer_pull_down_long/run).
 
+The fault moves the model's fit. The model bench on a patched copy at tt (`signoff sim
+signoff/buck_hold.toml model --corner tt --samples 0`, run of 2026-12-23) fits t_buffer_fall
+0.645 ns and t_buffer_rise 0.439 ns, against 0.264 and 0.263 ns on the project, and its model
+row still gives 7.49%: the model carries the slower buffer into its own delay, so it predicts
+the delay row's failure.
+
 ## timer_reset_gate_swapped
 
 The slip: XTRS in blk_gen, which empties the BLK timer while OUT is low, has OUT on its gate
