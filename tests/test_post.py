@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -121,6 +122,32 @@ def test_lost_turn_on_at_one_volt_is_counted(tmp_path, corner, capsys):
     assert figures["deadtime_1v0_lost"] == 1
     assert "tpd_deadtime_1v0_ns" not in figures
     assert figures["tpd_deadtime_ns"] == pytest.approx(2.5, abs=0.01)
+
+
+def fall_back(waves, edge, after):
+    """OUT returns low `after` ns after the rise that answers IN edge `edge`."""
+    at = IN_EDGES[edge][0] + KNOWN_DELAYS[edge] + after
+    until = IN_EDGES[edge + 1][0] + KNOWN_DELAYS[edge + 1]
+    back = (waves["time"] >= at * NS) & (waves["time"] < until * NS)
+    waves["v(out)"] = np.where(back, waves["v(vx)"], waves["v(out)"])
+    return waves
+
+
+def test_turn_on_that_falls_back_at_one_volt_is_lost(tmp_path, corner, capsys):
+    write_raw(tmp_path / "deadtime.raw", fall_back(delay_waves(KNOWN_DELAYS), 8, 3.0))
+    assert post.main(["deadtime", "--dir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    figures = delay_figures(printed)
+    assert figures["deadtime_1v0_lost"] == 1
+    assert "tpd_deadtime_1v0_ns" not in figures
+    went_back = re.search(r"OUT went back ([0-9.]+) ns later", printed)
+    assert float(went_back.group(1)) == pytest.approx(3.0, abs=0.01)
+
+
+def test_turn_on_that_falls_back_in_dead_time_fails(tmp_path, corner, capsys):
+    write_raw(tmp_path / "deadtime.raw", fall_back(delay_waves(KNOWN_DELAYS), 6, 2.0))
+    assert post.main(["deadtime", "--dir", str(tmp_path)]) == 1
+    assert "no OUT edge after the IN edge at 225." in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("dropped", [4, 9, 1])

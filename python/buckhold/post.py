@@ -119,15 +119,24 @@ def delay_figures(vectors, vdd, report, dead_time=False):
     """
     time = vectors["time"]
     vx = rawfile.voltage(vectors, "vx")
-    pairs = measure.delays(input_edges(vectors, vdd), output_edges(vectors), time[-1],
-                           strict=False)
+    outputs = output_edges(vectors)
+    pairs = measure.delays(input_edges(vectors, vdd), outputs, time[-1], strict=False)
     normal, dead, deep, missing = [], [], [], []
     lost = False
-    for start, sense, delay in pairs:
+    for index, (start, sense, delay) in enumerate(pairs):
         level = measure.level_at(time, vx, start)
         shown = "none" if delay is None else f"{delay * 1e9:.3f} ns"
         print(f"edge at {start * 1e9:.2f} ns, {'rising' if sense > 0 else 'falling'}, "
               f"VX {level:.2f} V: {shown}")
+
+        # a latch that half flips can carry OUT across and fall back; that edge is not carried
+        if delay is not None:
+            stop = pairs[index + 1][0] if index + 1 < len(pairs) else time[-1]
+            back = [t for t, s in outputs if s != sense and start + delay < t < stop]
+            if back:
+                print(f"OUT went back {(back[0] - start - delay) * 1e9:.3f} ns later, "
+                      "before the next IN edge")
+                delay = None
         if lost and sense < 0 and delay is None:
             print("OUT was still low from the lost turn-on before it")
             lost = False
