@@ -4,8 +4,8 @@
 * A positive VX edge pulls SENSE down through its capacitor to the substrate and the diode
 * holds it at VX - 0.7 V, so only thick devices touch it. The resistor sets the slew that
 * counts as an edge (about 15 V/ns), above the ring that follows a converter edge.
-XCS SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 10 fF, 500 uA at 50 V/ns
-XRS SENSE VDDH VDDH sky130_fd_pr__res_high_po_0p35 l=10 $ about 10 kOhm, recovers SENSE in about 0.2 ns
+XCS SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, 1 mA at 50 V/ns; large against XSP's gate
+XRS SENSE VDDH VDDH sky130_fd_pr__res_high_po_0p35 l=5 $ about 5 kOhm, keeps the RC of the 10 fF version
 XDS VX SENSE sky130_fd_pr__diode_pw2nd_05v5 area=0.5 perim=3 $ catches the edge current below VX
 XSP EDGE SENSE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ thick gate, SENSE swings past VDR; full EDGE in a 100 ps dip
 * The weak pull-down stretches EDGE, so an edge counts as ended 0.5 to 0.9 ns after the
@@ -39,7 +39,7 @@ XSBP2 SEENB SEEN SEENBMID VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24
 XSDN1 SEENX SEEN VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, delay only
 XSDP1 SEENX SEEN VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, hvt for leakage
 XSDN2 SEENLATE SEENX VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, delay only
-XSDP2 SEENLATE SEENX VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, hvt for leakage
+XSDP2 SEENLATE SEENX VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds SEENLATE when ENDB rises on a held edge
 XDNN1 ENDB SEENLATE DONEMID VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND, series
 XDNN2 DONEMID EDGEDONE VX VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND, series
 XDNC VDDH DONEMID VDDH VDDH sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate as an 8 fF cap, inverted near VX; holds DONEMID when EDGEDONE falls with SEEN low
@@ -87,16 +87,17 @@ XBN1 BLKB OUT BLKN1 VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XBN2 BLKN1 ENDB BLKN2 VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND4, four in series
 XBN3 BLKN2 TIMEB BLKN3 VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND4, four in series
 XBN4 BLKN3 RSTB VX VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND4, four in series
-XBP1 BLKB OUT VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND4 pull-up
+XBP1 BLKB OUT VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds BLKB when BLK rises on a held edge, IN low
 XBP2 BLKB ENDB VDDH VDDH sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends BLK after the edge; off only while BLKB is high, so standard Vt
-XBP3 BLKB TIMEB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND4 pull-up
+XBP3 BLKB TIMEB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds BLKB when BLK rises on a held edge, IN high
 XBP4 BLKB RSTB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND4 pull-up
 * BLK = not (BLKB and EDGEB): a sensed positive edge blanks the copies while IN is held, too.
 * A faster fall of BLK kicks the low latch node below VX through the MB gates while VDR
 * still rings after the edge (stress at fast_hot), so the pull-down is kept at w 2.
 XBDN1 BLK BLKB BLKDN VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds BLK at VX while the MB gates couple on VX edges
 XBDN2 BLKDN EDGEB VX VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in series with XBDN1
+XBDC VDDH BLKDN VDDH VDDH sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate as an 8 fF cap; holds BLKDN when EDGEB falls with BLKB high
 XBDP1 BLK BLKB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four blocking gates in about 50 ps
-XBDP2 BLK EDGEB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four blocking gates in about 50 ps, on a sensed edge
+XBDP2 BLK EDGEB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on a sensed edge; rises after the ramp anyway, so slower for less kick on BLKB
 
 .ends blk_gen
