@@ -27,10 +27,12 @@ XSEN1 SEEN OUTB VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XSEN2 SEEN SEENB VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR pull-down, hold
 XSEP1 SEENMID OUTB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-up, series
 XSEP2 SEEN SEENB SEENMID VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-up, series
+XSEC VX SEENMID VX VX sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate as an 8 fF cap; holds SEENMID when both pull-ups are off
 XSBN1 SEENB EDGE VX VX sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR pull-down, set
 XSBN2 SEENB SEEN VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR pull-down, hold
 XSBP1 SEENBMID EDGE VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-up, series
 XSBP2 SEENB SEEN SEENBMID VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-up, series
+XSBC VX SEENBMID VX VX sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate as an 8 fF cap; holds SEENBMID when both pull-ups are off
 
 * EDGE DONE
 * SEEN reaches the DONE gate two inverters late. When the edge is short (fast, hot) SEEN
@@ -87,9 +89,9 @@ XBN1 BLKB OUT BLKN1 VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XBN2 BLKN1 ENDB BLKN2 VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND4, four in series
 XBN3 BLKN2 TIMEB BLKN3 VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND4, four in series
 XBN4 BLKN3 RSTB VX VX sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NAND4, four in series
-XBP1 BLKB OUT VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds BLKB when BLK rises on a held edge, IN low
+XBP1 BLKB OUT VDDH VDDH sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds BLKB when BLK rises on a held edge, IN low; BLKB is low only during BLK, so standard Vt
 XBP2 BLKB ENDB VDDH VDDH sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends BLK after the edge; off only while BLKB is high, so standard Vt
-XBP3 BLKB TIMEB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds BLKB when BLK rises on a held edge, IN high
+XBP3 BLKB TIMEB VDDH VDDH sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds BLKB when BLK rises on a held edge, IN high; BLKB is low only during BLK, so standard Vt
 XBP4 BLKB RSTB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND4 pull-up
 * BLK = not (BLKB and EDGEB): a sensed positive edge blanks the copies while IN is held, too.
 * A faster fall of BLK kicks the low latch node below VX through the MB gates while VDR
