@@ -4,8 +4,8 @@
 * A positive VX edge pulls SENSE down through its capacitor to the substrate and the diode
 * holds it at VX - 0.7 V, so only thick devices touch it. The resistor sets the slew that
 * counts as an edge (about 15 V/ns), above the ring that follows a converter edge.
-XCS SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, 1 mA at 50 V/ns; large against XSP's gate
-XRS SENSE VDDH VDDH sky130_fd_pr__res_high_po_0p35 l=5 $ about 5 kOhm, keeps the RC of the 10 fF version
+XCS SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, 1 mA at 50 V/ns; large against XSP's gate, so the dip holds with low passives
+XRS SENSE VDDH VDDH sky130_fd_pr__res_high_po_0p35 l=5 $ about 5 kOhm, RC near 0.1 ns
 XDS VX SENSE sky130_fd_pr__diode_pw2nd_05v5 area=0.5 perim=3 $ catches the edge current below VX
 XSP EDGE SENSE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ thick gate, SENSE swings past VDR; full EDGE in a 100 ps dip
 * The weak pull-down stretches EDGE, so an edge counts as ended 0.5 to 0.9 ns after the
