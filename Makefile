@@ -102,3 +102,40 @@ crossings: $(PYTHON)
 
 clean:
 	rm -rf build
+
+# DATASHEET
+# outside CI: the runs of benches/datasheet.toml, nominal, into build/datasheet, then the
+# datasheet's plots in doc/ and build/datasheet/figures.md. A run that fails is reported and
+# the others still run; the target then exits non-zero. About 50 minutes of CPU on two cores.
+DATASHEET := build/datasheet
+DATASHEET_CORNERS := tt,slow_cold,fast_hot
+DATASHEET_CORES := 2
+.PHONY: datasheet
+datasheet: $(PYTHON) layout
+	mkdir -p $(DATASHEET)
+	signoff validate benches/datasheet.toml
+	status=0; \
+	run() { name=$$1; shift; echo "== $$name $$*"; \
+		signoff sim benches/datasheet.toml "$$@" --samples 0 -j $(DATASHEET_CORES) --out $(DATASHEET)/$$name \
+			|| { status=1; echo "== $$name exited non-zero"; }; }; \
+	run delay_vx_dead delay_vx --corner $(DATASHEET_CORNERS) --at level_below=1.0,0.9,0.8,0.7,0.6,0.5; \
+	run delay_vx_vin delay_vx --corner $(DATASHEET_CORNERS) --at level_share=0,1; \
+	run delay delay --corner $(DATASHEET_CORNERS); \
+	run deadtime deadtime --corner $(DATASHEET_CORNERS); \
+	run dvdt dvdt --corner $(DATASHEET_CORNERS); \
+	run dvdt_rates dvdt --corner $(DATASHEET_CORNERS) --at slew_rise=100e9; \
+	run dvdt200 dvdt200 --corner $(DATASHEET_CORNERS); \
+	run static static --corner $(DATASHEET_CORNERS) --at temp=-40,27,85,125; \
+	run current current --corner tt; \
+	run current_sweep current_sweep --corner tt; \
+	run ready ready --corner $(DATASHEET_CORNERS); \
+	run startup startup --corner $(DATASHEET_CORNERS); \
+	signoff extract signoff/hs_core.toml hs_core || status=1; \
+	PYTHONPATH=python $(PYTHON) -m buckhold.layout cp1 build/extracted/hs_core.spice \
+		> $(DATASHEET)/cp1.txt || status=1; \
+	PYTHONPATH=python $(PYTHON_EXE) -m buckhold.layout area build/extracted/hs_core.gds \
+		>> $(DATASHEET)/cp1.txt || status=1; \
+	cat $(DATASHEET)/cp1.txt; \
+	MPLCONFIGDIR=build/matplotlib PYTHONPATH=python $(PYTHON) -m buckhold.datasheet draw \
+		$(DATASHEET) doc || status=1; \
+	exit $$status

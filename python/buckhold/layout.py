@@ -77,6 +77,18 @@ def picture(gds, png, width=800):
     view.save_image(png, width, height)
 
 
+def area(gds):
+    """(width, height) in um of the top cell's bounding box, read by KLayout's Python module."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(gds)
+    box = layout.top_cell().dbbox()
+    if box.empty():
+        raise NetlistError(f"{gds} holds an empty top cell")
+    return box.width(), box.height()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="buckhold.layout")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -85,7 +97,19 @@ def main(argv=None):
     two = sub.add_parser("png", help="draw the layout")
     two.add_argument("gds")
     two.add_argument("png")
+    three = sub.add_parser("area", help="print the top cell's bounding box and area")
+    three.add_argument("gds")
     args = parser.parse_args(argv)
+    if args.command == "area":
+        try:
+            width, height = area(args.gds)
+        except (ImportError, OSError, RuntimeError, NetlistError) as error:
+            print(f"area: {error}", file=sys.stderr)
+            return 1
+        print(f"width_um = {width:.2f}")
+        print(f"height_um = {height:.2f}")
+        print(f"area_um2 = {width * height:.0f}")
+        return 0
     if args.command == "cp1":
         try:
             figures = c_p1(args.netlist)
