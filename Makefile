@@ -106,7 +106,7 @@ clean:
 # DATASHEET
 # outside CI: the runs of benches/datasheet.toml, nominal, into build/datasheet, then the
 # datasheet's plots in doc/ and build/datasheet/figures.md. A run that fails is reported and
-# the others still run; the target then exits non-zero. About 50 minutes of CPU on two cores.
+# the others still run; the target then exits non-zero. About 25 minutes of CPU, 15 on two cores.
 DATASHEET := build/datasheet
 DATASHEET_CORNERS := tt,slow_cold,fast_hot
 DATASHEET_CORES := 2
@@ -120,10 +120,11 @@ datasheet: $(PYTHON) layout
 			|| { status=1; echo "== $$name exited non-zero"; }; }; \
 	run delay_vx_dead delay_vx --corner $(DATASHEET_CORNERS) --at level_below=1.0,0.9,0.8,0.7,0.6,0.5; \
 	run delay_vx_vin delay_vx --corner $(DATASHEET_CORNERS) --at level_share=0,1; \
+	run function function --corner $(DATASHEET_CORNERS); \
 	run delay delay --corner $(DATASHEET_CORNERS); \
 	run deadtime deadtime --corner $(DATASHEET_CORNERS); \
 	run dvdt dvdt --corner $(DATASHEET_CORNERS); \
-	run dvdt_rates dvdt --corner $(DATASHEET_CORNERS) --at slew_rise=100e9; \
+	run dvdt_rates dvdt --corner $(DATASHEET_CORNERS) --at slew_rise=100e9,150e9; \
 	run dvdt200 dvdt200 --corner $(DATASHEET_CORNERS); \
 	run static static --corner $(DATASHEET_CORNERS) --at temp=-40,27,85,125; \
 	run current current --corner tt; \

@@ -112,6 +112,21 @@ def test_ready_time(tmp_path, corner, capsys):
     assert figures["ready_ns"] == pytest.approx(0, abs=0.1)
 
 
+def test_ready_late_turn_on(tmp_path, corner, capsys):
+    waves = ready_waves(-800, None)
+    time = waves["time"]
+    high = (time >= (280 + 19) * NS) & (time < (310 + 5) * NS)
+    waves["v(out)"] = 1.8 * high
+    write_raw(tmp_path / "ready_0.raw", waves)
+    write_raw(tmp_path / "ready_1.raw", ready_waves(0, 1.5))
+    assert datasheet.main(["post", "ready", "--dir", str(tmp_path)]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["rise_0_late_ns"] == pytest.approx(19.0, abs=0.05)
+    assert "rise_0_lost" not in figures
+    assert figures["fall_0_ns"] == pytest.approx(5.0, abs=0.05)
+    assert figures["ready_ns"] == pytest.approx(0, abs=0.1)
+
+
 def test_ready_without_clock_fails(tmp_path, corner, capsys):
     waves = ready_waves(0, 1.0)
     waves["v(valid)"] = np.zeros_like(waves["time"])
@@ -148,8 +163,13 @@ def test_current_sweep_known_answer(tmp_path, corner, capsys, duty):
              "v(vddh)": 1.8 + 0 * time, "i(vprobe_vdd)": 1e-6 + 0 * time,
              "i(vprobe_vddh)": 8e-6 * high}
     write_raw(tmp_path / "current_0.raw", waves)
+    # the second command never reaches OUT: a dropped pulse counts 2
+    waves = dict(waves, **{"v(out)": 1.8 * (high & ((time < 240 * NS) | (time > 300 * NS)))})
+    write_raw(tmp_path / "current_1.raw", waves)
     assert datasheet.main(["post", "current_sweep", "--dir", str(tmp_path)]) == 0
     figures = figures_of(capsys.readouterr().out)
+    assert figures["errors_0"] == 0
+    assert figures["errors_1"] == 2
     assert figures["frequency_0_mhz"] == pytest.approx(5.0, rel=0.01)
     assert figures["duty_0_pct"] == pytest.approx(100 * duty, abs=0.5)
     assert figures["ivddh_0_ua"] == pytest.approx(8 * duty, rel=0.02)

@@ -168,12 +168,18 @@ def post_ready(folder):
         clock = rawfile.voltage(vectors, "valid")
         if not np.all(np.diff(clock) > 0):
             raise DatasheetError(f"{path}: the valid clock does not rise steadily")
-        (rise_at, _, rise), (_, _, fall) = command_delays(vectors, vdd)
+        (rise_at, _, rise), (fall_at, _, fall) = command_delays(vectors, vdd)
         offset = measure.level_at(time, clock, rise_at) * VALID_SCALE
         cases.append((offset, rise))
         report(f"offset_{index}_ns", offset * 1e9)
         if rise is None:
-            report(f"rise_{index}_lost", 1, integer=True)
+            # a turn-on held back by the power-up hold comes late, before IN falls, or never
+            late = [t for t, sense in post.output_edges(vectors)
+                    if sense > 0 and rise_at < t < fall_at]
+            if late:
+                report(f"rise_{index}_late_ns", (late[0] - rise_at) * 1e9)
+            else:
+                report(f"rise_{index}_lost", 1, integer=True)
         else:
             report(f"rise_{index}_ns", rise * 1e9)
         if fall is not None:
@@ -204,6 +210,9 @@ def post_current_sweep(folder):
         report(f"duty_{index}_pct", 100 * duty)
         report(f"iavg_{index}_ua", 1e6 * average_current(time, supply, rises[1], rises[-1]))
         report(f"ivddh_{index}_ua", 1e6 * average_current(time, high_side, rises[1], rises[-1]))
+        expected = measure.expected_edges(post.input_edges(vectors, vdd))
+        report(f"errors_{index}", measure.edge_errors(expected, post.output_edges(vectors)),
+               integer=True)
 
 
 def post_dvdt(bench, folder):
@@ -396,7 +405,6 @@ def draw(root, doc):
             chosen = sorted((f, a) for f, d, a, _ in rows if abs(d - target) < 5)
             if chosen:
                 axis.plot(*zip(*chosen), "o-", label=f"duty {target}%")
-        axis.set_xscale("log")
         axis.set_xlabel("switching frequency (MHz)")
         axis.set_ylabel("I(VDD) + I(VDDH) (uA)")
         axis.legend(fontsize=7)
@@ -440,24 +448,33 @@ def draw(root, doc):
                 continue
             offsets = dict(indexed(figures, "offset", "ns"))
             rises = dict(indexed(figures, "rise", "ns"))
+            lates = dict(indexed(figures, "rise", "late_ns"))
             for index in sorted(offsets, key=offsets.get):
-                rise = f"{rises[index]:.3f}" if index in rises else "lost"
+                rise = (f"{rises[index]:.3f}" if index in rises else
+                        f"late, {lates[index]:.2f}" if index in lates else "lost")
                 lines.append(f"| {corner} | {offsets[index]:.0f} | {rise} |")
             if "ready_ns" in figures:
                 lines.append(f"| {corner} | ready from {figures['ready_ns']:.0f} | |")
             kept = sorted((offsets[i], rises[i]) for i in rises)
             if kept:
                 line, = axis.plot(*zip(*kept), "o-", label=corner)
-                lost = [offsets[i] for i in offsets if i not in rises]
+                lost = [offsets[i] for i in offsets if i not in rises and i not in lates]
+                height = 0.2 + 0.3 * CORNERS.index(corner)
                 if lost:
-                    axis.plot(lost, [0.2] * len(lost), "x", color=line.get_color(),
+                    axis.plot(lost, [height] * len(lost), "x", color=line.get_color(),
                               markersize=8)
+                for index, late in lates.items():
+                    axis.plot([offsets[index]], [height], "^", color=line.get_color())
+                    axis.annotate(f"{late:.0f} ns late", (offsets[index], height),
+                                  xytext=(6, -3), textcoords="offset points", fontsize=6,
+                                  color=line.get_color())
         axis.axhline(3.0, color="gray", linewidth=0.8)
         axis.set_xlabel("first IN rise after VDD and IBIAS valid (ns)")
         axis.set_ylabel("rise delay (ns)")
         axis.legend(fontsize=7)
         lines.append("")
-        finish(fig, "datasheet_ready.png", "First command after power-up (bench ready); x: lost")
+        finish(fig, "datasheet_ready.png", "First command after power-up (bench ready); "
+               "x: lost, triangle: late")
 
     # held state against the edge rate
     rated = {}
@@ -499,7 +516,8 @@ def draw(root, doc):
         lines.append("")
 
     # the named figures of the other runs
-    for name, bench in (("delay", None), ("deadtime", None), ("current", None), ("dvdt", None),
+    for name, bench in (("function", None), ("delay", None), ("deadtime", None),
+                        ("current", None), ("dvdt", None),
                         ("dvdt_rates", "dvdt"), ("dvdt200", None)):
         found = runs(root, name, bench)
         if not found:

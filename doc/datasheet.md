@@ -1,0 +1,352 @@
+# buck-hold datasheet
+
+buck-hold is a high-side level shifter, hard IP in SKY130, for the integrated synchronous buck
+converter of a power-management chip. It carries the PWM command IN from the 1.8 V control domain
+(VDD, VSS) to OUT in the bootstrapped floating gate-drive domain (VDDH, VX), and it holds OUT while
+the switching node VX slews at +50 V/ns and -20 V/ns. Each edge of IN becomes a current pulse in
+one of two thick-oxide input devices, and 1.8 V mirrors in a deep n-well copy it onto a floating
+latch. Each side pushes its own latch node up and pulls the other down, so the common-mode current
+C_P1·dv/dt that a VX edge draws from both input drains cancels. Around the converter's own turn-on
+edge the copies are blocked altogether: BLK rises from OUT before the edge and falls once the edge
+has been sensed to end, on a lone turn-off command, or after about 6 ns. The floating core
+(hs_core) is drawn and extracted; the other blocks are schematics with estimated wire loads.
+
+## Block diagram
+
+```
+ control domain (VSS..VDD)                 |  floating domain (VX..VDDH), deep n-well at VDDH
+                                           |
+ IN ──> pulse_gen ── SET ──> M1A ── V2A ───┼──> P0A diode ─┬─ P1A ─[MBA, gate BLK]──> VOA (push up)
+        (starved delay,  RST ──> M1B ── V2B┼──> P0B diode  └─ P2A ─[MCA]─> NMOS mirror ─> VOB (pull down,
+         NOR interlock,        │           |    (side B the same, crossed)                 MZA holds it off in BLK)
+         power-up reset)       SA/SB       |    D1A/D1B: VX ─>|─ V2A/V2B      R1: V2A/V2B to VDDH
+                               │           |    latch VOA/VOB (starved), XRA: power-up reset of VOA
+ IBIAS ──> bias_mirror ── 300 uA sinks     |    blk_gen: BLK from OUT; ends on the sensed end of the VX edge
+           └─ NSTV (starving bias)         |             (SENSE: 10 fF to VSS), on a lone RST, or at 6 ns;
+                                           |             power-up hold until the first OUT high
+                                           |    decap 5.6 pF with a damped RC across VDDH-VX
+                                           |    out_buf: VOA ──> OUT ──> gate driver's first stage
+```
+
+## Pins
+
+The subcircuit is `buck_hold` in cells/buck_hold.spice, with its ports in this order.
+
+| pin | domain | direction | description |
+|---|---|---|---|
+| IN | VDD | input | PWM command, CMOS 1.8 V; high turns the high-side switch on |
+| VDD | VDD | supply | control supply, 1.62-1.98 V |
+| VSS | VDD | supply | ground and p-substrate |
+| IBIAS | VDD | input | 10 uA reference current, sunk by the IP from a source on VDD |
+| VDDH | floating | supply | bootstrap rail, VDR = VDDH - VX |
+| VX | floating | supply | switching node, the floating domain's ground |
+| OUT | floating | output | VX..VDDH, drives the gate driver's first stage |
+
+## Operating conditions
+
+| parameter | min | max | unit | note |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.98 | V | |
+| VDR = VDDH - VX | 1.62 | 1.98 | V | held by the bootstrap, within 3% between edges on every bench |
+| VIN (converter input) | 3.0 | 5.5 | V | |
+| VX, switching | 0 | VIN | V | |
+| VX, dead time (low side's body diode) | -0.6 | 0 | V | turn-on within 3 ns at every corner, see Delay against VX |
+| temperature | -40 | 125 | C | |
+| IBIAS | 10 | 10 | uA | absent IBIAS leaves OUT low |
+| positive VX edge | | 50 | V/ns | rated; the state is held to 200 V/ns, but stress passes 2.2 V above 50 V/ns at fast_hot |
+| negative VX edge | | 20 | V/ns | |
+| OUT load | | | | the gate driver's first stage: 1.8 V inverter, Wp 4 um, Wn 2 um, L 0.15 um |
+
+## How the figures were made
+
+Every figure below comes from `make datasheet` (2026-12-23, ngspice-45, 15 minutes on two cores,
+22 minutes of CPU), which runs `signoff sim benches/datasheet.toml BENCH --corner CORNERS
+--samples 0` for each bench into build/datasheet/ and draws the plots; the function run was
+added to the target after that run and was made on its own with the same command. Unless a row says otherwise, the source is the
+**extracted core**: hs_core drawn by layout/hs_core.tcl and extracted with capacitance only, and
+the other blocks (pulse_gen, bias_mirror, blk_gen, out_buf, decap) on the schematic with their
+estimated wire loads. All runs are nominal (no mismatch). The benches are those of the sign-off
+rows (benches/*.spice, with posts in python/buckhold/datasheet.py that add figures) and four
+datasheet benches in benches/datasheet/.
+
+| corner | process | temp | VDD | VDR | VIN | res, cap |
+|---|---|---|---|---|---|---|
+| tt | tt | 27 C | 1.80 V | 1.80 V | 5.0 V | typical |
+| slow_cold | ss | -40 C | 1.62 V | 1.62 V | 5.5 V | high |
+| fast_hot | ff | 125 C | 1.98 V | 1.98 V | 5.5 V | low |
+
+In the tables, "typ" is tt and "min" and "max" are the extremes over the three corners, with the
+corner in parentheses.
+
+## Characteristics
+
+### Propagation delay
+
+IN at 50% of VDD to OUT - VX at VDR/2, IN edges of 100 ps from a standard-cell inverter.
+
+| parameter | conditions | min | typ | max | unit | run |
+|---|---|---|---|---|---|---|
+| rising delay | VX = 0, converter still | 1.135 (fast_hot) | 1.402 | 1.902 (slow_cold) | ns | delay |
+| falling delay | VX = 0, converter still | 1.247 (fast_hot) | 1.585 | 2.224 (slow_cold) | ns | delay |
+| rising delay | VX = VIN, converter still | 0.879 (fast_hot) | 1.142 | 1.668 (slow_cold) | ns | delay |
+| falling delay | VX = VIN, converter still | 1.039 (fast_hot) | 1.402 | 1.969 (slow_cold) | ns | delay |
+| rising delay | 10 ns high, converter switching | 1.079 (fast_hot) | 1.300 | 1.868 (slow_cold) | ns | delay |
+| falling delay | 10 ns high, converter switching | 0.983 (fast_hot) | 1.356 | 1.910 (slow_cold) | ns | delay |
+| rising delay | 3 ns high, converter switching | 1.079 (fast_hot) | 1.308 | 1.896 (slow_cold) | ns | delay |
+| falling delay | 3 ns high: the command arrives during BLK | 1.325 (fast_hot) | 1.714 | 2.931 (slow_cold) | ns | delay |
+| worst of the above | | 1.325 (fast_hot) | 1.714 | 2.931 (slow_cold) | ns | delay (tpd_ns) |
+
+A turn-off command that arrives while BLK is high is carried, not lost: in the 3 ns high the RST
+pulse meets the converter's rising edge, BLK ends on the sensed end of that edge, and OUT falls
+2.93 ns after IN at slow_cold. This is the slowest edge of the IP and sets its delay.
+
+The function bench (the row deck benches/function.spice, run `function`) sends 10 MHz commands at
+10, 50 and 90% duty and one 3 ns pulse, with the converter following OUT: no output edge is
+missed or added at tt, slow_cold or fast_hot (errors 0 at each).
+
+### Delay against VX
+
+VX is held at a level by a bench switch (moved there at 0.2 V/ns, with VDR charged at VX = 0 and
+the bootstrap switch open), then IN rises and falls 30 ns later with the converter still. Below
+about -0.75 V the pin is forced past the low side's body diode. Bench benches/datasheet/delay_vx.spice,
+runs `delay_vx_dead` (`--at level_below=1.0,0.9,0.8,0.7,0.6,0.5`) and `delay_vx_vin`
+(`--at level_share=0,1`), extracted core. Each level is read at the pin, so the forced levels
+sit up to 16 mV above their targets.
+
+| VX (V) | tt rise / fall (ns) | slow_cold rise / fall (ns) | fast_hot rise / fall (ns) |
+|---|---|---|---|
+| -1.0 | 1.989 / 2.150 | **lost** | 1.259 / 1.389 |
+| -0.9 | 1.714 / 1.898 | **lost** | 1.228 / 1.357 |
+| -0.8 | 1.585 / 1.770 | **lost** | 1.205 / 1.335 |
+| -0.7 | 1.517 / 1.700 | **3.137** / 2.978 | 1.187 / 1.318 |
+| -0.6 | 1.476 / 1.657 | 2.546 / 2.561 | 1.174 / 1.303 |
+| -0.5 | 1.450 / 1.629 | 2.339 / 2.394 | 1.162 / 1.292 |
+| 0 | 1.402 / 1.581 | 1.902 / 2.211 | 1.135 / 1.265 |
+| VIN | 1.230 / 1.408 | 1.663 / 1.970 | 0.923 / 1.054 |
+
+"Lost" means that OUT never rose (and so never fell). The highest VX at which a turn-on is lost
+or slower than 3 ns sets the dead-time floor: **-0.6 V**, from slow_cold. tt and fast_hot carry
+every level down to -1.0 V within 3 ns.
+
+![Delay against VX](datasheet_delay_vx.png)
+
+The deadtime bench (the row deck benches/deadtime.spice, run `deadtime`) takes the turn-on with VX
+on the body diode at 0.5 A of load current, and with the pin forced to -1.0 V:
+
+| parameter | tt | slow_cold | fast_hot | unit | run |
+|---|---|---|---|---|---|
+| VX on the body diode at 0.5 A | -0.713 | -0.834 | -0.563 | V | deadtime |
+| rising delay there | 1.409 | **lost** | 1.112 | ns | deadtime |
+| rising delay, pin forced near -1.0 V | 1.754 (-0.990 V) | **lost** (-0.993 V) | 1.195 (-0.984 V) | ns | deadtime |
+
+At slow_cold the body diode's own drop at 0.5 A (-0.83 V) is below the floor, so a turn-on in
+dead time is lost there. This is the open deadtime row of the sign-off (signoff/pending).
+
+### Held state and dv/dt
+
+The dvdt bench applies, in sequence, +50 V/ns and -20 V/ns VX edges with IN held low and held
+high, and the converter's own edges after IN changes. Glitch is the worst excursion of OUT toward
+the wrong rail, as a share of VDR; stress is the largest voltage between any two terminals of any
+1.8 V device. The positive rate was raised with `--at slew_rise=100e9,150e9` (run `dvdt_rates`)
+and by the dvdt200 bench (whose sequence leaves out the first command); the slope is measured at
+the pin, 20% to 80%.
+
+| parameter | conditions | min | typ | max | unit | run |
+|---|---|---|---|---|---|---|
+| glitch | +50 / -20 V/ns (pin 51.8-52.0 V/ns) | 0.074 (tt) | 0.074 | 0.100 (slow_cold) | VDR | dvdt |
+| glitch | +100 / -20 V/ns (pin 108.0-108.6 V/ns) | 0.081 (tt) | 0.081 | 0.110 (slow_cold) | VDR | dvdt_rates |
+| glitch | +150 / -20 V/ns (pin 159.7-162.1 V/ns) | 0.083 (tt) | 0.083 | 0.111 (slow_cold) | VDR | dvdt_rates |
+| glitch | +200 / -20 V/ns (pin 198.2-204.9 V/ns) | 0.083 (tt) | 0.083 | 0.113 (slow_cold) | VDR | dvdt200 |
+| latch droop | +50 / -20 V/ns | 0.153 (slow_cold) | 0.179 | 0.181 (fast_hot) | VDR | dvdt |
+| stress, 1.8 V devices | +50 / -20 V/ns | 1.998 (slow_cold) | 2.019 | 2.191 (fast_hot) | V | dvdt |
+| stress, 1.8 V devices | +100 / -20 V/ns | 2.012 (slow_cold) | 2.110 | **2.231** (fast_hot) | V | dvdt_rates |
+| stress, 1.8 V devices | +150 / -20 V/ns | 2.000 (slow_cold) | 2.044 | **2.237** (fast_hot) | V | dvdt_rates |
+| stress, 1.8 V devices | +200 / -20 V/ns | 1.987 (slow_cold) | 2.037 | **2.220** (fast_hot) | V | dvdt200 |
+| glitch, mismatch | +50 / -20 V/ns, 30 samples a corner | | | 0.105 (slow_cold) | VDR | CI run (README) |
+
+- The largest positive rate held, IN held high or low and at the converter's own edge: 200 V/ns,
+  the highest tried, with the glitch at 0.113 VDR or less and BLK's margin at 0.369 ns or more at
+  every corner.
+- The rating is 50 V/ns, because at fast_hot the stress passes the 2.2 V limit on 1.8 V devices
+  above it (2.231 V at 100 V/ns, 2.237 V at 150 V/ns, 2.220 V at 200 V/ns, all in blk_gen). At
+  50 V/ns the worst device is the latch's starving NMOS in hs_core (2.191 V, fast_hot).
+- C_P1 margin: `make cp1-margin` (the dvdt bench with capacitance added on each pair drain, tt,
+  nominal, run on 2026-12-23 and recorded in the README; not rerun for this datasheet) holds the
+  glitch under 0.09 VDR up to 120 fF added on each drain and under 0.32 VDR at 240 fF. Stress
+  passes 2.2 V between 60 fF (2.07 V) and 120 fF (2.38 V) added, about seven times the extracted
+  C_P1 of 8.7 fF.
+- Model sweep: see doc/model.md.
+
+![Held state against dv/dt](datasheet_dvdt.png)
+
+### Blanking (BLK) at the converter's edge
+
+BLK is taken high above VDR/2. Lead is BLK's rise before the converter's positive VX edge leaves
+10% of VIN; lag is its fall after the edge passes 90%. Run `dvdt` (+50 V/ns); the dvdt row bench
+prints the smaller of the two as blk_margin_ns, held to at least 0.3 ns by the sign-off.
+
+| parameter | min | typ | max | unit | run |
+|---|---|---|---|---|---|
+| BLK lead before the edge | 1.692 (slow_cold) | 1.831 | 1.842 (fast_hot) | ns | dvdt |
+| BLK lag after the edge | 0.386 (fast_hot) | 0.438 | 0.671 (slow_cold) | ns | dvdt |
+| BLK margin | 0.386 (fast_hot) | 0.438 | 0.667 (slow_cold) | ns | dvdt |
+| BLK margin, mismatch, 30 samples a corner | 0.353 (fast_hot) | | | ns | CI run (README) |
+| BLK margin at 150 V/ns | 0.369 (fast_hot) | 0.469 | 0.685 (slow_cold) | ns | dvdt_rates |
+| BLK margin at 200 V/ns | 0.379 (fast_hot) | 0.454 | 0.692 (slow_cold) | ns | dvdt200 |
+
+With no VX edge, BLK ends on its timer about 6 ns after OUT rises, or on a turn-off command that
+comes alone (blk_gen's design values, not measured for this datasheet). A turn-off command that
+arrives during BLK is carried (the 3 ns high above).
+
+### Supply current
+
+| parameter | conditions | typ | unit | run |
+|---|---|---|---|---|
+| I(VDD) + I(VDDH) | 10 MHz, 50% duty, VX switching, tt | 54.07 | uA | current (the row deck) |
+
+The specification's limit is 150 uA at tt. The figure includes the 10 uA of IBIAS, and IN's own
+driver is not counted. Against frequency and duty (bench benches/datasheet/current_sweep.spice,
+run `current_sweep`, tt only), averaged over three periods after the first, VX switching with
+every command:
+
+| frequency | 10% duty | 50% duty | 90% duty |
+|---|---|---|---|
+| 1 MHz | 18.14 (3.65) | 18.15 (3.65) | 18.16 (3.66) |
+| 5 MHz | 33.92 (18.07) | 34.12 (18.27) | 34.11 (18.26) |
+| 10 MHz | 52.73 (35.19) | 54.05 (36.50) | 54.20 (36.65) |
+| 20 MHz | 89.38 (68.53) | 93.36 (72.42) | 95.32 (74.33) |
+
+I(VDD) + I(VDDH) in uA, with I(VDDH) alone in parentheses. The current is nearly independent of
+duty: about 14.2 uA of static VDD current (IBIAS itself, the bias mirror and the pulse
+generator) plus about 4.0 pC a switching period, 3.6 pC of it from VDDH. The slow_cold and fast_hot
+corners were not run for this sweep.
+
+![Supply current](datasheet_current.png)
+
+Static current, IN held high and low with VX at 0 and at VIN, each state held for 2 us and read
+over its last 0.5 us, the worst of the four states (run `static`, `--at temp=-40,27,85,125`). VDD's figure
+includes the 10 uA of IBIAS.
+
+| temp | VDDH tt | VDDH slow_cold | VDDH fast_hot | VDD tt | VDD slow_cold | VDD fast_hot |
+|---|---|---|---|---|---|---|
+| -40 C | 0.0012 | 0.0013 | 0.0012 | 14.16 | 13.89 | 14.97 |
+| 27 C | 0.0022 | 0.0017 | 0.0163 | 14.15 | 14.50 | 15.04 |
+| 85 C | 0.054 | 0.0077 | 0.389 | 14.24 | 15.45 | 15.83 |
+| 125 C | 0.340 | 0.065 | **1.813** | 14.56 | 16.71 | 18.49 |
+
+All in uA. The specification's limit is 2 uA from VDDH at 125 C.
+
+![Static current](datasheet_static.png)
+
+### Start-up and ready time
+
+OUT stays low while the supplies come up, IN low: the startup bench (benches/startup.spice, run
+`startup`) ramps VDD and the bootstrap in both orders, with IBIAS present and absent, and gives
+the highest (OUT - VX)/VDR until the first command. The four cases of one ramp time differ by
+less than 0.0002.
+
+| supply ramp | tt | slow_cold | fast_hot | unit | run |
+|---|---|---|---|---|---|
+| 100 ns | 0.0204 | 0.0260 | 0.0154 | VDR | startup |
+| 2 us | 0.0128 | 0.0166 | 0.0089 | VDR | startup |
+| 1 ms | 0.0073 | 0.0101 | 0.0049 | VDR | startup |
+| worst, mismatch (30 samples a corner, two tt samples not finished) | | 0.026 | | VDR | CI run (README) |
+
+The specification's limit is 0.5 VDR.
+
+Ready time. The ready bench (benches/datasheet/ready.spice, run `ready`) charges the bootstrap
+first, ramps VDD over 100 ns and lets IBIAS arrive at 70% of that ramp and rise over 1 us, so
+that VDD and IBIAS are both valid 1.08 us after the start. The first IN rise comes at an offset
+from that moment, and IN falls 30 ns later.
+
+| first IN rise, from VDD and IBIAS valid | tt | slow_cold | fast_hot | unit |
+|---|---|---|---|---|
+| -800 ns (IBIAS at 20%) | **lost** | **lost** | **19.1 late** | ns |
+| -700 ns | **3.121** | **4.633** | 2.487 | ns |
+| -600 ns | 2.445 | **3.569** | 2.147 | ns |
+| -500 ns | 1.765 | **3.183** | 1.980 | ns |
+| -400 ns | 1.530 | 2.507 | 1.885 | ns |
+| -300 ns | 1.456 | 2.340 | 1.828 | ns |
+| -200 ns | 1.401 | 2.264 | 1.794 | ns |
+| 0 | 1.320 | 2.139 | 1.084 | ns |
+| +200 ns | 1.317 | 2.128 | 1.080 | ns |
+
+Rising delay of the first command. The IP is ready when VDD and IBIAS are both valid: the first
+command is carried within 3 ns from 400 ns before that moment at every corner, when this 1 us
+rise has brought IBIAS to 60%. Earlier, while the bias settles, a command is slowed past 3 ns
+(IBIAS below 60% at slow_cold, below 40% at tt), and before the power-up hold releases (IBIAS
+about 4.3 uA) it is lost (tt, slow_cold) or carried only when the hold releases (fast_hot, 19 ns
+late). After a lost first command OUT stays low until the next one. The IN fall 30 ns later took
+up to 3.18 ns (slow_cold, -700 ns) and 5.06 ns after the late turn-on at fast_hot, and at most
+2.76 ns from -600 ns on.
+
+![Ready time](datasheet_ready.png)
+
+### Layout
+
+The floating core hs_core (input pair, mirrors, blocking switches, clamps, latch) is drawn in
+Magic by layout/hs_core.tcl from the kit's device generators. The other blocks have no layout.
+
+| parameter | value | unit | source |
+|---|---|---|---|
+| hs_core bounding box | 90.40 x 86.47 | um | GDS of `signoff extract signoff/hs_core.toml hs_core`, read by `python -m buckhold.layout area` |
+| hs_core area | 7817 | um2 | the same |
+| deep n-well | 84.34 x 69.34 | um | `make layout` log |
+| C_P1 on V2A (to quiet nets) | 8.39 | fF | `make cp1` |
+| C_P1 on V2B (to quiet nets) | 8.68 | fF | `make cp1` |
+| C_P1 mismatch | 0.28 | fF | `make cp1` |
+| all extracted capacitance on V2A / V2B | 36.24 / 35.52 | fF | `make cp1` |
+
+C_P1 is the capacitance from each pair drain to nets that stay still while VX moves (VSS, SET,
+RST, SA, SB), which a VX edge turns into noise current. DRC and LVS of the drawn core are checked
+by `signoff run signoff/hs_core.toml` and were not rerun for this datasheet.
+
+![hs_core layout](hs_core_layout.png)
+
+The picture is drawn by `make picture`.
+
+## Limits of use
+
+- **Supplies and temperature.** VIN 3.0-5.5 V, VDD and VDR 1.62-1.98 V, -40 to 125 C. The
+  figures above cover the three sign-off corners. The crossings of these ranges (process,
+  temperature and supplies from different extremes, doc/crossings.md) were last run on an earlier
+  design and on the schematic core; they showed stress above 2.2 V at three crossings and static
+  VDDH current above 2 uA at the two fast hot ones, and have not been run since.
+- **Dead time.** A turn-on command is carried within 3 ns at every corner only while VX is at or
+  above **-0.6 V**. At slow_cold a command issued with the load current in the low side's body
+  diode (VX -0.83 V at 0.5 A) is lost, and OUT stays low. The controller must raise IN before
+  VX falls below -0.6 V, that is while the low side still conducts or before its body diode
+  takes the current, or accept a lost turn-on at cold, slow corners.
+- **IN low before VDD goes.** With VDD or IBIAS absent no pulse reaches the floating latch, so
+  OUT keeps the state that it had, and the high-side switch stays on if OUT was high, for as long
+  as the bootstrap holds VDR. IN must therefore be taken low, and OUT must have fallen (3 ns),
+  before VDD or IBIAS is removed. The restart bench (benches/restart.spice) starts with VDD absent,
+  IN low and OUT held high by a charged bootstrap, and brings VDD back over 100 ns, 2 us and
+  1 ms with IBIAS rising over 1 us, 100 us or 1 ms or arriving 20 us late: the power-up RST brings
+  OUT back low in every case (OUT at the end at most 1.1e-7 VDR, slow_cold, tt and fast_hot, as
+  recorded in doc/design-notes.md; `signoff sim signoff/buck_hold.toml restart --corner C
+  --samples 0`, not rerun for this datasheet). Until VDD returns, nothing turns the high side off.
+- **Stress.** Every 1.8 V device must see at most 2.2 V between any two terminals. The limit binds
+  at fast_hot: 2.191 V at +50 V/ns (the latch's starving NMOS in hs_core, gate at VDDH), and
+  2.231, 2.237 and 2.220 V at +100, +150 and +200 V/ns (in blk_gen, the BLK NAND XBN1 at
+  100 V/ns and the series NMOS of the DONE gate XDNN1 above). The positive VX edge is therefore
+  rated 50 V/ns, and extra capacitance on the pair drains above about 60 fF (cp1-margin) or a
+  larger VDR ring would also break the limit.
+- **Pulse width.** A 3 ns high is carried with both edges (delay bench), and 5 ns highs and lows
+  at 20 MHz switch the converter on every command (current_sweep). A turn-off command that
+  arrives during BLK is carried, at up to 2.93 ns (slow_cold).
+
+## Not measured
+
+- Model sweep: see doc/model.md. No figure here comes from the Verilog-A model.
+- Mismatch: no sampled run was made for this datasheet. The mismatch figures quoted (glitch,
+  BLK margin, start-up) are from the CI run recorded in the README, made before the latest
+  changes to blk_gen (the end of BLK) and pulse_gen (the power-up bias check), which move them.
+- The supply current sweep was run at tt alone.
+- The delay against VX was taken at the three corners' own VIN (5.0 and 5.5 V) only, not at VIN
+  3.0 V. VX -0.83 V is not a point of that sweep: a trial with the pin forced there at slow_cold
+  crawled and stopped after five minutes with a time step too small (ecommand's branch, after
+  a lost turn-on), so that level is given by the deadtime bench, where the body diode sets it.
+- The restart cases, `make cp1-margin`, DRC and LVS were not rerun; their figures are quoted
+  with their source.
+- Noise and jitter are not given.
