@@ -162,8 +162,16 @@ the pin, 20% to 80%.
 | stress, 1.8 V devices | +100 / -20 V/ns | 2.012 (slow_cold) | 2.110 | **2.231** (fast_hot) | V | dvdt_rates |
 | stress, 1.8 V devices | +150 / -20 V/ns | 2.000 (slow_cold) | 2.044 | **2.237** (fast_hot) | V | dvdt_rates |
 | stress, 1.8 V devices | +200 / -20 V/ns | 1.987 (slow_cold) | 2.037 | **2.220** (fast_hot) | V | dvdt200 |
-| glitch, mismatch | +50 / -20 V/ns, 30 samples a corner | | | 0.105 (slow_cold) | VDR | CI run (README) |
+| glitch, mismatch | +50 / -20 V/ns, 30 samples at fast_hot | 0.075 | | 0.083 | VDR | dvdt_mismatch |
+| latch droop, mismatch | +50 / -20 V/ns, 30 samples at fast_hot | | | 0.271 | VDR | dvdt_mismatch |
+| stress, mismatch | +50 / -20 V/ns, 30 samples at fast_hot | | | **2.220** | V | dvdt_mismatch |
+| glitch, mismatch | +50 / -20 V/ns, 30 samples a corner, earlier design | | | 0.105 (slow_cold) | VDR | CI run (README) |
 
+- The mismatch rows marked dvdt_mismatch come from `signoff sim signoff/buck_hold.toml dvdt
+  --corner fast_hot -j 2` (the dvdt row's 30 fixed-seed samples, extracted core), the one
+  sampled run made for this datasheet. In 7 of the 30 samples the stress passes 2.2 V (2.200 to
+  2.220 V, worst in sample 6); the stress row of the sign-off judges the nominal run alone
+  (2.191 V).
 - The largest positive rate held, IN held high or low and at the converter's own edge: 200 V/ns,
   the highest tried, with the glitch at 0.113 VDR or less and BLK's margin at 0.369 ns or more at
   every corner.
@@ -190,7 +198,7 @@ prints the smaller of the two as blk_margin_ns, held to at least 0.3 ns by the s
 | BLK lead before the edge | 1.692 (slow_cold) | 1.831 | 1.842 (fast_hot) | ns | dvdt |
 | BLK lag after the edge | 0.386 (fast_hot) | 0.438 | 0.671 (slow_cold) | ns | dvdt |
 | BLK margin | 0.386 (fast_hot) | 0.438 | 0.667 (slow_cold) | ns | dvdt |
-| BLK margin, mismatch, 30 samples a corner | 0.353 (fast_hot) | | | ns | CI run (README) |
+| BLK margin, mismatch, 30 samples at fast_hot | 0.362 (sample 6) | | 0.402 | ns | dvdt_mismatch |
 | BLK margin at 150 V/ns | 0.369 (fast_hot) | 0.469 | 0.685 (slow_cold) | ns | dvdt_rates |
 | BLK margin at 200 V/ns | 0.379 (fast_hot) | 0.454 | 0.692 (slow_cold) | ns | dvdt200 |
 
@@ -327,21 +335,24 @@ The picture is drawn by `make picture`.
   recorded in doc/design-notes.md; `signoff sim signoff/buck_hold.toml restart --corner C
   --samples 0`, not rerun for this datasheet). Until VDD returns, nothing turns the high side off.
 - **Stress.** Every 1.8 V device must see at most 2.2 V between any two terminals. The limit binds
-  at fast_hot: 2.191 V at +50 V/ns (the latch's starving NMOS in hs_core, gate at VDDH), and
-  2.231, 2.237 and 2.220 V at +100, +150 and +200 V/ns (in blk_gen, the BLK NAND XBN1 at
+  at fast_hot. The nominal run gives 2.191 V at +50 V/ns (the latch's starving NMOS in hs_core,
+  gate at VDDH), but 7 of 30 mismatch samples pass the limit there (up to 2.220 V). At +100, +150
+  and +200 V/ns the nominal run gives 2.231, 2.237 and 2.220 V (in blk_gen, the BLK NAND XBN1 at
   100 V/ns and the series NMOS of the DONE gate XDNN1 above). The positive VX edge is therefore
-  rated 50 V/ns, and extra capacitance on the pair drains above about 60 fF (cp1-margin) or a
-  larger VDR ring would also break the limit.
+  rated 50 V/ns, with no margin left in mismatch, and extra capacitance on the pair drains above
+  about 60 fF (cp1-margin) or a larger VDR ring would also break the limit.
 - **Pulse width.** A 3 ns high is carried with both edges (delay bench), and 5 ns highs and lows
-  at 20 MHz switch the converter on every command (current_sweep). A turn-off command that
+  at 20 MHz are carried with no edge missed or added (current_sweep at tt, errors 0 in all
+  twelve cases). A turn-off command that
   arrives during BLK is carried, at up to 2.93 ns (slow_cold).
 
 ## Not measured
 
 - Model sweep: see doc/model.md. No figure here comes from the Verilog-A model.
-- Mismatch: no sampled run was made for this datasheet. The mismatch figures quoted (glitch,
-  BLK margin, start-up) are from the CI run recorded in the README, made before the latest
-  changes to blk_gen (the end of BLK) and pulse_gen (the power-up bias check), which move them.
+- Mismatch: one sampled run was made for this datasheet, the dvdt bench at fast_hot. The other
+  mismatch figures quoted (glitch at slow_cold, start-up) are from the CI run recorded in the
+  README, made before the latest changes to blk_gen (the end of BLK) and pulse_gen (the
+  power-up bias check), which move them.
 - The supply current sweep was run at tt alone.
 - The delay against VX was taken at the three corners' own VIN (5.0 and 5.5 V) only, not at VIN
   3.0 V. VX -0.83 V is not a point of that sweep: a trial with the pin forced there at slow_cold
