@@ -61,11 +61,12 @@ The subcircuit is `buck_hold` in cells/buck_hold.spice, with its ports in this o
 
 Every figure below comes from `make datasheet` (2026-12-23, ngspice-45, 15 minutes on two cores,
 22 minutes of CPU), which runs `signoff sim benches/datasheet.toml BENCH --corner CORNERS
---samples 0` for each bench into build/datasheet/ and draws the plots; the function run was
-added to the target after that run and was made on its own with the same command. Unless a row says otherwise, the source is the
-**extracted core**: hs_core drawn by layout/hs_core.tcl and extracted with capacitance only, and
-the other blocks (pulse_gen, bias_mirror, blk_gen, out_buf, decap) on the schematic with their
-estimated wire loads. All runs are nominal (no mismatch). The benches are those of the sign-off
+--samples 0` for each bench into build/datasheet/ and draws the plots. The function run was
+added to the target after that run and was made on its own with the same command. Unless a row
+says otherwise, the source is the **extracted core**: hs_core drawn by layout/hs_core.tcl and
+extracted with capacitance only, and the other blocks (pulse_gen, bias_mirror, blk_gen, out_buf,
+decap) on the schematic with their estimated wire loads. The runs are nominal (no mismatch) but
+for the one marked dvdt_mismatch. The benches are those of the sign-off
 rows (benches/*.spice, with posts in python/buckhold/datasheet.py that add figures) and four
 datasheet benches in benches/datasheet/.
 
