@@ -4,7 +4,7 @@ from buckhold import layout
 
 
 def test_area_known_answer(tmp_path):
-    db = pytest.importorskip("klayout.db", reason="the klayout module is in $PYTHON_EXE alone")
+    import klayout.db as db
     drawing = db.Layout()
     drawing.dbu = 0.005
     top = drawing.create_cell("top")
