@@ -66,6 +66,14 @@ model-dvdt model-duty: model-%: $(PYTHON) $(MODEL_CORNERS:%=build/model-fit/%.tx
 	done > build/model-$*.txt 2>&1; \
 	cat build/model-$*.txt; exit $$status
 
+# outside CI: the model against the extracted core in noise current drawn from the pair
+# drains, with the latch holding, at tt
+.PHONY: model-noise
+model-noise: $(PYTHON) build/model-fit/tt.txt
+	PYTHONPATH=python $(PYTHON) -m buckhold.model_noise --fit build/model-fit/tt/spec/model/tt \
+		--work build/model-noise/tt > build/model-noise.txt 2>&1; \
+		status=$$?; cat build/model-noise.txt; exit $$status
+
 # C_P1 and the picture, from the extraction
 # doc/hs_core_layout.png is generated: make picture
 cp1: layout
