@@ -101,7 +101,8 @@ benches in benches/blocks/ are plain ngspice decks; `make blocks` runs them at t
 `make cp1-margin` sweeps extra capacitance on the pair drains, `make crossings` runs the benches at
 the crossing corners (benches/crossings.toml), and `make cp1` and `make picture` print the
 extracted C_P1 and redraw doc/hs_core_layout.png. `make model` compiles the Verilog-A model with
-OpenVAF, and `make model-dvdt` and `make model-duty` sweep it at each corner (doc/model.md).
+OpenVAF, `make model-dvdt` and `make model-duty` sweep it at each corner, and `make model-noise`
+sets it against the extracted core in common-mode noise current at tt (doc/model.md).
 
 ## Layout of the repository
 

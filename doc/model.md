@@ -161,3 +161,85 @@ edge, by which time the RST is over, and OUT stays high (one lost edge a period)
 short before the mirror has turned on (t_mirror_rst is 1.42 ns there). The pulse generator of
 the transistors stretches short highs and lows, and blk_gen ends BLK on a RST that comes alone;
 the model has neither.
+
+## Common-mode noise current against the transistors
+
+`make model-noise` (outside CI) fits the model at tt with the model bench and runs
+python/buckhold/model_noise.py, which writes build/model-noise.txt. Both benches hold the
+latch: IN rises at 5 ns and either stays high or falls at 20 ns, so the power-up hold is
+released and BLK has ended long before the pulse at 35 ns; no VX edge comes. The pulse is a
+trapezoid of 0.1 ns edges and a 1 ns top, drawn from the pair drains as C_P1 draws it on a
+rising VDDH.
+
+- benches/model/noise_transistors.spice: the extracted hs_core with the schematic pulse_gen,
+  bias_mirror, blk_gen, out_buf, decap and wire loads, on the bench board of
+  benches/lib/rig.spice with the converter stand-in off (VX stays at 0, the bootstrap holds
+  VDDH). Bench current sources draw the pulse from V2A and V2B.
+- benches/model/noise_model.spice: the fitted model on fixed supplies (VX at 0, VDDH at VDR),
+  the pulse into its NOISE pin. The pin's current goes to each side as its share of C_P1, so
+  the model has no way to take the same current on both sides other than equal c_p1a and
+  c_p1b. It has no drain pins either: a differential case sets the other side's C_P1 to zero,
+  which gives the driven side twice the pin's current, and drives the pin with half.
+
+Each case scans 8 amplitudes from 10 uA to 20 mA (C_P1 of 10 fF at 2000 V/ns), evenly in
+log, stops at the first that flips, and then bisects 8 times below it (0.5%). It is judged
+twice: OUT crossing VDR/2 at any time after the pulse begins (what the driver's first stage
+sees), and OUT still flipped at the end, 15 ns after the pulse (the latch kept the flip).
+Cases: "equal" is the same current from both drains; "C_P1" shares it as the extraction's
+C_P1A and C_P1B (8.39, 8.68 fF); "copy plus/minus" is the model with equal shares and
+copy_mismatch at +-0.0331, the extraction's (C_P1B - C_P1A) / mean; "differential" is one
+drain alone, V2A against a held low and V2B against a held high.
+
+Run of 2026-12-23 (`make model-noise`, tt, nominal; extracted hs_core, other blocks
+schematic), thresholds in uA, ratio model / transistors:
+
+| case | held | OUT crosses VDR/2: model / transistors | ratio | latch stays flipped: model / transistors | ratio |
+|---|---|---|---|---|---|
+| equal, copy_mismatch 0 | low | above 20000 / 659 | - | above 20000 / above 20000 | - |
+| equal, copy_mismatch +0.033 | low | above 20000 / 659 | - | above 20000 / above 20000 | - |
+| equal, copy_mismatch -0.033 | low | 7030 / 659 | 10.7 | 7030 / above 20000 | - |
+| C_P1 shares | low | above 20000 / 721 | - | above 20000 / above 20000 | - |
+| differential, V2A | low | 246 / 156 | 1.58 | 246 / 162 | 1.52 |
+| equal, copy_mismatch 0 | high | above 20000 / above 20000 | - | above 20000 / above 20000 | - |
+| equal, copy_mismatch +0.033 | high | 7030 / above 20000 | - | 7030 / above 20000 | - |
+| equal, copy_mismatch -0.033 | high | above 20000 / above 20000 | - | above 20000 / above 20000 | - |
+| C_P1 shares | high | 7030 / 6597 | 1.07 | 7030 / above 20000 | - |
+| differential, V2B | high | 246 / 164 | 1.50 | 246 / 164 | 1.50 |
+
+The model and the transistors disagree by more than 20% in most cases; they agree only
+where neither flips up to 20 mA, and once by chance (C_P1 shares, held high, crossing:
+different causes, below).
+
+- Common mode, held low: the transistors' OUT crosses VDR/2 at 659 uA a drain (721 uA with
+  C_P1 shares), the C_P1 current of a VDDH edge of about 77 V/ns, while the model holds to
+  20 mA. The transistors' copies lose their current near the rail they push into: with VOA
+  at VX the cross pull-down NCB has no drain voltage while P1A still pushes VOA up, and with
+  VOB at VDDH the push P1B through MBB has no room while NCA pulls VOB down. So a current on
+  both sides squeezes both latch nodes toward the middle, where the starved latch does not
+  hold: at 700 uA VOA rises to 0.9 V, out_buf's threshold, and VOB falls to 1.1 V. OUT rises, blk_gen's BLK follows it and cuts
+  the copies, and the latch falls back to low: at 20 mA OUT reaches 0.98 VDR and still ends
+  low. The model's copies keep full current to within v_comply (50 mV) of each rail and its
+  buffer switches at VDR/2, so with equal shares its common-mode current cancels on each
+  node at any amplitude, which is the review's concern.
+- Common mode, held high: the same squeeze moves VOA down only to about 1.0 V, above
+  out_buf's threshold; OUT dips by 0.39 VDR at 20 mA with equal currents, and crosses at
+  6.6 mA with C_P1 shares, where V2A and V2B are clamped by D1A and D1B (V_SG of P0 2.7 V).
+  The model flips there at 7.0 mA only through the mismatch of its shares: its copies grow
+  with the pair current without limit, so 3.3% of the current beats i_latch once the
+  charge it leaves on c_latch in 1 ns reaches half of VDR. The transistors' copies saturate
+  at P0's clamped V_SG, equal on both sides, so their latch never keeps a flip up to 20 mA.
+- Mismatch: the model flips at 7.0 mA whichever state its +-3.3% copy_mismatch attacks;
+  the nominal transistors have no mismatch of their own, and currents forced in the C_P1
+  ratio do not flip them.
+- Differential: both flip at a much lower amplitude, the transistors at 156-164 uA, the
+  model at 246 uA (ratio 1.50-1.58). The model's threshold is set by i_latch (10 uA, set,
+  not fitted) against copy_ratio, which is fitted to the flip at the full pair current of
+  395 uA; the transistors' latch is starved to a few uA and their copy ratio is higher at
+  low current. Between 156 and 162 uA on V2A the transistors' OUT rises fully and returns
+  low: BLK, raised by OUT, cuts the copy before the latch has kept the flip.
+
+The model therefore says nothing about common-mode current near the latch's rails, and its
+differential threshold is 1.5 times the transistors'. In the whole shifter a VDDH edge that
+carries such a current is a VX edge, which blk_gen senses above about 15 V/ns and blanks,
+so the dvdt rows are not these cases; a common-mode current that comes without a sensed VX
+edge is not blanked, and the transistors' OUT crosses at 659 uA a drain with IN held low.
