@@ -64,8 +64,15 @@ drawn hs_core from ``signoff extract`` (capacitance only) with the other blocks 
    * - R9
      - a model noise term applied to both sides cancels itself
      - medium
-     - the model is not written yet
-     - open, in signoff/pending
+     - two-node model with per-side copies and C_P1 (model/buck_hold.va). Swept against the
+       extracted core at tt: with IN held low the transistors' OUT crosses VDR/2 at 659 uA of
+       common-mode current a drain (the copies lose current near the latch rails and squeeze both
+       nodes to mid-rail), where the model holds to 20 mA and flips only through copy mismatch
+       (7.0 mA at 3.3%); one drain alone flips both, at 246 uA in the model against 156-164 uA
+       (ratio 1.5). Open: the model leaves out the copies' compliance and its i_latch is set, not
+       fitted
+     - ``make model-noise`` (doc/model.md, run of 2026-12-23): the 20% agreement is missed, listed
+       in signoff/pending as model-noise-agreement
    * - R10
      - delay split left out the mirror turn-on charge
      - medium
