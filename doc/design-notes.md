@@ -246,3 +246,58 @@ with the extracted hs_core edited (what-ifs, not drawings).
   RST's last pull-down is now w 1 instead of w 3, so its fall is slower and the kick smaller; only the
   RST's rise sets the pulse timing.
 
+
+## Crossings, the model and the datasheet (fourth round)
+
+Figures from nominal `signoff sim` runs of 2026-12-23 with the extracted core; crossings from
+benches/crossings.toml, the model's from its bench and make targets (doc/model.md), the
+datasheet's from `make datasheet`.
+
+- **The fall after a 3 ns high took 4.30 ns at the slow_passives_low crossing**: with low passives
+  SENSE dipped only to VX - 0.6 V, EDGE peaked at 0.42 VDR, SEEN never set and BLK ended only
+  through the RST detector, 1.1 ns after the edge. The edge sensor is now 20 fF with 5 kOhm (the RC
+  stays near 0.1 ns, and the capacitor outweighs XSP's gate): 2.72 ns. A 15 fF, 7 kOhm sensor gave
+  2.78 ns but 2.234 V of stress at fast_hot, and an lvt or wider set device left SEEN unset.
+- **The larger sensor raised held-edge stress at fast_hot to 2.337 V** (XBDN1): EDGEB now falls
+  fully on held edges and kicked BLKDN 0.195 V below VX. An 8 fF PMOS gate capacitor holds BLKDN;
+  ENDB then pushed SEENLATE 80 mV above VDDH and BLK pushed BLKB above VDDH, answered by a stronger
+  SEENLATE pull-up, standard-Vt BLKB pull-ups (BLKB is low only during BLK, so no static cost) and
+  a slower XBDP2: 2.196 V.
+- **Stress at the fast_cold and vdd_low_vdr_high crossings (2.313 and 2.345 V)**: the NOR stack nodes
+  SEENMID and SEENBMID float when both pull-ups are off and were pushed 0.27 V above VDDH. 8 fF NMOS
+  gate capacitors hold them: 2.197 and 2.178 V.
+- **The fall after a 3 ns high takes 3.25 ns at vdd_high_vdr_low** (VIN 3.0 V): the edge lasts about
+  60 ps, EDGE reaches 0.32 VDR, and BLK ends through the RST detector 1.4 ns after the edge. A
+  30 fF, 3.5 kOhm sensor (3.26 ns), XSP at w 6 (3.25 ns) and a stronger SEEN set side (3.25 ns)
+  did not help. Open, listed with the crossings.
+- **A dead-time turn-on at -0.98 V half flipped the latch at slow_hot** (ss, 125 C): OUT rose after
+  3.9 ns, BLK followed it and cut the copies, and the latch fell back 3 ns later, so the next fall
+  found OUT already low and the deadtime bench stopped on a missing edge. The deadtime post now
+  counts a turn-on only if OUT stays across until the next IN edge; this one is counted in
+  deadtime_1v0_lost, which no row judges. A what-if with BLK held low let the latch finish.
+- **Common-mode noise current without a VX edge glitches OUT** (make model-noise, tt, IN held low):
+  the same current into both pair drains crosses VDR/2 at 659 uA a drain, which is C_P1 times
+  about 77 V/ns. Each copy loses its current near the rail it pushes into, so the two currents
+  squeeze both latch nodes to mid-rail (VOA 0.9 V, VOB 1.1 V at 700 uA), where the starved latch
+  does not hold; OUT rises, the BLK it raises cuts the copies, and the latch falls back. A real VX
+  edge at that slope is sensed and blanked (dvdt200 holds at 200 V/ns), so no row sees it. Open:
+  the model leaves the copies' compliance out, so it holds to 20 mA (R9).
+- **The first model's VDR swung from -3 to 7 V on the bench board**: with no decoupling in the model
+  the bootstrap ESL rang against femtofarads. The model now carries c_decap and a snubber, fitted
+  from an .ac of the decap cell.
+- **The model lost the fall after the 3 ns high**: one RC pulse timer for both edges cut the RST to
+  0.86 ns, and a fitted c_latch of 172 fF left the latch at mid-rail. Each edge has its own timer,
+  c_latch comes from the extraction and copy_ratio is fitted.
+- **The model's core bench gave a BLK lag of 1.38 ns against 0.44 ns in the rig**: on an ideal VX ramp
+  blk_gen's sensor peaked at 1.0 V and never set SEEN. The core bench runs on the bench board.
+- **The model's duty sweep loses edges at 1-2% and at 98-99% duty at slow_cold**, where the
+  transistors stretch short pulses and end BLK on a lone RST; the model has neither (doc/model.md).
+- **Stress passes 2.2 V in mismatch and above 50 V/ns at fast_hot** (dvdt, 30 samples: up to 2.207 V
+  with the final blk_gen; nominal dvdt at 100-200 V/ns: 2.220-2.237 V before the last blk_gen
+  change). The stress row judges the nominal 50 V/ns run. Listed in signoff/pending.
+- **A first command during the bias's settling is lost at tt and slow_cold** (ready bench, 800 ns
+  before IBIAS completes), and at fast_hot it is carried 19 ns late when the power-up hold releases.
+  The datasheet gives the ready time.
+- **ngspice crawled after a lost turn-on with VX forced to -0.83 V at slow_cold** (delay_vx bench)
+  and stopped with a time step too small; the cause was not found. That level is left to the
+  deadtime bench.
