@@ -21,89 +21,81 @@ non-zero when any run misses a row or gives no figure, after running them all.
 
 ## Results
 
-Schematic runs of the whole shifter (estimated wire loads), nominal mismatch (`--samples 0`),
-ngspice-45, made on this machine on 2026-12-23. The static row applies at the hot crossings alone
-(the specification bounds it at 125 C); at the others its figure is printed for reference.
+Runs of the whole shifter with the drawn core extracted (capacitance only) and the other blocks
+on the schematic, nominal mismatch (`signoff sim benches/crossings.toml BENCH --corner CROSSING
+--samples 0`, the runs that `make crossings` lists, made three at a time with their own `--out`
+folders), ngspice-45, on this machine on 2026-12-23, on the design of this commit's cells. The
+static row applies at the hot crossings alone (the specification bounds it at 125 C); at the others
+its figure is printed for reference. The deadtime bench gives the turn-on on the body diode and,
+after the semicolon, the one with the pin forced near -1.0 V, which no row judges.
 
 | crossing | bench | figures | met |
 |---|---|---|---|
 | slow_hot | function | errors 0 | yes |
-| slow_hot | delay | tpd_ns 1.732, tpd_deadtime_ns 1.304 | yes |
-| slow_hot | dvdt | glitch_frac 0.043, stress_v 1.848, blk_margin_ns 0.722 | yes |
-| slow_hot | static | ivddh_ua 0.088 | yes |
-| slow_hot | startup | out_max_frac 0.020 | yes |
+| slow_hot | delay | tpd_ns 2.57 (rise 1.60, fall 2.57) | yes |
+| slow_hot | deadtime | tpd_deadtime_ns 1.71 at -0.56 V; lost at -0.98 V | yes |
+| slow_hot | dvdt | glitch_frac 0.098, latch_droop_frac 0.137, stress_v 1.847, blk_margin_ns 0.66 | yes |
+| slow_hot | static | ivddh_ua 0.065 | yes |
+| slow_hot | startup | out_max_frac 0.022 | yes |
 | fast_cold | function | errors 0 | yes |
-| fast_cold | delay | tpd_ns 0.872, tpd_deadtime_ns 0.895 | yes |
-| fast_cold | dvdt | glitch_frac 0.035, **stress_v 2.234**, blk_margin_ns 0.341 | **no: stress** |
-| fast_cold | static | ivddh_ua 0.0032 (no row, cold) | - |
-| fast_cold | startup | out_max_frac 0.019 | yes |
+| fast_cold | delay | tpd_ns 1.23 (rise 1.16, fall 1.23) | yes |
+| fast_cold | deadtime | tpd_deadtime_ns 1.19 at -0.83 V; 1.27 ns at -0.99 V | yes |
+| fast_cold | dvdt | glitch_frac 0.082, latch_droop_frac 0.181, stress_v 2.197, blk_margin_ns 0.37 | yes |
+| fast_cold | static | ivddh_ua 0.00123 (no row, not at 125 C) | - |
+| fast_cold | startup | out_max_frac 0.022 | yes |
 | fast_hot_low_supply | function | errors 0 | yes |
-| fast_hot_low_supply | delay | tpd_ns 1.348, tpd_deadtime_ns 1.071 | yes |
-| fast_hot_low_supply | dvdt | glitch_frac 0.042, stress_v 1.864, blk_margin_ns 0.571 | yes |
-| fast_hot_low_supply | static | **ivddh_ua 2.172** | **no** |
-| fast_hot_low_supply | startup | out_max_frac 0.017 | yes |
+| fast_hot_low_supply | delay | tpd_ns 1.98 (rise 1.35, fall 1.98) | yes |
+| fast_hot_low_supply | deadtime | tpd_deadtime_ns 1.40 at -0.56 V; 1.68 ns at -0.98 V | yes |
+| fast_hot_low_supply | dvdt | glitch_frac 0.104, latch_droop_frac 0.213, stress_v 1.838, blk_margin_ns 0.58 | yes |
+| fast_hot_low_supply | static | ivddh_ua 1.52 | yes |
+| fast_hot_low_supply | startup | out_max_frac 0.019 | yes |
 | vdd_high_vdr_low | function | errors 0 | yes |
-| vdd_high_vdr_low | delay | none: the post refused the run (below) | **not measured** |
-| vdd_high_vdr_low | dvdt | glitch_frac 0.033, stress_v 2.080, blk_margin_ns 1.832 | yes |
-| vdd_high_vdr_low | static | ivddh_ua 0.0052 (no row, 27 C) | - |
-| vdd_high_vdr_low | startup | out_max_frac 0.022 | yes |
+| vdd_high_vdr_low | delay | **tpd_ns 3.24** (rise 1.56, fall 3.24) | **no** |
+| vdd_high_vdr_low | deadtime | tpd_deadtime_ns 1.66 at -0.71 V; 3.09 ns at -0.99 V | yes |
+| vdd_high_vdr_low | dvdt | glitch_frac 0.064, latch_droop_frac 0.159, stress_v 2.079, blk_margin_ns 1.75 | yes |
+| vdd_high_vdr_low | static | ivddh_ua 0.00209 (no row, not at 125 C) | - |
+| vdd_high_vdr_low | startup | out_max_frac 0.024 | yes |
 | vdd_low_vdr_high | function | errors 0 | yes |
-| vdd_low_vdr_high | delay | none: the post refused the run (below) | **not measured** |
-| vdd_low_vdr_high | dvdt | glitch_frac 0.025, **stress_v 2.276**, blk_margin_ns 1.897 | **no: stress** |
-| vdd_low_vdr_high | static | ivddh_ua 0.0061 (no row, 27 C) | - |
-| vdd_low_vdr_high | startup | none: the simulation stopped (below) | **not measured** |
+| vdd_low_vdr_high | delay | tpd_ns 2.39 (rise 1.36, fall 2.39) | yes |
+| vdd_low_vdr_high | deadtime | tpd_deadtime_ns 1.33 at -0.71 V; 1.46 ns at -0.99 V | yes |
+| vdd_low_vdr_high | dvdt | glitch_frac 0.048, latch_droop_frac 0.158, stress_v 2.178, blk_margin_ns 1.83 | yes |
+| vdd_low_vdr_high | static | ivddh_ua 0.00208 (no row, not at 125 C) | - |
+| vdd_low_vdr_high | startup | out_max_frac 0.021 | yes |
 | slow_passives_low | function | errors 0 | yes |
-| slow_passives_low | delay | tpd_ns 2.947, tpd_deadtime_ns 2.652 | yes |
-| slow_passives_low | dvdt | glitch_frac 0.047, stress_v 1.889, blk_margin_ns 1.781 | yes |
-| slow_passives_low | static | ivddh_ua 0.0011 (no row, cold) | - |
-| slow_passives_low | startup | out_max_frac 0.029 | yes |
+| slow_passives_low | delay | tpd_ns 2.72 (rise 2.11, fall 2.72) | yes |
+| slow_passives_low | deadtime | **edge lost**: 270.14 ns (VX -0.83 V), 300.10 ns (VX -0.00 V) | **no** |
+| slow_passives_low | dvdt | glitch_frac 0.099, latch_droop_frac 0.180, stress_v 1.851, blk_margin_ns 0.60 | yes |
+| slow_passives_low | static | ivddh_ua 0.00125 (no row, not at 125 C) | - |
+| slow_passives_low | startup | out_max_frac 0.032 | yes |
 | fast_passives_high | function | errors 0 | yes |
-| fast_passives_high | delay | tpd_ns 1.029, tpd_deadtime_ns 0.866 | yes |
-| fast_passives_high | dvdt | glitch_frac 0.031, **stress_v 2.239**, blk_margin_ns 0.497 | **no: stress** |
-| fast_passives_high | static | **ivddh_ua 2.576** | **no** |
-| fast_passives_high | startup | out_max_frac 0.015 | yes |
+| fast_passives_high | delay | tpd_ns 1.54 (rise 1.15, fall 1.54) | yes |
+| fast_passives_high | deadtime | tpd_deadtime_ns 1.13 at -0.56 V; 1.21 ns at -0.98 V | yes |
+| fast_passives_high | dvdt | glitch_frac 0.079, latch_droop_frac 0.193, stress_v 2.197, blk_margin_ns 0.54 | yes |
+| fast_passives_high | static | ivddh_ua 1.82 | yes |
+| fast_passives_high | startup | out_max_frac 0.016 | yes |
 
 Limits: errors 0, tpd_ns and tpd_deadtime_ns 3 ns, glitch_frac 0.5, stress_v 2.2 V, blk_margin_ns
 at least 0.3 ns, ivddh_ua 2 uA, out_max_frac 0.5.
 
-## Misses and runs without a figure
+## Misses
 
-- **Stress past 2.2 V at three crossings.** fast_cold 2.234 V and fast_passives_high 2.239 V, worst
-  at xdut.xblank.xdnn1 (the NAND's series nfet_01v8 in blk_gen); vdd_low_vdr_high 2.276 V, worst at
-  xdut.xblank.xsep2 (the NOR's series pfet_01v8_hvt). For comparison, the sign-off corner fast_hot
-  gives 2.147 V (`signoff sim signoff/buck_hold.toml dvdt --corner fast_hot --samples 0`). Glitch
-  and blocking hold at all three.
-- **Static VDDH current past 2 uA at both fast hot crossings**: 2.172 uA at fast_hot_low_supply and
-  2.576 uA at fast_passives_high. The sign-off corner fast_hot misses it too, at 2.573 uA
-  (`signoff sim signoff/buck_hold.toml static --corner fast_hot --samples 0`), so this is not
-  new to the crossings. slow_hot gives 0.088 uA.
-- **No delay figure at VIN 3.0** (vdd_high_vdr_low, vdd_low_vdr_high). The post's rig check stops
-  the run: `post delay: rig out of its window: VX undershoots to -0.99 V, past 30% of 3.0 V`. The
-  delay deck forces VX to -1.0 V for its dead-time case whatever VIN is, and the check bounds the
-  undershoot at 30% of VIN, -0.9 V at VIN 3.0, so the bench cannot pass its own check below
-  VIN 3.33 V. Calling the post's delay_figures by hand on the same raw files, past the rig check
-  (not a row), gave tpd_ns 2.545 and tpd_deadtime_ns 1.185 at vdd_high_vdr_low (the worst edge
-  is the falling one after the 3 ns pulse), and 1.970 and 1.035 at vdd_low_vdr_high; no turn-on
-  at -0.99 V was lost.
-- **No startup figure at vdd_low_vdr_high.** Both cases with VDD first and IBIAS present that
-  have slow ramps stop. The 2 us ramp: `doAnalyses: TRAN:  Timestep too small; time = 1.68936e-06,
-  timestep = 2.5e-21: trouble with node "xdut.v2b"` (V2B, the RST pair's drain in hs_core). The
-  1 ms ramp: `doAnalyses: TRAN:  Timestep too small; time = 0.000905124, timestep = 1.25e-18:
-  trouble with node "m.xdut.xblank.xkb.msky130_fd_pr__pfet_01v8_lvt#drain"` (KBDRAIN in blk_gen).
-  The other ten cases give 0.0192 at most. The deck still prints out_max_frac = 0.0192, which
-  leaves the two stopped cases out; signoff voids the run on the ngspice error, so no figure
-  stands.
-- The unit check took the cold leakage at slow_passives_low (0.0011 uA) for a figure printed in A;
-  the static bench here lists ivddh_ua under as_printed. The post prints uA, and
-  signoff/buck_hold.toml judges the same figure with the check on.
+- **The fall after a 3 ns high takes 3.24 ns at vdd_high_vdr_low** (VIN 3.0 V, VDR 1.62 V). The VX edge
+  lasts about 60 ps there, the edge sensor's EDGE reaches 0.32 VDR and SEEN does not set, so BLK
+  ends through the RST detector 1.4 ns after the edge. Three changes to the sensor were tried
+  (design notes, fourth round) and gave 3.25-3.26 ns. Listed in signoff/pending.
+- **The dead-time turn-on at -0.83 V is lost at slow_passives_low**, as at the slow_cold sign-off
+  corner (the open deadtime row); the fall after it then finds OUT already low.
+- The turn-on with the pin forced to -0.98 V half flips the latch at slow_hot and OUT falls back
+  3 ns later; it is counted as lost at the 1.0 V level, which no row judges (deadtime-1v0 in
+  signoff/pending).
+
+## Earlier runs
+
+The first crossings (schematic core, before the blk_gen and pulse_gen changes of the third and
+fourth rounds) missed stress at fast_cold, vdd_low_vdr_high and fast_passives_high (2.23-2.28 V),
+static current at both fast hot crossings and gave no delay figure at VIN 3.0 V. The rerun before
+the last blk_gen change gave the stress misses again (2.31-2.35 V), a 4.30 ns delay at
+slow_passives_low and the lost fall at slow_hot; the design notes (fourth round) give their
+causes and fixes.
 
 Not run: the current, dvdt200 and restart benches, and mismatch samples at the crossings.
-
-## Since these runs
-
-The runs above were made before four later changes: the stack nodes and the hold latch in blk_gen
-were given capacitors and longer devices (stress and static current), the overshoot check now
-judges only the windows after edges (so the deadtime bench passes its rig check at VIN 3.0 V), the
-dead-time turn-ons moved to a deadtime bench of their own, and the floating core is now simulated
-from its drawn and extracted layout. The crossings have not been run again since, so the misses
-above are listed in signoff/pending until they are.
