@@ -22,7 +22,7 @@ has been sensed to end, on a lone turn-off command, or after about 6 ns. The flo
          power-up reset)       SA/SB       |    D1A/D1B: VX ─>|─ V2A/V2B      R1: V2A/V2B to VDDH
                                │           |    latch VOA/VOB (starved), XRA: power-up reset of VOA
  IBIAS ──> bias_mirror ── 300 uA sinks     |    blk_gen: BLK from OUT; ends on the sensed end of the VX edge
-           └─ NSTV (starving bias)         |             (SENSE: 10 fF to VSS), on a lone RST, or at 6 ns;
+           └─ NSTV (starving bias)         |             (SENSE: 20 fF to VSS, 5 kOhm), on a lone RST, or at 6 ns;
                                            |             power-up hold until the first OUT high
                                            |    decap 5.6 pF with a damped RC across VDDH-VX
                                            |    out_buf: VOA ──> OUT ──> gate driver's first stage
@@ -53,22 +53,28 @@ The subcircuit is `buck_hold` in cells/buck_hold.spice, with its ports in this o
 | VX, dead time (low side's body diode) | -0.6 | 0 | V | turn-on within 3 ns at every corner, see Delay against VX |
 | temperature | -40 | 125 | C | |
 | IBIAS | 10 | 10 | uA | absent IBIAS leaves OUT low |
-| positive VX edge | | 50 | V/ns | rated; the state is held to 200 V/ns, but stress passes 2.2 V above 50 V/ns at fast_hot |
+| positive VX edge | | 50 | V/ns | rated; the state is held to 200 V/ns, but stress passes 2.2 V above 50 V/ns at fast_hot (2.212-2.313 V) |
 | negative VX edge | | 20 | V/ns | |
 | OUT load | | | | the gate driver's first stage: 1.8 V inverter, Wp 4 um, Wn 2 um, L 0.15 um |
 
 ## How the figures were made
 
-Every figure below comes from `make datasheet` (2026-12-23, ngspice-45, 15 minutes on two cores,
-22 minutes of CPU), which runs `signoff sim benches/datasheet.toml BENCH --corner CORNERS
---samples 0` for each bench into build/datasheet/ and draws the plots. The function run was
-added to the target after that run and was made on its own with the same command. Unless a row
-says otherwise, the source is the **extracted core**: hs_core drawn by layout/hs_core.tcl and
-extracted with capacitance only, and the other blocks (pulse_gen, bias_mirror, blk_gen, out_buf,
-decap) on the schematic with their estimated wire loads. The runs are nominal (no mismatch) but
-for the one marked dvdt_mismatch. The benches are those of the sign-off
-rows (benches/*.spice, with posts in python/buckhold/datasheet.py that add figures) and four
-datasheet benches in benches/datasheet/.
+Every figure below comes from the rerun of `make datasheet` on 2026-12-23, on the design of
+commit d916035, made with `make -o build/venv/bin/python datasheet DATASHEET_CORES=3` (`-o`
+keeps make from rebuilding the venv). It runs `signoff sim benches/datasheet.toml BENCH --corner
+CORNERS --samples 0 -j 3` for each bench, function included, into build/datasheet/, extracts
+hs_core for C_P1 and the area, and draws the plots. The source is the **extracted core**: hs_core
+drawn by layout/hs_core.tcl and extracted with capacitance only, and the other blocks (pulse_gen,
+bias_mirror, blk_gen, out_buf, decap) on the schematic with their estimated wire loads. The runs
+are nominal (no mismatch). The benches are those of the sign-off rows (benches/*.spice, with
+posts in python/buckhold/datasheet.py that add figures) and four datasheet benches in
+benches/datasheet/.
+
+A few figures were not made by the rerun: the fast_hot mismatch run of the dvdt bench, `make
+cp1-margin`, the restart bench and the CI mismatch figures of the README. They come from runs of
+the earlier design, before the last change to blk_gen (the 20 fF, 5 kOhm edge sensor, the
+capacitors on BLKDN, SEENMID and SEENBMID, the standard-Vt BLKB pull-ups and a slower XBDP2:
+doc/design-notes.md, fourth round), and each is marked where it is quoted.
 
 | corner | process | temp | VDD | VDR | VIN | res, cap |
 |---|---|---|---|---|---|---|
@@ -87,19 +93,19 @@ IN at 50% of VDD to OUT - VX at VDR/2, IN edges of 100 ps from a standard-cell i
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| rising delay | VX = 0, converter still | 1.135 (fast_hot) | 1.402 | 1.902 (slow_cold) | ns | delay |
-| falling delay | VX = 0, converter still | 1.247 (fast_hot) | 1.585 | 2.224 (slow_cold) | ns | delay |
-| rising delay | VX = VIN, converter still | 0.879 (fast_hot) | 1.142 | 1.668 (slow_cold) | ns | delay |
-| falling delay | VX = VIN, converter still | 1.039 (fast_hot) | 1.402 | 1.969 (slow_cold) | ns | delay |
-| rising delay | 10 ns high, converter switching | 1.079 (fast_hot) | 1.300 | 1.868 (slow_cold) | ns | delay |
-| falling delay | 10 ns high, converter switching | 0.983 (fast_hot) | 1.356 | 1.910 (slow_cold) | ns | delay |
-| rising delay | 3 ns high, converter switching | 1.079 (fast_hot) | 1.308 | 1.896 (slow_cold) | ns | delay |
-| falling delay | 3 ns high: the command arrives during BLK | 1.325 (fast_hot) | 1.714 | 2.931 (slow_cold) | ns | delay |
-| worst of the above | | 1.325 (fast_hot) | 1.714 | 2.931 (slow_cold) | ns | delay (tpd_ns) |
+| rising delay | VX = 0, converter still | 1.138 (fast_hot) | 1.404 | 1.906 (slow_cold) | ns | delay |
+| falling delay | VX = 0, converter still | 1.249 (fast_hot) | 1.587 | 2.226 (slow_cold) | ns | delay |
+| rising delay | VX = VIN, converter still | 0.882 (fast_hot) | 1.144 | 1.673 (slow_cold) | ns | delay |
+| falling delay | VX = VIN, converter still | 1.041 (fast_hot) | 1.403 | 1.971 (slow_cold) | ns | delay |
+| rising delay | 10 ns high, converter switching | 1.082 (fast_hot) | 1.303 | 1.872 (slow_cold) | ns | delay |
+| falling delay | 10 ns high, converter switching | 0.983 (fast_hot) | 1.357 | 1.907 (slow_cold) | ns | delay |
+| rising delay | 3 ns high, converter switching | 1.082 (fast_hot) | 1.310 | 1.900 (slow_cold) | ns | delay |
+| falling delay | 3 ns high: the command arrives during BLK | 1.344 (fast_hot) | 1.727 | 2.913 (slow_cold) | ns | delay |
+| worst of the above | | 1.344 (fast_hot) | 1.727 | 2.913 (slow_cold) | ns | delay (tpd_ns) |
 
 A turn-off command that arrives while BLK is high is carried, not lost: in the 3 ns high the RST
 pulse meets the converter's rising edge, BLK ends on the sensed end of that edge, and OUT falls
-2.93 ns after IN at slow_cold. This is the slowest edge of the IP and sets its delay.
+2.91 ns after IN at slow_cold. This is the slowest edge of the IP and sets its delay.
 
 The function bench (the row deck benches/function.spice, run `function`) sends 10 MHz commands at
 10, 50 and 90% duty and one 3 ns pulse, with the converter following OUT: no output edge is
@@ -116,14 +122,14 @@ sit up to 16 mV above their targets.
 
 | VX (V) | tt rise / fall (ns) | slow_cold rise / fall (ns) | fast_hot rise / fall (ns) |
 |---|---|---|---|
-| -1.0 | 1.989 / 2.150 | **lost** | 1.259 / 1.389 |
-| -0.9 | 1.714 / 1.898 | **lost** | 1.228 / 1.357 |
-| -0.8 | 1.585 / 1.770 | **lost** | 1.205 / 1.335 |
-| -0.7 | 1.517 / 1.700 | **3.137** / 2.978 | 1.187 / 1.318 |
-| -0.6 | 1.476 / 1.657 | 2.546 / 2.561 | 1.174 / 1.303 |
-| -0.5 | 1.450 / 1.629 | 2.339 / 2.394 | 1.162 / 1.292 |
-| 0 | 1.402 / 1.581 | 1.902 / 2.211 | 1.135 / 1.265 |
-| VIN | 1.230 / 1.408 | 1.663 / 1.970 | 0.923 / 1.054 |
+| -1.0 | 1.993 / 2.152 | **lost** | 1.262 / 1.390 |
+| -0.9 | 1.715 / 1.899 | **lost** | 1.231 / 1.360 |
+| -0.8 | 1.587 / 1.773 | **lost** | 1.209 / 1.336 |
+| -0.7 | 1.520 / 1.702 | **3.141** / 2.981 | 1.190 / 1.319 |
+| -0.6 | 1.478 / 1.659 | 2.550 / 2.563 | 1.176 / 1.304 |
+| -0.5 | 1.453 / 1.631 | 2.344 / 2.396 | 1.164 / 1.294 |
+| 0 | 1.405 / 1.582 | 1.906 / 2.213 | 1.138 / 1.266 |
+| VIN | 1.233 / 1.410 | 1.667 / 1.972 | 0.926 / 1.056 |
 
 "Lost" means that OUT never rose (and so never fell). The highest VX at which a turn-on is lost
 or slower than 3 ns sets the dead-time floor: **-0.6 V**, from slow_cold. tt and fast_hot carry
@@ -136,9 +142,9 @@ on the body diode at 0.5 A of load current, and with the pin forced to -1.0 V:
 
 | parameter | tt | slow_cold | fast_hot | unit | run |
 |---|---|---|---|---|---|
-| VX on the body diode at 0.5 A | -0.713 | -0.834 | -0.563 | V | deadtime |
-| rising delay there | 1.409 | **lost** | 1.112 | ns | deadtime |
-| rising delay, pin forced near -1.0 V | 1.754 (-0.990 V) | **lost** (-0.993 V) | 1.195 (-0.984 V) | ns | deadtime |
+| VX on the body diode at 0.5 A | -0.714 | -0.834 | -0.563 | V | deadtime |
+| rising delay there | 1.412 | **lost** | 1.115 | ns | deadtime |
+| rising delay, pin forced near -1.0 V | 1.756 (-0.990 V) | **lost** (-0.993 V) | 1.197 (-0.984 V) | ns | deadtime |
 
 At slow_cold the body diode's own drop at 0.5 A (-0.83 V) is below the floor, so a turn-on in
 dead time is lost there. This is the open deadtime row of the sign-off (signoff/pending).
@@ -154,35 +160,38 @@ the pin, 20% to 80%.
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| glitch | +50 / -20 V/ns (pin 51.8-52.0 V/ns) | 0.074 (tt) | 0.074 | 0.100 (slow_cold) | VDR | dvdt |
-| glitch | +100 / -20 V/ns (pin 108.0-108.6 V/ns) | 0.081 (tt) | 0.081 | 0.110 (slow_cold) | VDR | dvdt_rates |
-| glitch | +150 / -20 V/ns (pin 159.7-162.1 V/ns) | 0.083 (tt) | 0.083 | 0.111 (slow_cold) | VDR | dvdt_rates |
-| glitch | +200 / -20 V/ns (pin 198.2-204.9 V/ns) | 0.083 (tt) | 0.083 | 0.113 (slow_cold) | VDR | dvdt200 |
-| latch droop | +50 / -20 V/ns | 0.153 (slow_cold) | 0.179 | 0.181 (fast_hot) | VDR | dvdt |
-| stress, 1.8 V devices | +50 / -20 V/ns | 1.998 (slow_cold) | 2.019 | 2.191 (fast_hot) | V | dvdt |
-| stress, 1.8 V devices | +100 / -20 V/ns | 2.012 (slow_cold) | 2.110 | **2.231** (fast_hot) | V | dvdt_rates |
-| stress, 1.8 V devices | +150 / -20 V/ns | 2.000 (slow_cold) | 2.044 | **2.237** (fast_hot) | V | dvdt_rates |
-| stress, 1.8 V devices | +200 / -20 V/ns | 1.987 (slow_cold) | 2.037 | **2.220** (fast_hot) | V | dvdt200 |
-| glitch, mismatch | +50 / -20 V/ns, 30 samples at fast_hot | 0.075 | | 0.083 | VDR | dvdt_mismatch |
-| latch droop, mismatch | +50 / -20 V/ns, 30 samples at fast_hot | | | 0.271 | VDR | dvdt_mismatch |
-| stress, mismatch | +50 / -20 V/ns, 30 samples at fast_hot | | | **2.220** | V | dvdt_mismatch |
+| glitch | +50 / -20 V/ns (pin 51.8-52.0 V/ns) | 0.074 (tt) | 0.074 | 0.099 (slow_cold) | VDR | dvdt |
+| glitch | +100 / -20 V/ns (pin 107.9-108.5 V/ns) | 0.081 (tt) | 0.081 | 0.109 (slow_cold) | VDR | dvdt_rates |
+| glitch | +150 / -20 V/ns (pin 160.2-161.8 V/ns) | 0.082 (tt) | 0.082 | 0.112 (slow_cold) | VDR | dvdt_rates |
+| glitch | +200 / -20 V/ns (pin 198.7-204.8 V/ns) | 0.083 (tt) | 0.083 | 0.111 (slow_cold) | VDR | dvdt200 |
+| latch droop | +50 / -20 V/ns | 0.153 (slow_cold) | 0.177 | 0.178 (fast_hot) | VDR | dvdt |
+| stress, 1.8 V devices | +50 / -20 V/ns | 1.844 (slow_cold) | 2.009 | 2.196 (fast_hot) | V | dvdt |
+| stress, 1.8 V devices | +100 / -20 V/ns | 1.863 (slow_cold) | 2.040 | **2.212** (fast_hot) | V | dvdt_rates |
+| stress, 1.8 V devices | +150 / -20 V/ns | 1.886 (slow_cold) | 2.073 | **2.253** (fast_hot) | V | dvdt_rates |
+| stress, 1.8 V devices | +200 / -20 V/ns | 1.937 (slow_cold) | 2.123 | **2.313** (fast_hot) | V | dvdt200 |
+| glitch, mismatch | +50 / -20 V/ns, 30 samples at fast_hot, earlier design | 0.075 | | 0.083 | VDR | dvdt_mismatch |
+| latch droop, mismatch | +50 / -20 V/ns, 30 samples at fast_hot, earlier design | | | 0.271 | VDR | dvdt_mismatch |
+| stress, mismatch | +50 / -20 V/ns, 30 samples at fast_hot, earlier design | | | **2.220** | V | dvdt_mismatch |
 | glitch, mismatch | +50 / -20 V/ns, 30 samples a corner, earlier design | | | 0.105 (slow_cold) | VDR | CI run (README) |
 
 - The mismatch rows marked dvdt_mismatch come from `signoff sim signoff/buck_hold.toml dvdt
-  --corner fast_hot -j 2` (the dvdt row's 30 fixed-seed samples, extracted core), the one
-  sampled run made for this datasheet. In 7 of the 30 samples the stress passes 2.2 V (2.200 to
-  2.220 V, worst in sample 6); the stress row of the sign-off judges the nominal run alone
-  (2.191 V).
+  --corner fast_hot -j 2` (the dvdt row's 30 fixed-seed samples, extracted core), made on the
+  earlier design, before the last change to blk_gen, and not rerun. In 7 of the 30 samples the
+  stress passed 2.2 V (2.200 to 2.220 V, worst in sample 6), against 2.191 V in that design's
+  nominal run; the rerun's nominal run gives 2.196 V. The stress row of the sign-off judges the
+  nominal run alone.
 - The largest positive rate held, IN held high or low and at the converter's own edge: 200 V/ns,
-  the highest tried, with the glitch at 0.113 VDR or less and BLK's margin at 0.369 ns or more at
+  the highest tried, with the glitch at 0.112 VDR or less and BLK's margin at 0.368 ns or more at
   every corner.
 - The rating is 50 V/ns, because at fast_hot the stress passes the 2.2 V limit on 1.8 V devices
-  above it (2.231 V at 100 V/ns, 2.237 V at 150 V/ns, 2.220 V at 200 V/ns, all in blk_gen). At
-  50 V/ns the worst device is the latch's starving NMOS in hs_core (2.191 V, fast_hot).
+  above it: 2.212 V at 100 V/ns, 2.253 V at 150 V/ns and 2.313 V at 200 V/ns, all in blk_gen
+  (XSDN2, the second inverter of SEEN's delay to the DONE gate, at 100 V/ns; XSBP1, a series
+  pull-up of the edge-seen NOR latch, above). At 50 V/ns the worst device is XSDN2 too (2.196 V,
+  fast_hot), 4 mV under the limit.
 - C_P1 margin: `make cp1-margin` (the dvdt bench with capacitance added on each pair drain, tt,
-  nominal, run on 2026-12-23 and recorded in the README; not rerun for this datasheet) holds the
-  glitch under 0.09 VDR up to 120 fF added on each drain and under 0.32 VDR at 240 fF. Stress
-  passes 2.2 V between 60 fF (2.07 V) and 120 fF (2.38 V) added, about seven times the extracted
+  nominal, run on 2026-12-23 on the earlier design and recorded in the README; not rerun) held
+  the glitch under 0.09 VDR up to 120 fF added on each drain and under 0.32 VDR at 240 fF. Stress
+  passed 2.2 V between 60 fF (2.07 V) and 120 fF (2.38 V) added, about seven times the extracted
   C_P1 of 8.7 fF.
 - Model sweep: see doc/model.md.
 
@@ -196,12 +205,17 @@ prints the smaller of the two as blk_margin_ns, held to at least 0.3 ns by the s
 
 | parameter | min | typ | max | unit | run |
 |---|---|---|---|---|---|
-| BLK lead before the edge | 1.692 (slow_cold) | 1.831 | 1.842 (fast_hot) | ns | dvdt |
-| BLK lag after the edge | 0.386 (fast_hot) | 0.438 | 0.671 (slow_cold) | ns | dvdt |
-| BLK margin | 0.386 (fast_hot) | 0.438 | 0.667 (slow_cold) | ns | dvdt |
-| BLK margin, mismatch, 30 samples at fast_hot | 0.362 (sample 6) | | 0.402 | ns | dvdt_mismatch |
-| BLK margin at 150 V/ns | 0.369 (fast_hot) | 0.469 | 0.685 (slow_cold) | ns | dvdt_rates |
-| BLK margin at 200 V/ns | 0.379 (fast_hot) | 0.454 | 0.692 (slow_cold) | ns | dvdt200 |
+| BLK lead before the edge, shortest | 1.682 (slow_cold) | 1.830 | 1.830 (fast_hot) | ns | dvdt |
+| BLK lag after the edge, shortest | 0.401 (fast_hot) | 0.453 | 0.628 (slow_cold) | ns | dvdt |
+| BLK lag after the edge, longest | 0.401 (fast_hot) | 0.462 | 0.642 (slow_cold) | ns | dvdt |
+| BLK margin | 0.401 (fast_hot) | 0.453 | 0.628 (slow_cold) | ns | dvdt |
+| BLK margin, mismatch, 30 samples at fast_hot, earlier design | 0.362 (sample 6) | | 0.402 | ns | dvdt_mismatch |
+| BLK margin at 100 V/ns | 0.375 (fast_hot) | 0.423 | 0.637 (slow_cold) | ns | dvdt_rates |
+| BLK margin at 150 V/ns | 0.368 (fast_hot) | 0.422 | 0.640 (slow_cold) | ns | dvdt_rates |
+| BLK margin at 200 V/ns | 0.372 (fast_hot) | 0.447 | 0.648 (slow_cold) | ns | dvdt200 |
+
+Lead and lag are taken at each of the converter's own positive edges in the run. The margin is set
+by the lag at every corner and rate.
 
 With no VX edge, BLK ends on its timer about 6 ns after OUT rises, or on a turn-off command that
 comes alone (blk_gen's design values, not measured for this datasheet). A turn-off command that
@@ -211,7 +225,7 @@ arrives during BLK is carried (the 3 ns high above).
 
 | parameter | conditions | typ | unit | run |
 |---|---|---|---|---|
-| I(VDD) + I(VDDH) | 10 MHz, 50% duty, VX switching, tt | 54.07 | uA | current (the row deck) |
+| I(VDD) + I(VDDH) | 10 MHz, 50% duty, VX switching, tt | 54.16 | uA | current (the row deck) |
 
 The specification's limit is 150 uA at tt. The figure includes the 10 uA of IBIAS, and IN's own
 driver is not counted. Against frequency and duty (bench benches/datasheet/current_sweep.spice,
@@ -220,10 +234,10 @@ every command:
 
 | frequency | 10% duty | 50% duty | 90% duty |
 |---|---|---|---|
-| 1 MHz | 18.14 (3.65) | 18.15 (3.65) | 18.16 (3.66) |
-| 5 MHz | 33.92 (18.07) | 34.12 (18.27) | 34.11 (18.26) |
-| 10 MHz | 52.73 (35.19) | 54.05 (36.50) | 54.20 (36.65) |
-| 20 MHz | 89.38 (68.53) | 93.36 (72.42) | 95.32 (74.33) |
+| 1 MHz | 18.16 (3.66) | 18.16 (3.67) | 18.17 (3.68) |
+| 5 MHz | 33.98 (18.13) | 34.17 (18.32) | 34.16 (18.31) |
+| 10 MHz | 52.84 (35.30) | 54.15 (36.60) | 54.28 (36.73) |
+| 20 MHz | 89.56 (68.72) | 93.61 (72.67) | 95.51 (74.53) |
 
 I(VDD) + I(VDDH) in uA, with I(VDDH) alone in parentheses. The current is nearly independent of
 duty: about 14.2 uA of static VDD current (IBIAS itself, the bias mirror and the pulse
@@ -241,7 +255,7 @@ includes the 10 uA of IBIAS.
 | -40 C | 0.0012 | 0.0013 | 0.0012 | 14.16 | 13.89 | 14.97 |
 | 27 C | 0.0022 | 0.0017 | 0.0163 | 14.15 | 14.50 | 15.04 |
 | 85 C | 0.054 | 0.0077 | 0.389 | 14.24 | 15.45 | 15.83 |
-| 125 C | 0.340 | 0.065 | **1.813** | 14.56 | 16.71 | 18.49 |
+| 125 C | 0.340 | 0.065 | **1.814** | 14.56 | 16.71 | 18.49 |
 
 All in uA. The specification's limit is 2 uA from VDDH at 125 C.
 
@@ -252,14 +266,14 @@ All in uA. The specification's limit is 2 uA from VDDH at 125 C.
 OUT stays low while the supplies come up, IN low: the startup bench (benches/startup.spice, run
 `startup`) ramps VDD and the bootstrap in both orders, with IBIAS present and absent, and gives
 the highest (OUT - VX)/VDR until the first command. The four cases of one ramp time differ by
-less than 0.0002.
+less than 0.0001.
 
 | supply ramp | tt | slow_cold | fast_hot | unit | run |
 |---|---|---|---|---|---|
-| 100 ns | 0.0204 | 0.0260 | 0.0154 | VDR | startup |
-| 2 us | 0.0128 | 0.0166 | 0.0089 | VDR | startup |
-| 1 ms | 0.0073 | 0.0101 | 0.0049 | VDR | startup |
-| worst, mismatch (30 samples a corner, two tt samples not finished) | | 0.026 | | VDR | CI run (README) |
+| 100 ns | 0.0225 | 0.0287 | 0.0169 | VDR | startup |
+| 2 us | 0.0142 | 0.0183 | 0.0097 | VDR | startup |
+| 1 ms | 0.0078 | 0.0109 | 0.0050 | VDR | startup |
+| worst, mismatch (30 samples a corner, two tt samples not finished), earlier design | | 0.026 | | VDR | CI run (README) |
 
 The specification's limit is 0.5 VDR.
 
@@ -271,14 +285,14 @@ from that moment, and IN falls 30 ns later.
 | first IN rise, from VDD and IBIAS valid | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
 | -800 ns (IBIAS at 20%) | **lost** | **lost** | **19.1 late** | ns |
-| -700 ns | **3.121** | **4.633** | 2.487 | ns |
-| -600 ns | 2.445 | **3.569** | 2.147 | ns |
-| -500 ns | 1.765 | **3.183** | 1.980 | ns |
-| -400 ns | 1.530 | 2.507 | 1.885 | ns |
-| -300 ns | 1.456 | 2.340 | 1.828 | ns |
-| -200 ns | 1.401 | 2.264 | 1.794 | ns |
-| 0 | 1.320 | 2.139 | 1.084 | ns |
-| +200 ns | 1.317 | 2.128 | 1.080 | ns |
+| -700 ns | **3.123** | **4.637** | 2.490 | ns |
+| -600 ns | 2.448 | **3.573** | 2.150 | ns |
+| -500 ns | 1.768 | **3.187** | 1.983 | ns |
+| -400 ns | 1.533 | 2.511 | 1.887 | ns |
+| -300 ns | 1.459 | 2.345 | 1.831 | ns |
+| -200 ns | 1.403 | 2.268 | 1.797 | ns |
+| 0 | 1.322 | 2.144 | 1.087 | ns |
+| +200 ns | 1.319 | 2.132 | 1.083 | ns |
 
 Rising delay of the first command. The IP is ready when VDD and IBIAS are both valid: the first
 command is carried within 3 ns from 400 ns before that moment at every corner, when this 1 us
@@ -286,7 +300,7 @@ rise has brought IBIAS to 60%. Earlier, while the bias settles, a command is slo
 (IBIAS below 60% at slow_cold, below 40% at tt), and before the power-up hold releases (IBIAS
 about 4.3 uA) it is lost (tt, slow_cold) or carried only when the hold releases (fast_hot, 19 ns
 late). After a lost first command OUT stays low until the next one. The IN fall 30 ns later took
-up to 3.18 ns (slow_cold, -700 ns) and 5.06 ns after the late turn-on at fast_hot, and at most
+up to 3.18 ns (slow_cold, -700 ns) and 5.08 ns after the late turn-on at fast_hot, and at most
 2.76 ns from -600 ns on.
 
 ![Ready time](datasheet_ready.png)
@@ -300,11 +314,11 @@ Magic by layout/hs_core.tcl from the kit's device generators. The other blocks h
 |---|---|---|---|
 | hs_core bounding box | 90.40 x 86.47 | um | GDS of `signoff extract signoff/hs_core.toml hs_core`, read by `python -m buckhold.layout area` |
 | hs_core area | 7817 | um2 | the same |
-| deep n-well | 84.34 x 69.34 | um | `make layout` log |
-| C_P1 on V2A (to quiet nets) | 8.39 | fF | `make cp1` |
-| C_P1 on V2B (to quiet nets) | 8.68 | fF | `make cp1` |
-| C_P1 mismatch | 0.28 | fF | `make cp1` |
-| all extracted capacitance on V2A / V2B | 36.24 / 35.52 | fF | `make cp1` |
+| deep n-well | 84.34 x 69.34 | um | `make layout` log, not part of the rerun |
+| C_P1 on V2A (to quiet nets) | 8.39 | fF | build/datasheet/cp1.txt (`python -m buckhold.layout cp1`) |
+| C_P1 on V2B (to quiet nets) | 8.68 | fF | the same |
+| C_P1 mismatch | 0.28 | fF | the same |
+| all extracted capacitance on V2A / V2B | 36.24 / 35.52 | fF | the same |
 
 C_P1 is the capacitance from each pair drain to nets that stay still while VX moves (VSS, SET,
 RST, SA, SB), which a VX edge turns into noise current. DRC and LVS of the drawn core are checked
@@ -318,9 +332,8 @@ The picture is drawn by `make picture`.
 
 - **Supplies and temperature.** VIN 3.0-5.5 V, VDD and VDR 1.62-1.98 V, -40 to 125 C. The
   figures above cover the three sign-off corners. The crossings of these ranges (process,
-  temperature and supplies from different extremes, doc/crossings.md) were last run on an earlier
-  design and on the schematic core; they showed stress above 2.2 V at three crossings and static
-  VDDH current above 2 uA at the two fast hot ones, and have not been run since.
+  temperature and supplies from different extremes) are run by `make crossings`, not by `make
+  datasheet`; their figures and misses are in doc/crossings.md and are not quoted here.
 - **Dead time.** A turn-on command is carried within 3 ns at every corner only while VX is at or
   above **-0.6 V**. At slow_cold a command issued with the load current in the low side's body
   diode (VX -0.83 V at 0.5 A) is lost, and OUT stays low. The controller must raise IN before
@@ -334,31 +347,35 @@ The picture is drawn by `make picture`.
   1 ms with IBIAS rising over 1 us, 100 us or 1 ms or arriving 20 us late: the power-up RST brings
   OUT back low in every case (OUT at the end at most 1.1e-7 VDR, slow_cold, tt and fast_hot, as
   recorded in doc/design-notes.md; `signoff sim signoff/buck_hold.toml restart --corner C
-  --samples 0`, not rerun for this datasheet). Until VDD returns, nothing turns the high side off.
+  --samples 0` on the earlier design, before the last change to blk_gen, and not rerun). Until
+  VDD returns, nothing turns the high side off.
 - **Stress.** Every 1.8 V device must see at most 2.2 V between any two terminals. The limit binds
-  at fast_hot. The nominal run gives 2.191 V at +50 V/ns (the latch's starving NMOS in hs_core,
-  gate at VDDH), but 7 of 30 mismatch samples pass the limit there (up to 2.220 V). At +100, +150
-  and +200 V/ns the nominal run gives 2.231, 2.237 and 2.220 V (in blk_gen, the BLK NAND XBN1 at
-  100 V/ns and the series NMOS of the DONE gate XDNN1 above). The positive VX edge is therefore
-  rated 50 V/ns, with no margin left in mismatch, and extra capacitance on the pair drains above
-  about 60 fF (cp1-margin) or a larger VDR ring would also break the limit.
+  at fast_hot. The nominal run gives 2.196 V at +50 V/ns (XSDN2 in blk_gen, in SEEN's delay to
+  the DONE gate), 4 mV under the limit. At +100, +150 and +200 V/ns the nominal run gives 2.212,
+  2.253 and 2.313 V, all in blk_gen (XSDN2 at 100 V/ns, then XSBP1, a series pull-up of the
+  edge-seen NOR latch). The positive VX edge is therefore rated 50 V/ns. The earlier design's
+  fast_hot mismatch run (not rerun) put 7 of 30 samples past the limit at +50 V/ns (up to
+  2.220 V), and on that design extra capacitance on the pair drains above about 60 fF
+  (cp1-margin) broke the limit; a larger VDR ring would also break it.
 - **Pulse width.** A 3 ns high is carried with both edges (delay bench), and 5 ns highs and lows
   at 20 MHz are carried with no edge missed or added (current_sweep at tt, errors 0 in all
-  twelve cases). A turn-off command that
-  arrives during BLK is carried, at up to 2.93 ns (slow_cold).
+  twelve cases). A turn-off command that arrives during BLK is carried, at up to 2.91 ns
+  (slow_cold).
 
 ## Not measured
 
 - Model sweep: see doc/model.md. No figure here comes from the Verilog-A model.
-- Mismatch: one sampled run was made for this datasheet, the dvdt bench at fast_hot. The other
-  mismatch figures quoted (glitch at slow_cold, start-up) are from the CI run recorded in the
-  README, made before the latest changes to blk_gen (the end of BLK) and pulse_gen (the
-  power-up bias check), which move them.
+- Mismatch: the rerun has no sampled run. The mismatch figures quoted come from the earlier
+  design: the dvdt bench at fast_hot (30 samples, made for the first version of this datasheet)
+  and the CI run recorded in the README (glitch at slow_cold, start-up), made before the latest
+  changes to blk_gen (the end of BLK, then the edge sensor) and pulse_gen (the power-up bias
+  check), which move them.
 - The supply current sweep was run at tt alone.
 - The delay against VX was taken at the three corners' own VIN (5.0 and 5.5 V) only, not at VIN
   3.0 V. VX -0.83 V is not a point of that sweep: a trial with the pin forced there at slow_cold
   crawled and stopped after five minutes with a time step too small (ecommand's branch, after
   a lost turn-on), so that level is given by the deadtime bench, where the body diode sets it.
-- The restart cases, `make cp1-margin`, DRC and LVS were not rerun; their figures are quoted
-  with their source.
+- The restart cases, `make cp1-margin` and the fast_hot dvdt mismatch run are not part of the
+  rerun, and DRC and LVS were not run for this datasheet; their figures are quoted with their
+  source.
 - Noise and jitter are not given.
