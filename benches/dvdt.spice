@@ -20,16 +20,18 @@ ccp1b xdut.v2b vss {cp1_extra}
 * A first command at 20 ns releases the power-up hold, so the held edges meet the
 * latch as in operation.
 vcommand command 0 pwl(0 0 20n 0 20.1n {vdd} 50n {vdd} 50.1n 0
-+ 300n 0 300.1n {vdd} 600n {vdd} 600.1n 0)
++ 170n 0 170.1n {vdd} 290n {vdd} 290.1n 0)
 vstandin standin_on 0 1
 
 * HELD EDGES
-* IN low: up at 100 ns, down at 200 ns. IN high: down at 400 ns, up at 500 ns.
-* The converter's own edges follow IN at 20, 50, 300 and 600 ns.
-vhand vx_hand 0 pwl(0 0 100n 0 {100n+ramp_rise} {vin} 200n {vin} {200n+ramp_fall} 0
-+ 400n 0 {400n+ramp_fall} {-vin} 500n {-vin} {500n+ramp_rise} 0)
+* IN low: up at 90 ns, down at 130 ns. IN high: down at 210 ns, up at 250 ns.
+* The converter's own edges follow IN at 20, 50, 170 and 290 ns. Edges are 40 ns apart: the
+* ring decays in 5 ns and BLK ends within 6 ns of OUT rising. (They were 100 ns apart; the
+* run took twice as long for nothing that the figures show.)
+vhand vx_hand 0 pwl(0 0 90n 0 {90n+ramp_rise} {vin} 130n {vin} {130n+ramp_fall} 0
++ 210n 0 {210n+ramp_fall} {-vin} 250n {-vin} {250n+ramp_rise} 0)
 
-.tran 10p 700n 0 50p
+.tran 10p 340n 0 50p
 
 .control
 set num_threads=1

@@ -28,7 +28,8 @@ squiet tank 0 quiet 0 quiet_switch
 * node to ground (0.2 nA at most) and more Newton iterations a time point settle it. With steps
 * of a hundredth of the ramp the latch jumped state in one step at the end of that RST (1 ms
 * ramps, fast_hot, two mismatch samples that hold with steps five times shorter), so the
-* longest step is a thousandth of the ramp.
+* longest step is a thousandth of the ramp, but never under 0.5 ns: on the 100 ns ramps a 100 ps
+* limit tripled the run time, and moved the figure by 0.1% (tt, one sample).
 .option rshunt=1e10 itl4=200
 .tran 100p 400n
 
@@ -45,6 +46,9 @@ foreach ramp_value 100e-9 2e-6 1e-3
       reset
       let stop = 300e-9 + 2.4*$ramp_value
       let largest_step = $ramp_value/1000
+      if largest_step < 0.5e-9
+        let largest_step = 0.5e-9
+      end
       tran 100p $&stop 0 $&largest_step
       let corner_vdr = v(boot_supply)[length(v(boot_supply))-1]
       let case_fraction = vecmax(v(out)-v(vx))/corner_vdr

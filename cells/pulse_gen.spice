@@ -29,16 +29,16 @@ XRSTSQP RSTDONE RSTSLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 * POWER-UP HOLD
 * Until the bias can carry the pair's current, RSTSLOW is held high, so with IN low RST stays
 * asserted and ends one Tp after the bias is good. A scaled replica of the pair and its sink
-* (gate at VDD, gate at NSTV) must outrun a mirrored load of about 70% of its full current.
-* NSTV rises when VDD is too low for the reference cascode, which raises the load, so the
-* release also waits for VDD.
-XGOODUNIT GOODMIRROR NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one unit, about 0.7 uA
+* (gate at VDD, gate at the filtered bias ABSBIAS) must outrun a mirrored load of about 70% of
+* its full current. NSTV rises when VDD is too low for the reference cascode, which raises the
+* load, so the release also waits for VDD.
+XGOODUNIT GOODMIRROR ABSBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one unit, about 0.7 uA
 XGOODDIODE GOODMIRROR GOODMIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ low threshold, mirrors from VDD of 0.8 V
 XGOODLOAD BIASLOW GOODMIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1 ad=0.3 as=0.3 pd=2.68 ps=2.68 $ 1.25 units, about 70% of the replica with its Vds
-XGOODLEAK BIASLOW NSTV VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tens of nA biased, about 1 uA with NSTV at VSS
+XGOODLEAK BIASLOW ABSBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tens of nA biased, about 1 uA with NSTV at VSS
 XGOODPAIR BIASLOW VDD GOODFOOT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ near pair density at two units; at l 3.5 it never released at ss, 125 C, VDD 1.62
-XGOODSINKA GOODFOOT NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, narrow devices only
-XGOODSINKB GOODFOOT NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, narrow devices only
+XGOODSINKA GOODFOOT ABSBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, narrow devices only
+XGOODSINKB GOODFOOT ABSBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit, narrow devices only
 
 * ABSOLUTE BIAS CHECK
 * The replica is ratiometric, so on a slow IBIAS it lets go at a few percent of the full
@@ -46,7 +46,13 @@ XGOODSINKB GOODFOOT NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0
 * units drop one PMOS threshold across 700 kOhm, about 4.3 uA of IBIAS at tt.
 * The check's gates load NSTV by about 90 fF, which changed Tp and slowed the fall after a
 * 3 ns high by 13 ps; a filter keeps them off it.
-XABSFILTER NSTV ABSBIAS VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm, about 9 ns with the gates
+XABSFILTER NSTV ABSBIAS VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm, about 100 ns with XABSCAP
+* Each end of a SET or RST kicks IBIAS and NSTV by about 40 mV for 5 ns through the sinks'
+* overlap. With IBIAS rising over 1 ms the replica sat near its verdict at fast_hot, and the
+* kick of the RST that its own release ends flipped it back: the hold released and returned
+* every 50 ns for microseconds. The replica and the check now take their gates from ABSBIAS,
+* filtered well past a kick's length; a step of IBIAS reaches them about 100 ns late.
+XABSCAP VSS ABSBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate capacitor, about 0.85 pF in inversion
 XABSSINKA ABSDROP ABSBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
 XABSSINKB ABSDROP ABSBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit
 XABSSINKC ABSDROP ABSBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unit

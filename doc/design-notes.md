@@ -301,3 +301,28 @@ datasheet's from `make datasheet`.
 - **ngspice crawled after a lost turn-on with VX forced to -0.83 V at slow_cold** (delay_vx bench)
   and stopped with a time step too small; the cause was not found. That level is left to the
   deadtime bench.
+
+## Fifth round: the power-up hold oscillates, and CI's length
+
+Figures from the whole `.ci/run` of 2026-12-23 on commit 882a6df (CI log, not committed), from
+`signoff sim` of single benches at one corner (named with each), and from plain ngspice on copies
+of those runs' decks with more nodes saved.
+
+- **The power-up hold released and returned every 50 ns for microseconds** (restart bench,
+  fast_hot, VDD over 2 us with IBIAS rising over 1 ms, at 8.6 uA of IBIAS; the case took 6 minutes
+  alone and the CI run's restart bench 20 minutes). The end of every SET or RST kicks IBIAS and
+  NSTV by about 40 mV for 5 ns through the 300 uA sinks' overlap. The replica sat near its verdict,
+  and the kick of the RST that its own release ends cut its sink current by half while its mirrored
+  load lagged: BIASLOW rose 50 mV, BIASGOOD fell through the Schmitt trigger's lower threshold, the
+  hold returned and re-armed RST, and the cycle repeated until IBIAS had risen past it. OUT stayed
+  low, but RST pulsed at 20 MHz. A 50 fF capacitor on BIASLOW did not stop it (BIASLOW still moved
+  80 mV). Fix: the replica and the absolute check take their gates from ABSBIAS, behind the 100 kOhm
+  filter, now with a 0.85 pF gate capacitor (XABSCAP, about 100 ns). The case takes 45 s, and the
+  restart bench passes at the three corners (out_end_frac at most 2e-6, fast_hot).
+- **CI took 3323 s against 30 minutes**: besides the oscillation, the start-up bench's 100 ns
+  ramps ran at steps of 100 ps (a thousandth of the ramp), and the dvdt bench spent 700 ns with
+  edges 100 ns apart at steps of 50 ps. The start-up step is now never under 0.5 ns (one tt sample:
+  10 s a case against 3.5 s, out_max_frac 0.02305 against 0.02308), and the dvdt edges are 40 ns
+  apart (340 ns). On the same design the compressed dvdt bench gives the same glitch, droop and BLK
+  margin and stress within 1 mV (tt 1.9965 against 1.9973 V, slow_cold 1.839 V both; `signoff sim`
+  of both decks, nominal).
