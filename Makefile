@@ -111,12 +111,19 @@ blocks: build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice build/kit/stdce
 
 # C_P1 MARGIN
 # outside CI: the dvdt bench with capacitance added on each pair drain, every corner, nominal
+# signoff sim exits non-zero when a point misses a row, which the sweep is there to find, so
+# each corner must instead print a figure line for each of its five points.
 cp1-margin: $(PYTHON)
 	mkdir -p build
+	: > build/cp1-margin.txt
 	for corner in tt slow_cold fast_hot; do \
 		signoff sim signoff/buck_hold.toml dvdt --corner $$corner --samples 0 \
-			--at cp1_extra=0,30f,60f,120f,240f || exit 1; \
-	done | tee build/cp1-margin.txt
+			--at cp1_extra=0,30f,60f,120f,240f >> build/cp1-margin.txt 2>&1; \
+		found=$$(grep -c "^dvdt $$corner cp1_extra=.*stress_v=" build/cp1-margin.txt); \
+		[ "$$found" -eq 5 ] || { cat build/cp1-margin.txt; \
+			echo "cp1-margin: $$corner gave $$found of 5 points"; exit 1; }; \
+	done
+	cat build/cp1-margin.txt
 
 # CROSSINGS
 # outside CI: each bench once at each crossing of the specification's ranges, nominal

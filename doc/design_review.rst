@@ -127,10 +127,13 @@ drawn hs_core from ``signoff extract`` (capacitance only) with the other blocks 
      - pulse_gen's power-up hold also waits for an absolute bias check (four bias units through
        800 kOhm against a PMOS threshold) with hysteresis, releasing at 4.28 uA and holding again
        below 3.76 uA, and a Schmitt trigger drives the hold, so the release snaps; the first attempt
-       without hysteresis made the start-up bench crawl and was taken out
+       without hysteresis made the start-up bench crawl and was taken out. With IBIAS over 1 ms
+       at fast_hot the hold then released and returned every 50 ns for microseconds, since each
+       RST end kicks NSTV; the replica and the check now see NSTV through a 100 ns filter
+       (design notes, fifth round)
      - restart row, with VDD ramps of 100 ns, 2 us and 1 ms and IBIAS over 1 us, 100 us, 1 ms and
-       20 us late: out_end_frac 1.7e-8 (slow_cold), 3.3e-9 (tt), 1.1e-7 (fast_hot), nominal; the
-       startup row's 30 samples at every corner
+       20 us late: out_end_frac 3.6e-9 (slow_cold), 9.8e-9 (tt), 1.9e-6 (fast_hot), nominal,
+       ``signoff sim ... restart`` on commit 4c4bf38; the startup row's 30 samples at every corner
    * - R15
      - dead-time turn-on 6.2 ns at slow_cold, and the figure dropped those edges
      - high

@@ -24,7 +24,7 @@ Magic from the kit's generators, and every bench simulates its extraction.
          power-up reset)       SA/SB       |    D1A/D1B: VX ─>|─ V2A/V2B      R1: V2A/V2B to VDDH
                                │           |    latch VOA/VOB (starved), XRA: power-up reset of VOA
  IBIAS ──> bias_mirror ── 300 uA sinks     |    blk_gen: BLK from OUT; ends on the sensed end of the VX edge
-           └─ NSTV (starving bias)         |             (SENSE: 10 fF to VSS), on a lone RST, or at 6 ns;
+           └─ NSTV (starving bias)         |             (SENSE: 20 fF to VSS, 5 kOhm), on a lone RST, or at 6 ns;
                                            |             power-up hold until the first OUT high
                                            |    decap 5.6 pF with a damped RC across VDDH-VX
                                            |    out_buf: VOA ──> OUT ──> gate driver's first stage

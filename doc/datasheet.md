@@ -53,14 +53,14 @@ The subcircuit is `buck_hold` in cells/buck_hold.spice, with its ports in this o
 | VX, dead time (low side's body diode) | -0.6 | 0 | V | turn-on within 3 ns at every corner, see Delay against VX |
 | temperature | -40 | 125 | C | |
 | IBIAS | 10 | 10 | uA | absent IBIAS leaves OUT low |
-| positive VX edge | | 50 | V/ns | rated; the state is held to 200 V/ns, but stress passes 2.2 V above 50 V/ns at fast_hot (2.212-2.313 V) |
+| positive VX edge | | 50 | V/ns | rated; the state is held to 200 V/ns, but stress passes 2.2 V above 50 V/ns at fast_hot (2.212-2.312 V) |
 | negative VX edge | | 20 | V/ns | |
 | OUT load | | | | the gate driver's first stage: 1.8 V inverter, Wp 4 um, Wn 2 um, L 0.15 um |
 
 ## How the figures were made
 
 Every figure below comes from the rerun of `make datasheet` on 2026-12-23, on the design of
-commit d916035, made with `make -o build/venv/bin/python datasheet DATASHEET_CORES=3` (`-o`
+commit 4c4bf38, made with `make -o build/venv/bin/python datasheet DATASHEET_CORES=6` (`-o`
 keeps make from rebuilding the venv). It runs `signoff sim benches/datasheet.toml BENCH --corner
 CORNERS --samples 0 -j 3` for each bench, function included, into build/datasheet/, extracts
 hs_core for C_P1 and the area, and draws the plots. The source is the **extracted core**: hs_core
@@ -93,19 +93,19 @@ IN at 50% of VDD to OUT - VX at VDR/2, IN edges of 100 ps from a standard-cell i
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| rising delay | VX = 0, converter still | 1.138 (fast_hot) | 1.404 | 1.906 (slow_cold) | ns | delay |
-| falling delay | VX = 0, converter still | 1.249 (fast_hot) | 1.587 | 2.226 (slow_cold) | ns | delay |
-| rising delay | VX = VIN, converter still | 0.882 (fast_hot) | 1.144 | 1.673 (slow_cold) | ns | delay |
+| rising delay | VX = 0, converter still | 1.137 (fast_hot) | 1.403 | 1.906 (slow_cold) | ns | delay |
+| falling delay | VX = 0, converter still | 1.248 (fast_hot) | 1.585 | 2.225 (slow_cold) | ns | delay |
+| rising delay | VX = VIN, converter still | 0.881 (fast_hot) | 1.144 | 1.672 (slow_cold) | ns | delay |
 | falling delay | VX = VIN, converter still | 1.041 (fast_hot) | 1.403 | 1.971 (slow_cold) | ns | delay |
-| rising delay | 10 ns high, converter switching | 1.082 (fast_hot) | 1.303 | 1.872 (slow_cold) | ns | delay |
-| falling delay | 10 ns high, converter switching | 0.983 (fast_hot) | 1.357 | 1.907 (slow_cold) | ns | delay |
-| rising delay | 3 ns high, converter switching | 1.082 (fast_hot) | 1.310 | 1.900 (slow_cold) | ns | delay |
-| falling delay | 3 ns high: the command arrives during BLK | 1.344 (fast_hot) | 1.727 | 2.913 (slow_cold) | ns | delay |
-| worst of the above | | 1.344 (fast_hot) | 1.727 | 2.913 (slow_cold) | ns | delay (tpd_ns) |
+| rising delay | 10 ns high, converter switching | 1.082 (fast_hot) | 1.302 | 1.871 (slow_cold) | ns | delay |
+| falling delay | 10 ns high, converter switching | 0.981 (fast_hot) | 1.356 | 1.910 (slow_cold) | ns | delay |
+| rising delay | 3 ns high, converter switching | 1.082 (fast_hot) | 1.310 | 1.899 (slow_cold) | ns | delay |
+| falling delay | 3 ns high: the command arrives during BLK | 1.311 (fast_hot) | 1.721 | 2.899 (slow_cold) | ns | delay |
+| worst of the above | | 1.311 (fast_hot) | 1.721 | 2.899 (slow_cold) | ns | delay (tpd_ns) |
 
 A turn-off command that arrives while BLK is high is carried, not lost: in the 3 ns high the RST
 pulse meets the converter's rising edge, BLK ends on the sensed end of that edge, and OUT falls
-2.91 ns after IN at slow_cold. This is the slowest edge of the IP and sets its delay.
+2.90 ns after IN at slow_cold. This is the slowest edge of the IP and sets its delay.
 
 The function bench (the row deck benches/function.spice, run `function`) sends 10 MHz commands at
 10, 50 and 90% duty and one 3 ns pulse, with the converter following OUT: no output edge is
@@ -122,14 +122,14 @@ sit up to 16 mV above their targets.
 
 | VX (V) | tt rise / fall (ns) | slow_cold rise / fall (ns) | fast_hot rise / fall (ns) |
 |---|---|---|---|
-| -1.0 | 1.993 / 2.152 | **lost** | 1.262 / 1.390 |
-| -0.9 | 1.715 / 1.899 | **lost** | 1.231 / 1.360 |
-| -0.8 | 1.587 / 1.773 | **lost** | 1.209 / 1.336 |
-| -0.7 | 1.520 / 1.702 | **3.141** / 2.981 | 1.190 / 1.319 |
-| -0.6 | 1.478 / 1.659 | 2.550 / 2.563 | 1.176 / 1.304 |
-| -0.5 | 1.453 / 1.631 | 2.344 / 2.396 | 1.164 / 1.294 |
-| 0 | 1.405 / 1.582 | 1.906 / 2.213 | 1.138 / 1.266 |
-| VIN | 1.233 / 1.410 | 1.667 / 1.972 | 0.926 / 1.056 |
+| -1.0 | 1.991 / 2.151 | **lost** | 1.260 / 1.388 |
+| -0.9 | 1.715 / 1.898 | **lost** | 1.230 / 1.357 |
+| -0.8 | 1.588 / 1.771 | **lost** | 1.208 / 1.336 |
+| -0.7 | 1.519 / 1.700 | **3.137** / 2.979 | 1.190 / 1.317 |
+| -0.6 | 1.477 / 1.658 | 2.549 / 2.563 | 1.174 / 1.303 |
+| -0.5 | 1.452 / 1.630 | 2.343 / 2.394 | 1.164 / 1.292 |
+| 0 | 1.404 / 1.581 | 1.906 / 2.213 | 1.137 / 1.265 |
+| VIN | 1.232 / 1.409 | 1.667 / 1.971 | 0.926 / 1.056 |
 
 "Lost" means that OUT never rose (and so never fell). The highest VX at which a turn-on is lost
 or slower than 3 ns sets the dead-time floor: **-0.6 V**, from slow_cold. tt and fast_hot carry
@@ -143,8 +143,8 @@ on the body diode at 0.5 A of load current, and with the pin forced to -1.0 V:
 | parameter | tt | slow_cold | fast_hot | unit | run |
 |---|---|---|---|---|---|
 | VX on the body diode at 0.5 A | -0.714 | -0.834 | -0.563 | V | deadtime |
-| rising delay there | 1.412 | **lost** | 1.115 | ns | deadtime |
-| rising delay, pin forced near -1.0 V | 1.756 (-0.990 V) | **lost** (-0.993 V) | 1.197 (-0.984 V) | ns | deadtime |
+| rising delay there | 1.411 | **lost** | 1.114 | ns | deadtime |
+| rising delay, pin forced near -1.0 V | 1.755 (-0.990 V) | **lost** (-0.993 V) | 1.196 (-0.984 V) | ns | deadtime |
 
 At slow_cold the body diode's own drop at 0.5 A (-0.83 V) is below the floor, so a turn-on in
 dead time is lost there. This is the open deadtime row of the sign-off (signoff/pending).
@@ -160,15 +160,15 @@ the pin, 20% to 80%.
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| glitch | +50 / -20 V/ns (pin 51.8-52.0 V/ns) | 0.074 (tt) | 0.074 | 0.099 (slow_cold) | VDR | dvdt |
-| glitch | +100 / -20 V/ns (pin 107.9-108.5 V/ns) | 0.081 (tt) | 0.081 | 0.109 (slow_cold) | VDR | dvdt_rates |
-| glitch | +150 / -20 V/ns (pin 160.2-161.8 V/ns) | 0.082 (tt) | 0.082 | 0.112 (slow_cold) | VDR | dvdt_rates |
-| glitch | +200 / -20 V/ns (pin 198.7-204.8 V/ns) | 0.083 (tt) | 0.083 | 0.111 (slow_cold) | VDR | dvdt200 |
+| glitch | +50 / -20 V/ns (pin 51.8-52.0 V/ns) | 0.074 (tt) | 0.074 | 0.100 (slow_cold) | VDR | dvdt |
+| glitch | +100 / -20 V/ns (pin 108.0-108.5 V/ns) | 0.081 (tt) | 0.081 | 0.109 (slow_cold) | VDR | dvdt_rates |
+| glitch | +150 / -20 V/ns (pin 159.8-161.8 V/ns) | 0.082 (tt) | 0.082 | 0.111 (slow_cold) | VDR | dvdt_rates |
+| glitch | +200 / -20 V/ns (pin 198.4-204.9 V/ns) | 0.083 (tt) | 0.083 | 0.111 (slow_cold) | VDR | dvdt200 |
 | latch droop | +50 / -20 V/ns | 0.153 (slow_cold) | 0.177 | 0.178 (fast_hot) | VDR | dvdt |
-| stress, 1.8 V devices | +50 / -20 V/ns | 1.844 (slow_cold) | 2.009 | 2.196 (fast_hot) | V | dvdt |
-| stress, 1.8 V devices | +100 / -20 V/ns | 1.863 (slow_cold) | 2.040 | **2.212** (fast_hot) | V | dvdt_rates |
-| stress, 1.8 V devices | +150 / -20 V/ns | 1.886 (slow_cold) | 2.073 | **2.253** (fast_hot) | V | dvdt_rates |
-| stress, 1.8 V devices | +200 / -20 V/ns | 1.937 (slow_cold) | 2.123 | **2.313** (fast_hot) | V | dvdt200 |
+| stress, 1.8 V devices | +50 / -20 V/ns | 1.839 (slow_cold) | 1.997 | 2.196 (fast_hot) | V | dvdt |
+| stress, 1.8 V devices | +100 / -20 V/ns | 1.863 (slow_cold) | 2.039 | **2.212** (fast_hot) | V | dvdt_rates |
+| stress, 1.8 V devices | +150 / -20 V/ns | 1.886 (slow_cold) | 2.074 | **2.254** (fast_hot) | V | dvdt_rates |
+| stress, 1.8 V devices | +200 / -20 V/ns | 1.934 (slow_cold) | 2.122 | **2.312** (fast_hot) | V | dvdt200 |
 | glitch, mismatch | +50 / -20 V/ns, 30 samples at fast_hot, earlier design | 0.075 | | 0.083 | VDR | dvdt_mismatch |
 | latch droop, mismatch | +50 / -20 V/ns, 30 samples at fast_hot, earlier design | | | 0.271 | VDR | dvdt_mismatch |
 | stress, mismatch | +50 / -20 V/ns, 30 samples at fast_hot, earlier design | | | **2.220** | V | dvdt_mismatch |
@@ -181,10 +181,10 @@ the pin, 20% to 80%.
   nominal run; the rerun's nominal run gives 2.196 V. The stress row of the sign-off judges the
   nominal run alone.
 - The largest positive rate held, IN held high or low and at the converter's own edge: 200 V/ns,
-  the highest tried, with the glitch at 0.112 VDR or less and BLK's margin at 0.368 ns or more at
+  the highest tried, with the glitch at 0.112 VDR or less and BLK's margin at 0.358 ns or more at
   every corner.
 - The rating is 50 V/ns, because at fast_hot the stress passes the 2.2 V limit on 1.8 V devices
-  above it: 2.212 V at 100 V/ns, 2.253 V at 150 V/ns and 2.313 V at 200 V/ns, all in blk_gen
+  above it: 2.212 V at 100 V/ns, 2.254 V at 150 V/ns and 2.312 V at 200 V/ns, all in blk_gen
   (XSDN2, the second inverter of SEEN's delay to the DONE gate, at 100 V/ns; XSBP1, a series
   pull-up of the edge-seen NOR latch, above). At 50 V/ns the worst device is XSDN2 too (2.196 V,
   fast_hot), 4 mV under the limit.
@@ -205,14 +205,14 @@ prints the smaller of the two as blk_margin_ns, held to at least 0.3 ns by the s
 
 | parameter | min | typ | max | unit | run |
 |---|---|---|---|---|---|
-| BLK lead before the edge, shortest | 1.682 (slow_cold) | 1.830 | 1.830 (fast_hot) | ns | dvdt |
-| BLK lag after the edge, shortest | 0.401 (fast_hot) | 0.453 | 0.628 (slow_cold) | ns | dvdt |
-| BLK lag after the edge, longest | 0.401 (fast_hot) | 0.462 | 0.642 (slow_cold) | ns | dvdt |
-| BLK margin | 0.401 (fast_hot) | 0.453 | 0.628 (slow_cold) | ns | dvdt |
+| BLK lead before the edge, shortest | 1.684 (slow_cold) | 1.810 | 1.831 (fast_hot) | ns | dvdt |
+| BLK lag after the edge, shortest | 0.401 (fast_hot) | 0.452 | 0.639 (slow_cold) | ns | dvdt |
+| BLK lag after the edge, longest | 0.413 (fast_hot) | 0.457 | 0.642 (slow_cold) | ns | dvdt |
+| BLK margin | 0.401 (fast_hot) | 0.452 | 0.639 (slow_cold) | ns | dvdt |
 | BLK margin, mismatch, 30 samples at fast_hot, earlier design | 0.362 (sample 6) | | 0.402 | ns | dvdt_mismatch |
-| BLK margin at 100 V/ns | 0.375 (fast_hot) | 0.423 | 0.637 (slow_cold) | ns | dvdt_rates |
-| BLK margin at 150 V/ns | 0.368 (fast_hot) | 0.422 | 0.640 (slow_cold) | ns | dvdt_rates |
-| BLK margin at 200 V/ns | 0.372 (fast_hot) | 0.447 | 0.648 (slow_cold) | ns | dvdt200 |
+| BLK margin at 100 V/ns | 0.382 (fast_hot) | 0.426 | 0.639 (slow_cold) | ns | dvdt_rates |
+| BLK margin at 150 V/ns | 0.358 (fast_hot) | 0.427 | 0.639 (slow_cold) | ns | dvdt_rates |
+| BLK margin at 200 V/ns | 0.377 (fast_hot) | 0.442 | 0.647 (slow_cold) | ns | dvdt200 |
 
 Lead and lag are taken at each of the converter's own positive edges in the run. The margin is set
 by the lag at every corner and rate.
@@ -225,7 +225,7 @@ arrives during BLK is carried (the 3 ns high above).
 
 | parameter | conditions | typ | unit | run |
 |---|---|---|---|---|
-| I(VDD) + I(VDDH) | 10 MHz, 50% duty, VX switching, tt | 54.16 | uA | current (the row deck) |
+| I(VDD) + I(VDDH) | 10 MHz, 50% duty, VX switching, tt | 52.68 | uA | current (the row deck) |
 
 The specification's limit is 150 uA at tt. The figure includes the 10 uA of IBIAS, and IN's own
 driver is not counted. Against frequency and duty (bench benches/datasheet/current_sweep.spice,
@@ -234,14 +234,14 @@ every command:
 
 | frequency | 10% duty | 50% duty | 90% duty |
 |---|---|---|---|
-| 1 MHz | 18.16 (3.66) | 18.16 (3.67) | 18.17 (3.68) |
-| 5 MHz | 33.98 (18.13) | 34.17 (18.32) | 34.16 (18.31) |
-| 10 MHz | 52.84 (35.30) | 54.15 (36.60) | 54.28 (36.73) |
-| 20 MHz | 89.56 (68.72) | 93.61 (72.67) | 95.51 (74.53) |
+| 1 MHz | 18.00 (3.51) | 18.01 (3.52) | 18.02 (3.53) |
+| 5 MHz | 33.22 (17.38) | 33.42 (17.58) | 33.39 (17.54) |
+| 10 MHz | 51.33 (33.80) | 52.67 (35.13) | 52.78 (35.24) |
+| 20 MHz | 86.66 (65.84) | 90.57 (69.66) | 92.37 (71.41) |
 
 I(VDD) + I(VDDH) in uA, with I(VDDH) alone in parentheses. The current is nearly independent of
 duty: about 14.2 uA of static VDD current (IBIAS itself, the bias mirror and the pulse
-generator) plus about 4.0 pC a switching period, 3.6 pC of it from VDDH. The slow_cold and fast_hot
+generator) plus about 3.8 pC a switching period, 3.5 pC of it from VDDH. The slow_cold and fast_hot
 corners were not run for this sweep.
 
 ![Supply current](datasheet_current.png)
@@ -270,7 +270,7 @@ less than 0.0001.
 
 | supply ramp | tt | slow_cold | fast_hot | unit | run |
 |---|---|---|---|---|---|
-| 100 ns | 0.0225 | 0.0287 | 0.0169 | VDR | startup |
+| 100 ns | 0.0225 | 0.0287 | 0.0168 | VDR | startup |
 | 2 us | 0.0142 | 0.0183 | 0.0097 | VDR | startup |
 | 1 ms | 0.0078 | 0.0109 | 0.0050 | VDR | startup |
 | worst, mismatch (30 samples a corner, two tt samples not finished), earlier design | | 0.026 | | VDR | CI run (README) |
@@ -284,24 +284,25 @@ from that moment, and IN falls 30 ns later.
 
 | first IN rise, from VDD and IBIAS valid | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
-| -800 ns (IBIAS at 20%) | **lost** | **lost** | **19.1 late** | ns |
-| -700 ns | **3.123** | **4.637** | 2.490 | ns |
-| -600 ns | 2.448 | **3.573** | 2.150 | ns |
-| -500 ns | 1.768 | **3.187** | 1.983 | ns |
-| -400 ns | 1.533 | 2.511 | 1.887 | ns |
-| -300 ns | 1.459 | 2.345 | 1.831 | ns |
-| -200 ns | 1.403 | 2.268 | 1.797 | ns |
-| 0 | 1.322 | 2.144 | 1.087 | ns |
-| +200 ns | 1.319 | 2.132 | 1.083 | ns |
+| -800 ns (IBIAS at 20%) | **lost** | **lost** | **lost** | ns |
+| -700 ns | **17.7 late** | **26.9 late** | **3.893** | ns |
+| -600 ns | **3.106** | **4.066** | 2.313 | ns |
+| -500 ns | 2.453 | **3.294** | 2.026 | ns |
+| -400 ns | 2.240 | **3.014** | 1.900 | ns |
+| -300 ns (IBIAS at 70%) | 1.569 | 2.871 | 1.835 | ns |
+| -200 ns | 1.501 | 2.277 | 1.798 | ns |
+| 0 | 1.411 | 2.150 | 1.753 | ns |
+| +200 ns | 1.404 | 2.135 | 1.084 | ns |
 
 Rising delay of the first command. The IP is ready when VDD and IBIAS are both valid: the first
-command is carried within 3 ns from 400 ns before that moment at every corner, when this 1 us
-rise has brought IBIAS to 60%. Earlier, while the bias settles, a command is slowed past 3 ns
-(IBIAS below 60% at slow_cold, below 40% at tt), and before the power-up hold releases (IBIAS
-about 4.3 uA) it is lost (tt, slow_cold) or carried only when the hold releases (fast_hot, 19 ns
-late). After a lost first command OUT stays low until the next one. The IN fall 30 ns later took
-up to 3.18 ns (slow_cold, -700 ns) and 5.08 ns after the late turn-on at fast_hot, and at most
-2.76 ns from -600 ns on.
+command is carried within 3 ns from 300 ns before that moment at every corner, when this 1 us
+rise has brought IBIAS to 70%. Earlier, while the bias settles, a command is slowed past 3 ns
+(IBIAS at 60% or less at slow_cold, 40% or less at tt, 30% at fast_hot). At 30% of IBIAS the
+first command is carried only 17.7 ns (tt) or 26.9 ns (slow_cold) late, and at 20% it is lost at
+every corner: the power-up hold has not released (it waits for about 4.3 uA, seen through a
+100 ns filter). After a lost first command OUT stays low until the next one. The IN fall 30 ns
+later took up to 8.79 ns (slow_cold, after the late turn-on at -700 ns) and at most 2.94 ns from
+-600 ns on.
 
 ![Ready time](datasheet_ready.png)
 
@@ -352,7 +353,7 @@ The picture is drawn by `make picture`.
 - **Stress.** Every 1.8 V device must see at most 2.2 V between any two terminals. The limit binds
   at fast_hot. The nominal run gives 2.196 V at +50 V/ns (XSDN2 in blk_gen, in SEEN's delay to
   the DONE gate), 4 mV under the limit. At +100, +150 and +200 V/ns the nominal run gives 2.212,
-  2.253 and 2.313 V, all in blk_gen (XSDN2 at 100 V/ns, then XSBP1, a series pull-up of the
+  2.254 and 2.312 V, all in blk_gen (XSDN2 at 100 V/ns, then XSBP1, a series pull-up of the
   edge-seen NOR latch). The positive VX edge is therefore rated 50 V/ns. The earlier design's
   fast_hot mismatch run (not rerun) put 7 of 30 samples past the limit at +50 V/ns (up to
   2.220 V), and on that design extra capacitance on the pair drains above about 60 fF
