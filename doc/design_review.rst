@@ -3,7 +3,11 @@ Design review
 
 The plan was read against the specification three times. The first reading gave findings R1 to
 R10 and a second gave cases S1 to S4, both before the first cut. A third reading of the first cut's
-netlists and run files gave R11 to R16. Each row names the failing case, its severity, the fix (or
+netlists and run files gave R11 to R16. A fourth, of the blanking redesign (blk_gen) alone at
+commit 4c4bf38, read its netlist and the benches and ran about 60 short nominal decks on the
+extracted core that change only the stimulus (the command, the converter's OUT-to-edge delay d,
+2 ns in the rig, the slew and the ring); it gave R17 to R22. Those decks lie outside the project
+and are not committed: their cases still need benches of the project's own. Each row names the failing case, its severity, the fix (or
 the reason for none) and the bench, row or run that covers it, with what that run gave.
 
 Rows R1 to S4 quote the whole ``signoff run signoff/buck_hold.toml`` of 2026-12-22 on the
@@ -115,7 +119,11 @@ drawn hs_core from ``signoff extract`` (capacitance only) with the other blocks 
      - holding shown only at the schematic's C_P1; stress reached 2.51 V with 120 fF more
      - medium
      - ``make cp1-margin`` sweeps extra capacitance on each pair drain at the three corners
-     - the sweep's results are in the README (run of 2026-12-23); extracted C_P1 from ``make cp1``
+     - ``make cp1-margin`` on commit 4c4bf38 (nominal; the first run to sweep all three corners,
+       since the target had stopped after tt on that corner's missed row): stress passes 2.2 V at
+       fast_hot with 30 fF added (2.266 V), about 3.5 times the extracted C_P1 of 8.7 fF, against
+       the ten aimed at; at slow_cold OUT flips with 120 fF. Open: cp1-margin-short in
+       signoff/pending. Extracted C_P1 from ``make cp1``
    * - R13
      - no ringing in the rig
      - medium
@@ -154,3 +162,51 @@ drawn hs_core from ``signoff extract`` (capacitance only) with the other blocks 
        fall no longer drives V2B past the clamp diode's model knee, where ngspice crawled
      - startup row, 30 samples at every corner: 0.0177-0.0212 (tt), 0.0233-0.0266 (slow_cold),
        0.0120-0.0172 (fast_hot), runs of 2026-12-23 on the merged design
+   * - R17
+     - a turn-off command during BLK races BLK's end: at slow_cold with d = 3 ns a 2.0 ns high falls
+       after 7.34 ns (1.5-2.5 ns highs 4.5 ns; d = 2 ns 3.3-3.9 ns; tt with d = 3-4 ns 3.0-3.3 ns);
+       with no converter edge 3.7-5.5 ns (highs of 2-7 ns); with 5-15 V/ns edges 3.5-4.2 ns
+       (SEEN sets only from about 15 V/ns at slow_cold). RSTSEEN takes about 2 ns of a 2.3 ns RST,
+       so a weaker case could lose the turn-off
+     - high
+     - none yet. Planned: a floating latch, set by RSTSEEN and cleared by OUT low, that pulls VOA
+       down harder than XRA once BLK ends; and benches with highs of 1.5-7 ns, converter delays of
+       1-5 ns, the converter still and edges of 5-20 V/ns at the three corners
+     - review decks (nominal, extracted); open as review-rst-during-blk in signoff/pending. The
+       delay row's 3 ns high at d = 2 ns gives 2.90 ns at slow_cold (datasheet rerun)
+   * - R18
+     - a converter edge 4.3-4.6 ns after OUT meets BLK's timed end at fast_hot: VOB kicked 0.36 V
+       below VX, stress 2.310 V (d = 4.45 ns); at tt an edge 6 ns after OUT leaves a BLK margin of
+       -0.035 ns
+     - high
+     - none yet: state the converter's delay window in the datasheet, slow the timed end, and
+       sweep d from 0.5 to 9 ns at every corner with stress judged
+     - review decks; open as review-timer-edge-stress
+   * - R19
+     - with d = 0.5 ns BLK leads the edge by 0.18 ns at slow_cold, under the 0.3 ns of the blocking
+       row; BLK rises 0.34 ns after OUT
+     - medium
+     - none yet: state a shortest OUT-to-edge delay (about 0.7 ns) or raise BLK from VOA
+     - review decks; open as review-fast-driver-lead
+   * - R20
+     - BLK's timed width spreads 4.4 ns (fast_hot), 5.9 ns (tt), 9.3 ns (slow_cold); it is printed
+       by no bench, and the long end lengthens R17's slow path while the short end sets R18
+     - medium
+     - none yet: print the timed width from a bench at every corner; a threshold that tracks the RC
+     - review decks; open as review-timer-spread
+   * - R21
+     - blk_gen's stress has no margin at fast_hot: XDNN1 2.196-2.203 V with only the converter's
+       timing changed; ENDB rises 50 mV above VDDH while VDR rings to 2.155 V
+     - medium
+     - none yet: hold ENDB as DONEMID and BLKDN are held
+     - review decks; open as review-blk-stress-margin, beside stress-mismatch
+   * - R22
+     - comments disagree with the runs: XRS's edge threshold (about 15 V/ns written, 20-30 V/ns at
+       tt and fast_hot), XTC's "near 6 ns" (4.4-9.3 ns), XSN's 0.5-0.9 ns (0.40 ns lag at
+       fast_hot), HOLDN's capacitor (a MIM of about 20 fF, not a PMOS gate); the datasheet's
+       "a turn-off command during BLK is carried" holds only for the rig's d = 2 ns, fast edges and
+       highs of 3 ns or more
+     - low
+     - the datasheet now says so (Blanking); the cell comments are left until blk_gen changes for
+       R17
+     - read

@@ -62,7 +62,7 @@ The subcircuit is `buck_hold` in cells/buck_hold.spice, with its ports in this o
 Every figure below comes from the rerun of `make datasheet` on 2026-12-23, on the design of
 commit 4c4bf38, made with `make -o build/venv/bin/python datasheet DATASHEET_CORES=6` (`-o`
 keeps make from rebuilding the venv). It runs `signoff sim benches/datasheet.toml BENCH --corner
-CORNERS --samples 0 -j 3` for each bench, function included, into build/datasheet/, extracts
+CORNERS --samples 0 -j 6` for each bench, function included, into build/datasheet/, extracts
 hs_core for C_P1 and the area, and draws the plots. The source is the **extracted core**: hs_core
 drawn by layout/hs_core.tcl and extracted with capacitance only, and the other blocks (pulse_gen,
 bias_mirror, blk_gen, out_buf, decap) on the schematic with their estimated wire loads. The runs
@@ -70,11 +70,11 @@ are nominal (no mismatch). The benches are those of the sign-off rows (benches/*
 posts in python/buckhold/datasheet.py that add figures) and four datasheet benches in
 benches/datasheet/.
 
-A few figures were not made by the rerun: the fast_hot mismatch run of the dvdt bench, `make
-cp1-margin`, the restart bench and the CI mismatch figures of the README. They come from runs of
-the earlier design, before the last change to blk_gen (the 20 fF, 5 kOhm edge sensor, the
-capacitors on BLKDN, SEENMID and SEENBMID, the standard-Vt BLKB pull-ups and a slower XBDP2:
-doc/design-notes.md, fourth round), and each is marked where it is quoted.
+A few figures were not made by the rerun, and each is marked where it is quoted: the mismatch
+figures (the whole `.ci/run` of 2026-12-23 on commit bf15a47, whose circuit is that of 4c4bf38),
+`make cp1-margin` and the restart bench (`signoff sim signoff/buck_hold.toml restart --corner C
+--samples 0`), both run on 4c4bf38, and the blk_gen review's cases (nominal decks outside the
+sign-off, doc/design_review.rst R17 to R22).
 
 | corner | process | temp | VDD | VDR | VIN | res, cap |
 |---|---|---|---|---|---|---|
@@ -103,9 +103,15 @@ IN at 50% of VDD to OUT - VX at VDR/2, IN edges of 100 ps from a standard-cell i
 | falling delay | 3 ns high: the command arrives during BLK | 1.311 (fast_hot) | 1.721 | 2.899 (slow_cold) | ns | delay |
 | worst of the above | | 1.311 (fast_hot) | 1.721 | 2.899 (slow_cold) | ns | delay (tpd_ns) |
 
-A turn-off command that arrives while BLK is high is carried, not lost: in the 3 ns high the RST
-pulse meets the converter's rising edge, BLK ends on the sensed end of that edge, and OUT falls
-2.90 ns after IN at slow_cold. This is the slowest edge of the IP and sets its delay.
+A turn-off command that arrives while BLK is high is carried, not lost, in the delay bench's case:
+in the 3 ns high the RST pulse meets the converter's rising edge 2 ns after OUT, BLK ends on the
+sensed end of that edge, and OUT falls 2.90 ns after IN at slow_cold. This is the slowest edge of
+the bench and sets its delay. It does not hold for every converter: the review of blk_gen
+(doc/design_review.rst, R17) found the fall 3.3-7.3 ns late at slow_cold for highs of 1.5-2.5 ns
+when the converter's edge comes 2-4 ns after OUT, 3.7-5.5 ns with no converter edge, and
+3.5-4.2 ns with edges of 5-15 V/ns (nominal review decks outside the sign-off, not rerun here).
+Until blk_gen latches a RST seen during BLK, a turn-off within 3 ns is given only for highs of
+3 ns or more, a converter edge 2 ns after OUT and edges of 50 V/ns.
 
 The function bench (the row deck benches/function.spice, run `function`) sends 10 MHz commands at
 10, 50 and 90% duty and one 3 ns pulse, with the converter following OUT: no output edge is
@@ -169,17 +175,16 @@ the pin, 20% to 80%.
 | stress, 1.8 V devices | +100 / -20 V/ns | 1.863 (slow_cold) | 2.039 | **2.212** (fast_hot) | V | dvdt_rates |
 | stress, 1.8 V devices | +150 / -20 V/ns | 1.886 (slow_cold) | 2.074 | **2.254** (fast_hot) | V | dvdt_rates |
 | stress, 1.8 V devices | +200 / -20 V/ns | 1.934 (slow_cold) | 2.122 | **2.312** (fast_hot) | V | dvdt200 |
-| glitch, mismatch | +50 / -20 V/ns, 30 samples at fast_hot, earlier design | 0.075 | | 0.083 | VDR | dvdt_mismatch |
-| latch droop, mismatch | +50 / -20 V/ns, 30 samples at fast_hot, earlier design | | | 0.271 | VDR | dvdt_mismatch |
-| stress, mismatch | +50 / -20 V/ns, 30 samples at fast_hot, earlier design | | | **2.220** | V | dvdt_mismatch |
-| glitch, mismatch | +50 / -20 V/ns, 30 samples a corner, earlier design | | | 0.105 (slow_cold) | VDR | CI run (README) |
+| glitch, mismatch | +50 / -20 V/ns, 30 samples a corner | 0.069 (tt) | | 0.105 (slow_cold) | VDR | CI run |
+| latch droop, mismatch | +50 / -20 V/ns, 30 samples a corner | 0.151 (slow_cold) | | 0.281 (fast_hot) | VDR | CI run |
+| stress, mismatch | +50 / -20 V/ns, 30 samples a corner | 1.827 (slow_cold) | | **2.209** (fast_hot) | V | CI run |
 
-- The mismatch rows marked dvdt_mismatch come from `signoff sim signoff/buck_hold.toml dvdt
-  --corner fast_hot -j 2` (the dvdt row's 30 fixed-seed samples, extracted core), made on the
-  earlier design, before the last change to blk_gen, and not rerun. In 7 of the 30 samples the
-  stress passed 2.2 V (2.200 to 2.220 V, worst in sample 6), against 2.191 V in that design's
-  nominal run; the rerun's nominal run gives 2.196 V. The stress row of the sign-off judges the
-  nominal run alone.
+- The mismatch rows marked "CI run" come from the dvdt row's 30 fixed-seed samples at each
+  corner (extracted core) in the whole `.ci/run` of 2026-12-23 on commit bf15a47 (the same
+  circuit as 4c4bf38), read from each sample's post log. In 5 of the 30 fast_hot samples the
+  stress passed 2.2 V (2.202 to 2.209 V, worst in sample 12, at XSDN2 or XDNN1 in blk_gen),
+  against 2.196 V in the nominal run. The stress row of the sign-off judges the nominal run
+  alone; the samples' excess is open (stress-mismatch).
 - The largest positive rate held, IN held high or low and at the converter's own edge: 200 V/ns,
   the highest tried, with the glitch at 0.112 VDR or less and BLK's margin at 0.358 ns or more at
   every corner.
@@ -188,11 +193,13 @@ the pin, 20% to 80%.
   (XSDN2, the second inverter of SEEN's delay to the DONE gate, at 100 V/ns; XSBP1, a series
   pull-up of the edge-seen NOR latch, above). At 50 V/ns the worst device is XSDN2 too (2.196 V,
   fast_hot), 4 mV under the limit.
-- C_P1 margin: `make cp1-margin` (the dvdt bench with capacitance added on each pair drain, tt,
-  nominal, run on 2026-12-23 on the earlier design and recorded in the README; not rerun) held
-  the glitch under 0.09 VDR up to 120 fF added on each drain and under 0.32 VDR at 240 fF. Stress
-  passed 2.2 V between 60 fF (2.07 V) and 120 fF (2.38 V) added, about seven times the extracted
-  C_P1 of 8.7 fF.
+- C_P1 margin: `make cp1-margin` (the dvdt bench with 0, 30, 60, 120 and 240 fF added on each
+  pair drain, nominal, the three corners, run on 2026-12-23 on commit 4c4bf38). Stress binds
+  first: at fast_hot it passes 2.2 V with 30 fF added (2.266 V; 2.535 V at 60 fF), so the margin
+  is about 3.5 times the extracted C_P1 of 8.7 fF, against the ten aimed at (open, cp1-margin-short).
+  The glitch stays at or under 0.107 VDR up to 60 fF at every corner; with 120 fF OUT flips at
+  slow_cold (0.98 VDR) and glitches 0.47 VDR at fast_hot; the fast_hot 240 fF run's post failed
+  (no figure). At tt stress passes 2.2 V between 60 fF (2.047 V) and 120 fF (2.375 V).
 - Model sweep: see doc/model.md.
 
 ![Held state against dv/dt](datasheet_dvdt.png)
@@ -209,7 +216,7 @@ prints the smaller of the two as blk_margin_ns, held to at least 0.3 ns by the s
 | BLK lag after the edge, shortest | 0.401 (fast_hot) | 0.452 | 0.639 (slow_cold) | ns | dvdt |
 | BLK lag after the edge, longest | 0.413 (fast_hot) | 0.457 | 0.642 (slow_cold) | ns | dvdt |
 | BLK margin | 0.401 (fast_hot) | 0.452 | 0.639 (slow_cold) | ns | dvdt |
-| BLK margin, mismatch, 30 samples at fast_hot, earlier design | 0.362 (sample 6) | | 0.402 | ns | dvdt_mismatch |
+| BLK margin, mismatch, 30 samples a corner | 0.370 (fast_hot, sample 29) | | 0.657 (slow_cold) | ns | CI run |
 | BLK margin at 100 V/ns | 0.382 (fast_hot) | 0.426 | 0.639 (slow_cold) | ns | dvdt_rates |
 | BLK margin at 150 V/ns | 0.358 (fast_hot) | 0.427 | 0.639 (slow_cold) | ns | dvdt_rates |
 | BLK margin at 200 V/ns | 0.377 (fast_hot) | 0.442 | 0.647 (slow_cold) | ns | dvdt200 |
@@ -217,9 +224,13 @@ prints the smaller of the two as blk_margin_ns, held to at least 0.3 ns by the s
 Lead and lag are taken at each of the converter's own positive edges in the run. The margin is set
 by the lag at every corner and rate.
 
-With no VX edge, BLK ends on its timer about 6 ns after OUT rises, or on a turn-off command that
-comes alone (blk_gen's design values, not measured for this datasheet). A turn-off command that
-arrives during BLK is carried (the 3 ns high above).
+With no VX edge, BLK ends on its timer after OUT rises, or on a turn-off command that comes
+alone. The review decks measured the timed width at 4.4 ns (fast_hot), 5.9 ns (tt) and 9.3 ns
+(slow_cold), nominal; no sign-off bench prints it (R20). The review also found a converter edge
+4.3-4.6 ns after OUT meeting the timer's end at fast_hot with stress at 2.31 V (R18), and BLK's
+lead falling to 0.18 ns at slow_cold for an edge 0.5 ns after OUT (R19). The converter's gate
+driver should therefore bring the positive VX edge between about 0.7 ns and 4 ns after OUT rises;
+the rig uses 2 ns. These are open (signoff/pending).
 
 ### Supply current
 
@@ -273,7 +284,7 @@ less than 0.0001.
 | 100 ns | 0.0225 | 0.0287 | 0.0168 | VDR | startup |
 | 2 us | 0.0142 | 0.0183 | 0.0097 | VDR | startup |
 | 1 ms | 0.0078 | 0.0109 | 0.0050 | VDR | startup |
-| worst, mismatch (30 samples a corner, two tt samples not finished), earlier design | | 0.026 | | VDR | CI run (README) |
+| worst, mismatch (30 samples a corner) | 0.0142 (fast_hot) | 0.0229 (tt) | 0.0293 (slow_cold) | VDR | CI run |
 
 The specification's limit is 0.5 VDR.
 
@@ -346,37 +357,38 @@ The picture is drawn by `make picture`.
   before VDD or IBIAS is removed. The restart bench (benches/restart.spice) starts with VDD absent,
   IN low and OUT held high by a charged bootstrap, and brings VDD back over 100 ns, 2 us and
   1 ms with IBIAS rising over 1 us, 100 us or 1 ms or arriving 20 us late: the power-up RST brings
-  OUT back low in every case (OUT at the end at most 1.1e-7 VDR, slow_cold, tt and fast_hot, as
-  recorded in doc/design-notes.md; `signoff sim signoff/buck_hold.toml restart --corner C
-  --samples 0` on the earlier design, before the last change to blk_gen, and not rerun). Until
-  VDD returns, nothing turns the high side off.
+  OUT back low in every case (OUT at the end at most 1.9e-6 VDR, fast_hot; `signoff sim
+  signoff/buck_hold.toml restart --corner C --samples 0` at the three corners on commit
+  4c4bf38). Until VDD returns, nothing turns the high side off.
 - **Stress.** Every 1.8 V device must see at most 2.2 V between any two terminals. The limit binds
   at fast_hot. The nominal run gives 2.196 V at +50 V/ns (XSDN2 in blk_gen, in SEEN's delay to
   the DONE gate), 4 mV under the limit. At +100, +150 and +200 V/ns the nominal run gives 2.212,
   2.254 and 2.312 V, all in blk_gen (XSDN2 at 100 V/ns, then XSBP1, a series pull-up of the
-  edge-seen NOR latch). The positive VX edge is therefore rated 50 V/ns. The earlier design's
-  fast_hot mismatch run (not rerun) put 7 of 30 samples past the limit at +50 V/ns (up to
-  2.220 V), and on that design extra capacitance on the pair drains above about 60 fF
-  (cp1-margin) broke the limit; a larger VDR ring would also break it.
+  edge-seen NOR latch). The positive VX edge is therefore rated 50 V/ns. In mismatch 5 of the
+  30 fast_hot samples pass the limit at +50 V/ns (up to 2.209 V, CI run), 30 fF more on each
+  pair drain breaks it (cp1-margin), and so would a larger VDR ring or a converter edge that
+  meets BLK's timed end (R18).
 - **Pulse width.** A 3 ns high is carried with both edges (delay bench), and 5 ns highs and lows
   at 20 MHz are carried with no edge missed or added (current_sweep at tt, errors 0 in all
-  twelve cases). A turn-off command that arrives during BLK is carried, at up to 2.91 ns
-  (slow_cold).
+  twelve cases). A turn-off command that arrives during BLK is carried within 3 ns only in the
+  delay bench's case (3 ns high, converter edge 2 ns after OUT, 50 V/ns): see Blanking.
+- **Converter timing.** The positive VX edge should come about 0.7-4 ns after OUT rises, at
+  50 V/ns (R18, R19; open).
 
 ## Not measured
 
 - Model sweep: see doc/model.md. No figure here comes from the Verilog-A model.
-- Mismatch: the rerun has no sampled run. The mismatch figures quoted come from the earlier
-  design: the dvdt bench at fast_hot (30 samples, made for the first version of this datasheet)
-  and the CI run recorded in the README (glitch at slow_cold, start-up), made before the latest
-  changes to blk_gen (the end of BLK, then the edge sensor) and pulse_gen (the power-up bias
-  check), which move them.
+- Mismatch: the rerun has no sampled run. The mismatch figures quoted come from the CI run on
+  bf15a47 (dvdt, blocking and startup rows, 30 samples a corner); no other bench was run in
+  mismatch.
 - The supply current sweep was run at tt alone.
 - The delay against VX was taken at the three corners' own VIN (5.0 and 5.5 V) only, not at VIN
   3.0 V. VX -0.83 V is not a point of that sweep: a trial with the pin forced there at slow_cold
   crawled and stopped after five minutes with a time step too small (ecommand's branch, after
   a lost turn-on), so that level is given by the deadtime bench, where the body diode sets it.
-- The restart cases, `make cp1-margin` and the fast_hot dvdt mismatch run are not part of the
-  rerun, and DRC and LVS were not run for this datasheet; their figures are quoted with their
-  source.
+- The restart cases, `make cp1-margin` and the mismatch runs are not part of the rerun, and DRC
+  and LVS were not run for this datasheet; their figures are quoted with their source.
+- The blk_gen review's cases (converter delays other than 2 ns, highs under 3 ns, no converter
+  edge, slow edges) have no bench of the project's yet; their figures come from the review's
+  nominal decks.
 - Noise and jitter are not given.

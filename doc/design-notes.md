@@ -125,8 +125,8 @@ with capacitance only) or name a block bench.
   (dvdt, tt). The hold no longer drives BLK, XRA is a weak device that a SET copy beats, and OUT
   high releases the hold.
 - **HOLDN was kicked 0.71 V below VX** as HOLD fell (stress 2.51 V, dvdt tt), by the channel charge
-  of the turning-off lvt pull-down. Shorter devices and a 16 fF PMOS gate capacitor on HOLDN hold it
-  (2.17 V at fast_hot).
+  of the turning-off lvt pull-down. Shorter devices and a 16 fF PMOS gate capacitor on HOLDN hold
+  it (2.17 V at fast_hot); that capacitor is now XHNC, a MIM of about 20 fF.
 - **A thick-oxide inverter on SENSE was too slow**: EDGE peaked at 0.48 V in a 130 ps dip (dvdt,
   tt). A wide g5v0d10v5 PMOS with a weak NMOS pull-down and 10 kOhm on SENSE now give a full EDGE.
 - **BLK ended 4.3 ns after the edge at slow_cold**, because the stretch came from an hvt PMOS
@@ -326,3 +326,16 @@ of those runs' decks with more nodes saved.
   apart (340 ns). On the same design the compressed dvdt bench gives the same glitch, droop and BLK
   margin and stress within 1 mV (tt 1.9965 against 1.9973 V, slow_cold 1.839 V both; `signoff sim`
   of both decks, nominal).
+- **The C_P1 margin is 3.5 times, not seven** (`make cp1-margin`, commit 4c4bf38, nominal): the
+  target had stopped after tt, whose missed stress row made `signoff sim` exit non-zero, so
+  slow_cold and fast_hot had never run. At fast_hot stress passes 2.2 V with 30 fF added on each
+  drain (2.266 V), and at slow_cold OUT flips with 120 fF. The target now runs the three corners
+  and checks that each gave its five points. Open (cp1-margin-short).
+- **A review of blk_gen found a turn-off command during BLK racing BLK's end** (doc/design_review.rst
+  R17 to R22, nominal decks outside the project on commit 4c4bf38): a RST that starts while BLK is
+  high is seen by RSTSEEN only about 2 ns into its 2.3 ns, so with a converter edge 3 ns after OUT
+  a 2 ns high falls after 7.34 ns at slow_cold, and with no edge or a slow edge BLK ends late. The
+  cause is a race between two pulses of similar length; the planned fix is a floating latch that
+  remembers a RST seen during BLK. The review also found stress of 2.31 V when the converter's edge
+  meets BLK's timed end (fast_hot), a short BLK lead for a fast gate driver, and a timer that
+  spreads 4.4-9.3 ns. All are open in signoff/pending; none was mended in this round.
