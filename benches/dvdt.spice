@@ -26,8 +26,9 @@ vstandin standin_on 0 1
 * HELD EDGES
 * IN low: up at 90 ns, down at 130 ns. IN high: down at 210 ns, up at 250 ns.
 * The converter's own edges follow IN at 20, 50, 170 and 290 ns. Edges are 40 ns apart: the
-* ring decays in 5 ns and BLK ends within 6 ns of OUT rising. (They were 100 ns apart; the
-* run took twice as long for nothing that the figures show.)
+* ring decays in 5 ns and BLK ends within 6 ns of OUT rising. They were 100 ns apart, which
+* took twice as long; at tt and slow_cold both schedules gave the same figures, stress within
+* 1 mV (doc/design-notes.md, fifth round).
 vhand vx_hand 0 pwl(0 0 90n 0 {90n+ramp_rise} {vin} 130n {vin} {130n+ramp_fall} 0
 + 210n 0 {210n+ramp_fall} {-vin} 250n {-vin} {250n+ramp_rise} 0)
 
