@@ -102,6 +102,11 @@ The worse fall is the one after the 3 ns high, where the RST waits for BLK to en
 rise at slow_cold is slow by the sum of its block delays, which exceeds the whole shifter's by
 0.2 ns (the bench's ideal SET edge against the pulse generator's own).
 
+These runs were made before the change to pulse_gen's power-up hold (commit 4c4bf38), which moved
+the transistors' fall after the 3 ns high. The whole `.ci/run` of 2026-12-23 on commit bf15a47
+gives delay_err_pct 8.00 (tt), 10.68 (slow_cold) and 10.80 (fast_hot); the per-edge figures
+above were not rerun.
+
 ## Sweeps
 
 Both are make targets outside CI. They fit the model at each corner with the model bench
