@@ -4,7 +4,7 @@ Row: deadtime (`deadtime.tpd_deadtime_ns`, at most 3 ns), slow_cold.
 
 ## Analysis
 To learn whether any drawing of this sizing can reach 3 ns, the extracted hs_core netlist of the
-deadtime run was edited by hand (what-ifs, not drawings) and run in plain ngspice on copies of
+deadtime run was edited (what-ifs, not drawings) and run in plain ngspice on copies of
 that run's deck.
 
 ## What was tried (slow_cold, VX -0.83 V, 2026-12-23)
