@@ -5,7 +5,7 @@ buck_hold floating supply impedance: VDDH to VX with the decap block, the core a
 .temp 27
 
 * BOOTSTRAP LOOP
-lbst vddh bst_inner 0.5n
+lbst vddh bst_inner 1n
 rbst bst_inner bst_plate 10m
 cbst bst_plate 0 100n
 

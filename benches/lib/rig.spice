@@ -101,7 +101,7 @@ astandin_pending_dac [standin_pending_digital] [standin_pending] standin_pending
 vboot boot_supply 0 pwl(0 {boot_initial} {boot_delay} {boot_initial} {boot_delay+boot_ramp} {vdr})
 dboot boot_supply boot_diode_out ideal_diode
 sboot boot_diode_out vddh_bench boot_control 0 boot_switch
-lbst vddh_bench bst_inner 0.5n
+lbst vddh_bench bst_inner 1n
 rbst bst_inner bst_plate 10m
 cbst bst_plate vx 100n
 vprobe_vddh vddh_bench vddh 0

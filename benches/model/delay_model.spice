@@ -9,7 +9,7 @@ buck_hold model: the delay bench's edges on the Verilog-A model
 * BLK and NOISE are the sweeps' inputs: BLK low and no added noise current here, so
 * the model blanks by itself from OUT and the VX edge, and C_P1 alone carries noise.
 nmodel in vdd vss vddh vx out vx vss voa vob buck_hold_fit
-xwire_buffer out vx wires_out_buf
+xwire_buffer out vddh vx vss wires_out_buf
 
 .ic v(voa)=0 v(vob)={vdr}
 .include edges.spice

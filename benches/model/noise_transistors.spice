@@ -29,8 +29,8 @@ xbuffer voa vob out vddh vx out_buf
 xdecap vddh vx decap
 xwire_pulse set rst vss wires_pulse_gen
 xwire_bias sa sb nstv vss wires_bias_mirror
-xwire_blank v2a v2b blk vx wires_blk_gen
-xwire_buffer out vx wires_out_buf
+xwire_blank v2a v2b blk vddh vx vss wires_blk_gen
+xwire_buffer out vddh vx vss wires_out_buf
 
 .ic v(voa)=0 v(vob)={vdr}
 .csparam before={noise_at-0.1n}

@@ -7,7 +7,7 @@ buck_hold model: a 10 MHz command of one duty with the converter switching
 .include sweep.spice
 
 nmodel in vdd vss vddh vx out vx vss voa vob buck_hold_fit
-xwire_buffer out vx wires_out_buf
+xwire_buffer out vddh vx vss wires_out_buf
 
 .ic v(voa)=0 v(vob)={vdr}
 
