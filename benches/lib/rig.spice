@@ -55,6 +55,9 @@ dhigh_side vx body_high body_diode
 * left a standing offset.
 .param ring_share=0.2 ring_frequency=1e9 ring_decay=5n
 .param ring_capacitance=1p ring_kick=1p ring_omega={2*3.14159265*ring_frequency}
+* A deck that drives its own converter through vx_hand sets standin_quench to 0 and quenches
+* the tank on its own timing.
+.param standin_quench=1
 bedge_top edge_top 0 v=max(v(drive), 0.9*{vin})
 bedge_bottom edge_bottom 0 v=min(v(drive), 0.1*{vin})
 ckick_top edge_top kick_top_rc {ring_kick}
@@ -90,7 +93,7 @@ astandin_pending_dac [standin_pending_digital] [standin_pending] standin_pending
 .model standin_dac dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=1f
 + t_rise={ramp_rise} t_fall={ramp_fall})
 .model standin_xor d_xor(rise_delay=1p fall_delay=1p input_load=1f)
-.model standin_pending_dac dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=1f
+.model standin_pending_dac dac_bridge(out_low=0 out_high={standin_quench} out_undef=0 input_load=1f
 + t_rise=10p t_fall=10p)
 
 * BOOTSTRAP

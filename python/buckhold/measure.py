@@ -253,11 +253,11 @@ def edge_span(time, vx, start, stop, low_level, high_level, low=0.1, high=0.9):
     return float(time[below[-1]]), float(time[middle + above[0]])
 
 
-def blanking_margin(time, blk, vx, vddh, begin, end):
-    """The smaller of BLK's lead before begin and its lag after end, in seconds.
+def blanking_lead_lag(time, blk, vx, vddh, begin, end):
+    """BLK's lead before begin and its lag after end, in seconds.
 
     BLK counts as high above half of VDR. Where BLK is low for part of
-    [begin, end], the figure is minus the time it is low there.
+    [begin, end], both figures are minus the time it is low there.
     """
     time, (blk, vx, vddh) = _check(time, blk, vx, vddh)
     if not time[0] <= begin < end <= time[-1]:
@@ -269,7 +269,8 @@ def blanking_margin(time, blk, vx, vddh, begin, end):
     if not high[inside].all():
         steps = np.diff(time)
         low_time = float(np.sum(steps[~high[:-1] & inside[:-1]]))
-        return -max(low_time, float(np.min(steps[inside[:-1]])))
+        gap = -max(low_time, float(np.min(steps[inside[:-1]])))
+        return gap, gap
     first = np.searchsorted(time, begin)
     last = np.searchsorted(time, end, side="right") - 1
     rise = first
@@ -278,7 +279,45 @@ def blanking_margin(time, blk, vx, vddh, begin, end):
     fall = last
     while fall < time.size - 1 and high[fall + 1]:
         fall += 1
-    return float(min(begin - time[rise], time[fall] - end))
+    return float(begin - time[rise]), float(time[fall] - end)
+
+
+def blanking_margin(time, blk, vx, vddh, begin, end):
+    """The smaller of BLK's lead before begin and its lag after end, in seconds."""
+    return min(blanking_lead_lag(time, blk, vx, vddh, begin, end))
+
+
+def peak_fraction(time, node, vx, start, stop, vdr):
+    """Highest level of node above VX over [start, stop], in VDR, clipped to 0..1."""
+    time, (node, vx) = _check(time, node, vx)
+    if vdr <= 0:
+        raise MeasureError("vdr must be positive")
+    mask = (time >= start) & (time <= stop)
+    if mask.sum() < 2:
+        raise MeasureError(f"window {start:.3e}..{stop:.3e} s holds too few points")
+    return float(np.clip(np.max(node[mask] - vx[mask]) / vdr, 0.0, 1.0))
+
+
+def high_spans(time, signal, vx, vddh):
+    """(rise, fall) times of the spans where signal - VX is above VDR/2.
+
+    A span still high at the end has fall None; one high from the start has rise None.
+    """
+    time, (signal, vx, vddh) = _check(time, signal, vx, vddh)
+    half = (vddh - vx) / 2
+    if np.any(half <= 0):
+        raise MeasureError("VDR is not positive")
+    spans = []
+    rise = None if signal[0] - vx[0] > half[0] else False
+    for at, sense in edges(time, signal - vx, half):
+        if sense > 0:
+            rise = at
+        elif rise is not False:
+            spans.append((rise, at))
+            rise = False
+    if rise is not False:
+        spans.append((rise, None))
+    return spans
 
 
 def droop_fraction(time, voa, vob, vx, vddh, start, stop, expected_high, vdr):

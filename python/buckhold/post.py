@@ -22,6 +22,10 @@ VDR_TOLERANCE = 0.03
 SETTLE = 10e-9
 DEAD_TIME_VX = -0.3
 DEEP_DEAD_TIME_VX = -0.9
+CASE_LIMIT = 20e-9
+TRIGGER_EARLY = 0.05e-9
+TRIGGER_LATE = 0.7e-9
+OUT_SETTLE = 0.3e-9
 
 
 class BenchError(RuntimeError):
@@ -35,26 +39,50 @@ def corner_value(name):
     return float(text)
 
 
-def rig_check(vectors, vdr, vin, rise, fall, report):
-    """VX edges within 10% of their slew and 30% overshoot; VDR within 3% between edges."""
+def rig_check(vectors, vdr, vin, rise, fall, report, cases=False):
+    """VX edges within 10% of their slew and 30% overshoot; VDR within 3% between edges.
+
+    With cases, the edges are those that follow each step of the deck's case_trigger
+    (its ring is not an edge), and each rising edge's slew and starting level are read
+    from the case_slew and case_base nodes at the edge, as the timing bench sets them.
+    """
     time = vectors["time"]
     vx = rawfile.voltage(vectors, "vx")
     vddh = rawfile.voltage(vectors, "vddh")
-    found = measure.fast_edges(time, vx, min_slope=1e9, min_swing=0.5 * vin)
+    if cases:
+        slews = rawfile.voltage(vectors, "case_slew")
+        bases = rawfile.voltage(vectors, "case_base")
+        moves = measure.fast_edges(time, vx, min_slope=2e9, min_swing=1.0)
+        found = []
+        for at, sense in measure.edges(time, rawfile.voltage(vectors, "case_trigger"), 0.5):
+            mine = [m for m in moves
+                    if m[2] == sense and at - TRIGGER_EARLY <= m[0] <= at + TRIGGER_LATE]
+            if not mine:
+                raise BenchError(f"no VX edge follows the converter's step at {at * 1e9:.2f} ns")
+            found.append(mine[0])
+    else:
+        found = measure.fast_edges(time, vx, min_slope=1e9, min_swing=0.5 * vin)
     problems = []
     worst = {+1: None, -1: None}
     for start, stop, sense in found:
-        slope = measure.edge_slope(time, vx, start - 0.2e-9, stop + 0.5e-9, 0.0, vin) / 1e9
         target = rise if sense > 0 else -fall
+        low = 0.0
+        if cases and sense > 0:
+            target = measure.level_at(time, slews, start)
+            low = measure.level_at(time, bases, start)
+        slope = measure.edge_slope(time, vx, start - 0.2e-9, stop + 0.5e-9, low, vin) / 1e9
         if abs(slope - target) > 0.1 * abs(target):
             problems.append(f"VX edge at {start * 1e9:.2f} ns has {slope:.1f} V/ns, "
                             f"not {target:.0f} V/ns +- 10%")
-        if worst[sense] is None or abs(slope - target) > abs(worst[sense] - target):
-            worst[sense] = slope
-    if worst[+1] is not None:
-        report("vx_rise_vpns", worst[+1])
+        error = slope / target - 1
+        if worst[sense] is None or abs(error) > abs(worst[sense][1]):
+            worst[sense] = (slope, error)
+    if worst[+1] is not None and cases:
+        report("vx_rise_error_pct", 100 * worst[+1][1])
+    elif worst[+1] is not None:
+        report("vx_rise_vpns", worst[+1][0])
     if worst[-1] is not None:
-        report("vx_fall_vpns", worst[-1])
+        report("vx_fall_vpns", worst[-1][0])
     peak, low = float(np.max(vx)), float(np.min(vx))
     report("vx_peak_v", peak)
     report("vx_min_v", low)
@@ -220,6 +248,124 @@ def glitch_figures(vectors, vdd, vdr, vin, found, report):
     report("blk_margin_ns", min(margins) * 1e9)
 
 
+def timing_figures(vectors, vdd, vdr, vin, found, report):
+    """Delays, held state and BLK's timing over the timing bench's cases.
+
+    A case starts at each rising IN edge; its converter delay (negative for none), slew
+    and starting level are read from the deck's case nodes there. Every IN edge must
+    give exactly one OUT edge of its sense, within 20 ns and before the next IN edge.
+    """
+    time = vectors["time"]
+    vx = rawfile.voltage(vectors, "vx")
+    vddh = rawfile.voltage(vectors, "vddh")
+    out = rawfile.voltage(vectors, "out")
+    blk = rawfile.voltage(vectors, "xdut.blk")
+    delays = rawfile.voltage(vectors, "case_delay")
+    slews = rawfile.voltage(vectors, "case_slew")
+    bases = rawfile.voltage(vectors, "case_base")
+    inputs = input_edges(vectors, vdd)
+    outputs = output_edges(vectors)
+    starts = [t for t, s in inputs if s > 0]
+    if not starts:
+        raise BenchError("the timing bench gave no rising IN edge")
+    missed, extra = measure.edge_mismatch(inputs, outputs, window=CASE_LIMIT)
+    if missed or extra:
+        raise BenchError(f"{missed} IN edges without their OUT edge and {extra} OUT edges "
+                         "with no IN edge")
+    pairs = measure.delays(inputs, outputs, time[-1], limit=CASE_LIMIT)
+    spans = measure.high_spans(time, blk, vx, vddh)
+    cases = []
+    for index, (start, sense, delay) in enumerate(pairs):
+        if sense > 0:
+            stop = starts[starts.index(start) + 1] if start != starts[-1] else time[-1]
+            cases.append({"start": start, "stop": stop,
+                          "d": measure.level_at(time, delays, start),
+                          "slew": measure.level_at(time, slews, start),
+                          "base": measure.level_at(time, bases, start), "rise": delay})
+        else:
+            if not cases:
+                raise BenchError("the timing bench starts with a falling IN edge")
+            cases[-1].update(fall=delay, high=start - cases[-1]["start"], fall_at=start)
+
+    leads, ends, widths = [], [], []
+    for case in cases:
+        if "fall" not in case:
+            raise BenchError(f"the case at {case['start'] * 1e9:.1f} ns has no falling IN edge")
+        # BLK's span that starts after this case's rising IN edge
+        mine = [(r, f) for r, f in spans if r is not None and case["start"] < r < case["stop"]]
+        if not mine or mine[0][1] is None:
+            raise BenchError(f"BLK does not rise and fall in the case at "
+                             f"{case['start'] * 1e9:.1f} ns")
+        blk_rise, blk_fall = mine[0]
+        shown = (f"case at {case['start'] * 1e9:.1f} ns: high {case['high'] * 1e9:.2f} ns, "
+                 + ("no edge" if case["d"] < 0 else
+                    f"d {case['d']:.2f} ns, {case['slew']:.0f} V/ns from {case['base']:.2f} V")
+                 + f"; rise {case['rise'] * 1e9:.3f} ns, fall {case['fall'] * 1e9:.3f} ns; "
+                 f"BLK {(blk_rise - case['start']) * 1e9:.3f}..{(blk_fall - case['start']) * 1e9:.3f}"
+                 " ns after IN rises")
+        if case["d"] < 0:
+            widths.append(blk_fall - blk_rise)
+            ends.append(blk_fall - case["fall_at"])
+        for begin_edge, stop_edge, edge_sense in found:
+            if edge_sense < 0 or not case["start"] < begin_edge < case["stop"]:
+                continue
+            if case["d"] < 0:
+                raise BenchError(f"a VX edge at {begin_edge * 1e9:.2f} ns in a case with none")
+            begin, finish = measure.edge_span(time, vx, begin_edge - 1e-9, stop_edge + 1e-9,
+                                              case["base"], vin)
+            lead, lag = measure.blanking_lead_lag(time, blk, vx, vddh, begin, finish)
+            shown += f"; edge lead {lead * 1e9:.3f} ns, lag {lag * 1e9:.3f} ns"
+            leads.append((case["d"], lead))
+        print(shown)
+    if not widths:
+        raise BenchError("the timing bench holds no case without a converter edge")
+    if not leads:
+        raise BenchError("the timing bench holds no converter edge")
+    rising = [c["rise"] for c in cases]
+    falling = [c["fall"] for c in cases]
+    report("tpd_rise_ns", max(rising) * 1e9)
+    report("tpd_fall_ns", max(falling) * 1e9)
+    report("tpd_ns", max(rising + falling) * 1e9)
+    glitch_timing(vectors, vdr, found, outputs, report)
+    shortest = min(d for d, _ in leads)
+    report("blk_lead_ns", min(lead for d, lead in leads if d == shortest) * 1e9)
+    report("blk_lead_d_ns", shortest)
+    report("blk_width_ns", max(widths) * 1e9)
+    report("blk_end_ns", max(ends) * 1e9)
+
+
+def glitch_timing(vectors, vdr, found, outputs, report):
+    """Worst excursion of OUT toward the wrong rail around each VX edge, in VDR.
+
+    The window runs from 0.2 ns before the edge to 20 ns after it, and is cut to OUT's
+    settled stretch: from OUT_SETTLE after OUT's edge before it to OUT_SETTLE before the
+    next. An OUT edge there is a commanded one (every OUT edge is paired with an IN edge).
+    """
+    time = vectors["time"]
+    vx = rawfile.voltage(vectors, "vx")
+    vddh = rawfile.voltage(vectors, "vddh")
+    out = rawfile.voltage(vectors, "out")
+    worst, judged = 0.0, 0
+    for start, stop, _ in found:
+        begin, end = start - 0.2e-9, min(stop + WINDOW_AFTER, time[-1])
+        before = [(t, s) for t, s in outputs if t <= begin + OUT_SETTLE]
+        after = [t for t, _ in outputs if t > begin + OUT_SETTLE]
+        high = before[-1][1] > 0 if before else False
+        if before:
+            begin = max(begin, before[-1][0] + OUT_SETTLE)
+        if after:
+            end = min(end, after[0] - OUT_SETTLE)
+        if end - begin < OUT_SETTLE:
+            print(f"VX edge at {start * 1e9:.2f} ns meets OUT's own edge: no settled window")
+            continue
+        worst = max(worst, measure.glitch_fraction(time, out, vx, vddh, begin, end, high, vdr))
+        judged += 1
+    if not judged:
+        raise BenchError("no VX edge met a settled OUT")
+    report("glitch_frac", worst)
+    report("glitch_edges", judged, integer=True)
+
+
 def stress_figures(vectors, folder, report):
     texts = []
     for name in ("run.sp", "cells.spice"):
@@ -260,11 +406,15 @@ def main(argv=None):
         vectors = rawfile.read(os.path.join(args.dir, f"{args.bench}.raw"))
         if "time" not in vectors:
             raise BenchError("the raw file holds no transient")
-        found = rig_check(vectors, vdr, vin, args.rise, args.fall, report)
+        found = rig_check(vectors, vdr, vin, args.rise, args.fall, report,
+                          cases=args.bench == "timing")
         if args.bench == "function":
             function_figures(vectors, vdd, report)
         elif args.bench in ("delay", "deadtime"):
             delay_figures(vectors, vdd, report, dead_time=args.bench == "deadtime")
+        elif args.bench == "timing":
+            timing_figures(vectors, vdd, vdr, vin, found, report)
+            stress_figures(vectors, args.dir, report)
         elif args.bench.startswith("dvdt"):
             glitch_figures(vectors, vdd, vdr, vin, found, report)
             stress_figures(vectors, args.dir, report)
