@@ -23,7 +23,7 @@ SETTLE = 10e-9
 DEAD_TIME_VX = -0.3
 DEEP_DEAD_TIME_VX = -0.9
 CASE_LIMIT = 20e-9
-TRIGGER_EARLY = 0.05e-9
+TRIGGER_EARLY = 0.5e-9
 TRIGGER_LATE = 0.7e-9
 OUT_SETTLE = 0.3e-9
 
@@ -42,8 +42,9 @@ def corner_value(name):
 def rig_check(vectors, vdr, vin, rise, fall, report, cases=False):
     """VX edges within 10% of their slew and 30% overshoot; VDR within 3% between edges.
 
-    With cases, the edges are those that follow each step of the deck's case_trigger
-    (its ring is not an edge), and each rising edge's slew and starting level are read
+    With cases, the edges are those that follow each step of the deck's case_trigger,
+    the largest move of that sense that starts near it (a ring that is still swinging can
+    run into the edge), and each rising edge's slew and starting level are read
     from the case_slew and case_base nodes at the edge, as the timing bench sets them.
     """
     time = vectors["time"]
@@ -59,7 +60,8 @@ def rig_check(vectors, vdr, vin, rise, fall, report, cases=False):
                     if m[2] == sense and at - TRIGGER_EARLY <= m[0] <= at + TRIGGER_LATE]
             if not mine:
                 raise BenchError(f"no VX edge follows the converter's step at {at * 1e9:.2f} ns")
-            found.append(mine[0])
+            found.append(max(mine, key=lambda m: abs(measure.level_at(time, vx, m[1])
+                                                     - measure.level_at(time, vx, m[0]))))
     else:
         found = measure.fast_edges(time, vx, min_slope=1e9, min_swing=0.5 * vin)
     problems = []
@@ -268,11 +270,15 @@ def timing_figures(vectors, vdd, vdr, vin, found, report):
     starts = [t for t, s in inputs if s > 0]
     if not starts:
         raise BenchError("the timing bench gave no rising IN edge")
-    missed, extra = measure.edge_mismatch(inputs, outputs, window=CASE_LIMIT)
-    if missed or extra:
-        raise BenchError(f"{missed} IN edges without their OUT edge and {extra} OUT edges "
-                         "with no IN edge")
-    pairs = measure.delays(inputs, outputs, time[-1], limit=CASE_LIMIT)
+    # a high shorter than the delay gives an OUT pulse that starts after IN falls
+    if len(outputs) != len(inputs):
+        raise BenchError(f"{len(inputs)} IN edges gave {len(outputs)} OUT edges")
+    pairs = []
+    for (start, sense), (at, out_sense) in zip(inputs, outputs):
+        if out_sense != sense or not start <= at <= start + CASE_LIMIT:
+            raise BenchError(f"the IN edge at {start * 1e9:.2f} ns has no OUT edge of its "
+                             f"sense within {CASE_LIMIT * 1e9:.0f} ns, in order")
+        pairs.append((start, sense, at - start))
     spans = measure.high_spans(time, blk, vx, vddh)
     cases = []
     for index, (start, sense, delay) in enumerate(pairs):
@@ -366,7 +372,20 @@ def glitch_timing(vectors, vdr, found, outputs, report):
     report("glitch_edges", judged, integer=True)
 
 
-def stress_figures(vectors, folder, report):
+def fast_edge_windows(vectors, found, rated):
+    """Time mask of the windows round rising edges faster than rated V/ns (case_slew)."""
+    time = vectors["time"]
+    slews = rawfile.voltage(vectors, "case_slew")
+    mask = np.zeros_like(time, dtype=bool)
+    for start, stop, sense in found:
+        if sense > 0 and measure.level_at(time, slews, start) > rated * 1.01:
+            mask |= (time >= start - 1e-9) & (time <= stop + WINDOW_AFTER)
+    return mask
+
+
+def stress_figures(vectors, folder, report, beyond=None):
+    """stress_v over the run; with beyond (a time mask), stress_v outside it and
+    stress_beyond_v inside it."""
     texts = []
     for name in ("run.sp", "cells.spice"):
         path = os.path.join(folder, name)
@@ -378,14 +397,22 @@ def stress_figures(vectors, folder, report):
     if not found:
         raise BenchError("no 1.8 V device found under xdut")
     zero = np.zeros_like(vectors["time"])
-    worst, where = -1.0, None
-    for path, _, nodes in found:
-        waves = [zero if node == "0" else rawfile.voltage(vectors, node) for node in nodes]
-        value = measure.pair_stress(waves)
-        if value > worst:
-            worst, where = value, path
-    report("stress_v", worst)
-    print(f"worst stress at {where} among {len(found)} devices of 1.8 V")
+    parts = [("stress_v", None)]
+    if beyond is not None:
+        if not beyond.any() or beyond.all():
+            raise BenchError("the stress windows leave nothing on one side")
+        parts = [("stress_v", ~beyond), ("stress_beyond_v", beyond)]
+    for name, mask in parts:
+        worst, where = -1.0, None
+        for path, _, nodes in found:
+            waves = [zero if node == "0" else rawfile.voltage(vectors, node) for node in nodes]
+            if mask is not None:
+                waves = [wave[mask] for wave in waves]
+            value = measure.pair_stress(waves)
+            if value > worst:
+                worst, where = value, path
+        report(name, worst)
+        print(f"{name}: worst at {where} among {len(found)} devices of 1.8 V")
 
 
 def main(argv=None):
@@ -414,7 +441,10 @@ def main(argv=None):
             delay_figures(vectors, vdd, report, dead_time=args.bench == "deadtime")
         elif args.bench == "timing":
             timing_figures(vectors, vdd, vdr, vin, found, report)
-            stress_figures(vectors, args.dir, report)
+            # the datasheet rates the positive edge at --rise; faster cases are judged for
+            # timing and their stress is printed apart
+            stress_figures(vectors, args.dir, report,
+                           beyond=fast_edge_windows(vectors, found, args.rise))
         elif args.bench.startswith("dvdt"):
             glitch_figures(vectors, vdd, vdr, vin, found, report)
             stress_figures(vectors, args.dir, report)
