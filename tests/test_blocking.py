@@ -84,3 +84,38 @@ def test_droop_empty_window_fails(time):
     flat = np.zeros_like(time)
     with pytest.raises(measure.MeasureError):
         measure.droop_fraction(time, flat, flat, flat, flat + 1.8, 170 * NS, 171 * NS, True, 1.8)
+
+
+@pytest.mark.parametrize("rise, fall", [(151.9, 153.0), (152.3, 152.8)])
+def test_blanking_lead_and_lag_known_answer(time, rise, fall):
+    vx = converter_edge(time)
+    blk = vx + pulse(time, rise * NS, fall * NS)
+    begin, end = measure.edge_span(time, vx, 152 * NS, 153 * NS, 0.0, 5.0)
+    lead, lag = measure.blanking_lead_lag(time, blk, vx, vx + 1.8, begin, end)
+    assert lead == pytest.approx((152.51 - rise) * NS, abs=3e-12)
+    assert lag == pytest.approx((fall - 152.59) * NS, abs=3e-12)
+
+
+def test_blanking_lead_and_lag_negative_when_low_in_the_edge(time):
+    vx = converter_edge(time)
+    blk = vx + pulse(time, 151.0 * NS, 152.53 * NS)
+    begin, end = measure.edge_span(time, vx, 152 * NS, 153 * NS, 0.0, 5.0)
+    lead, lag = measure.blanking_lead_lag(time, blk, vx, vx + 1.8, begin, end)
+    assert lead == lag == pytest.approx(-0.06 * NS, abs=3e-12)
+
+
+def test_high_spans_known_answer(time):
+    vx = converter_edge(time)
+    blk = vx + pulse(time, 145 * NS, 147 * NS) + pulse(time, 150 * NS, 170 * NS)
+    spans = measure.high_spans(time, blk, vx, vx + 1.8)
+    assert len(spans) == 2
+    assert spans[0][0] == pytest.approx(145 * NS, abs=2e-12)
+    assert spans[0][1] == pytest.approx(147 * NS, abs=2e-12)
+    assert spans[1][0] == pytest.approx(150 * NS, abs=2e-12)
+    assert spans[1][1] is None
+
+
+def test_high_spans_without_supply_fails(time):
+    flat = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.high_spans(time, flat, flat, flat)

@@ -176,3 +176,33 @@ def test_mismatch_either_edge_lost_or_extra(expected, actual, counts):
 def test_mismatch_garbled_edge_fails(actual):
     with pytest.raises(measure.MeasureError):
         measure.edge_mismatch([(10 * NS, 1)], actual)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.6), (0.6, 0.3)])
+def test_peak_fraction_worst_in_both_orders(time, first, second):
+    vx = step(time, 20 * NS, 0, 5.0)
+    node = (vx + first * 1.8 * np.exp(-((time - 10 * NS) / NS) ** 2)
+            + second * 1.8 * np.exp(-((time - 30 * NS) / NS) ** 2))
+    assert measure.peak_fraction(time, node, vx, 0, 40 * NS, 1.8) == pytest.approx(
+        max(first, second), abs=1e-3)
+    # a window round the first bump alone
+    assert measure.peak_fraction(time, node, vx, 5 * NS, 15 * NS, 1.8) == pytest.approx(
+        first, abs=1e-3)
+
+
+def test_peak_fraction_is_read_from_vx(time):
+    # a node that follows VX up to 5 V holds no excursion
+    vx = step(time, 20 * NS, 0, 5.0)
+    assert measure.peak_fraction(time, vx, vx, 0, 40 * NS, 1.8) == 0.0
+
+
+def test_peak_fraction_bad_input_fails(time):
+    flat = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_fraction(time, flat, flat, 50 * NS, 60 * NS, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_fraction(time, flat[:-1], flat, 0, 40 * NS, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_fraction(time, flat + np.nan, flat, 0, 40 * NS, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_fraction(time, flat, flat, 0, 40 * NS, 0.0)

@@ -189,9 +189,11 @@ def test_missing_corner_or_file_fails(tmp_path, monkeypatch, capsys):
     assert "function.raw" in capsys.readouterr().err
 
 
-def dvdt_waves(low_bump, high_dip, blk_fall=153.0 * NS):
+def dvdt_waves(low_bump, high_dip, blk_fall=153.0 * NS, detect=(0.1, 0.3)):
     """Held edges at 50 and 100 ns (IN low) and at 200 and 250 ns (IN high), with the
-    converter's own edge at 152.5 ns; BLK is high from 151.9 ns until blk_fall."""
+    converter's own edge at 152.5 ns; BLK is high from 151.9 ns until blk_fall. The RST
+    detector bumps by detect[0] VDR at the held edge at 50 ns and by detect[1] at the
+    converter's edge, and rises to VDR at the RST of 280 ns, which no edge window holds."""
     time = np.linspace(0, 300 * NS, 300001)
     vin = 1.8 * (time > 150 * NS)
     vx = np.where(time < 100 * NS, ramp(time, 50 * NS, 50e9, 0, 5.0),
@@ -204,9 +206,12 @@ def dvdt_waves(low_bump, high_dip, blk_fall=153.0 * NS):
     state = 1.8 * (time > 151.5 * NS)
     out = vx + state + bump - dip
     blk = vx + 1.8 * ((time > 151.9 * NS) & (time < blk_fall))
+    seen = vx + 1.8 * (detect[0] * np.exp(-((time - 50.5 * NS) / (0.2 * NS)) ** 2)
+                       + detect[1] * np.exp(-((time - 152.7 * NS) / (0.2 * NS)) ** 2)
+                       + ((time > 285 * NS) & (time < 287 * NS)))
     return {"time": time, "v(in)": vin, "v(out)": out, "v(vx)": vx, "v(vddh)": vx + 1.8,
             "v(xdut.n1)": vx + 0.9, "v(xdut.voa)": vx + state, "v(xdut.vob)": vx + 1.8 - state,
-            "v(xdut.blk)": blk}
+            "v(xdut.blk)": blk, "v(xdut.xblank.rstseen)": seen}
 
 
 @pytest.mark.parametrize("low_bump, high_dip", [(0.2, 0.35), (0.35, 0.2)])
@@ -226,6 +231,30 @@ def test_dvdt_glitch_and_stress(tmp_path, corner, capsys, low_bump, high_dip):
     # the edge spans 152.51..152.59 ns and BLK covers 151.9..153.0 ns
     assert float(figures["blk_margin_ns"]) == pytest.approx(0.41, abs=0.01)
     assert float(figures["latch_droop_frac"]) == pytest.approx(0.0, abs=0.01)
+    assert float(figures["rst_detect_frac"]) == pytest.approx(0.3, abs=0.01)
+
+
+@pytest.mark.parametrize("held, own", [(0.15, 0.4), (0.4, 0.15)])
+def test_dvdt_rst_detector_worst_in_both_orders(tmp_path, corner, capsys, held, own):
+    write_raw(tmp_path / "dvdt.raw", dvdt_waves(0.1, 0.1, detect=(held, own)))
+    case = tmp_path / "run.sp"
+    case.write_text((Path(__file__).parent / "cases" / "flatten.spice").read_text())
+    (tmp_path / "cells.spice").write_text("")
+    assert post.main(["dvdt", "--dir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    assert float(figures["rst_detect_frac"]) == pytest.approx(max(held, own), abs=0.01)
+
+
+def test_dvdt_without_the_rst_detector_fails(tmp_path, corner, capsys):
+    waves = dvdt_waves(0.1, 0.1)
+    del waves["v(xdut.xblank.rstseen)"]
+    write_raw(tmp_path / "dvdt.raw", waves)
+    (tmp_path / "run.sp").write_text((Path(__file__).parent / "cases" / "flatten.spice")
+                                     .read_text())
+    (tmp_path / "cells.spice").write_text("")
+    assert post.main(["dvdt", "--dir", str(tmp_path)]) == 1
+    assert "rstseen" in capsys.readouterr().err
 
 
 def test_dvdt_without_its_netlist_fails(tmp_path, corner, capsys):
@@ -265,3 +294,82 @@ def test_ring_past_the_overshoot_limit_stops_the_bench(tmp_path, corner, capsys)
     write_raw(tmp_path / "function.raw", ringing_waves(0.35))
     assert post.main(["function", "--dir", str(tmp_path)]) == 1
     assert "post function:" in capsys.readouterr().err
+
+
+def timing_waves(rise=(1.5, 1.2), fall=(2.0, 2.6), slew=50, extra_out=False, glitch=0.2):
+    """Two cases: IN high 10..13 ns with the converter 2 ns after OUT at slew V/ns, and
+    IN high 50..53 ns with no converter edge. OUT follows after the given delays; BLK is
+    high 11.7..16 ns and 51.7..55 ns; OUT dips by glitch VDR at 14.5 ns."""
+    time = np.linspace(0, 100 * NS, 100001)
+    vin = 1.8 * (((time > 10 * NS) & (time < 13 * NS)) | ((time > 50 * NS) & (time < 53 * NS)))
+    high = (((time > (10 + rise[0]) * NS) & (time < (13 + fall[0]) * NS))
+            | ((time > (50 + rise[1]) * NS) & (time < (53 + fall[1]) * NS)))
+    if extra_out:
+        high |= (time > 80 * NS) & (time < 82 * NS)
+    up, down = (10 + rise[0] + 2) * NS, (13 + fall[0] + 2) * NS
+    trigger = ((time >= up) & (time < down)).astype(float)
+    vx = np.where(time < down, ramp(time, up, slew * 1e9, 0, 5.0), ramp(time, down, -20e9, 0, 5.0))
+    dip = glitch * 1.8 * np.exp(-((time - 14.5 * NS) / (0.1 * NS)) ** 2)
+    out = vx + 1.8 * high - dip
+    blk = vx + 1.8 * (((time > 11.7 * NS) & (time < 16 * NS)) | ((time > 51.7 * NS) & (time < 55 * NS)))
+    delay = np.where(time < 40 * NS, 2.0, -1.0)
+    return {"time": time, "v(in)": vin, "v(out)": out, "v(vx)": vx, "v(vddh)": vx + 1.8,
+            "v(xdut.n1)": vx + 0.9, "v(xdut.blk)": blk, "v(case_delay)": delay,
+            "v(case_slew)": np.full_like(time, float(slew)), "v(case_base)": np.zeros_like(time),
+            "v(case_trigger)": trigger}
+
+
+def run_timing(tmp_path, capsys, waves):
+    write_raw(tmp_path / "timing.raw", waves)
+    (tmp_path / "run.sp").write_text((Path(__file__).parent / "cases" / "flatten.spice")
+                                     .read_text())
+    (tmp_path / "cells.spice").write_text("")
+    code = post.main(["timing", "--dir", str(tmp_path)])
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
+    return code, {k: float(v) for k, v in figures.items()}, captured.err
+
+
+def test_timing_known_answer(tmp_path, corner, capsys):
+    code, figures, _ = run_timing(tmp_path, capsys, timing_waves())
+    assert code == 0
+    assert figures["tpd_rise_ns"] == pytest.approx(1.5, abs=0.01)
+    assert figures["tpd_fall_ns"] == pytest.approx(2.6, abs=0.01)
+    assert figures["tpd_ns"] == pytest.approx(2.6, abs=0.01)
+    assert figures["glitch_frac"] == pytest.approx(0.2, abs=0.01)
+    # the edge starts at 13.5 ns (10% at 13.51 ns) and BLK rose at 11.7 ns
+    assert figures["blk_lead_ns"] == pytest.approx(1.81, abs=0.01)
+    assert figures["blk_width_ns"] == pytest.approx(3.3, abs=0.01)
+    assert figures["blk_end_ns"] == pytest.approx(2.0, abs=0.01)
+    assert figures["stress_v"] == pytest.approx(6.8, abs=0.01)
+    assert "stress_beyond_v" not in figures
+
+
+@pytest.mark.parametrize("rise, fall", [((1.5, 2.5), (2.0, 1.0)), ((2.5, 1.5), (1.0, 2.0))])
+def test_timing_worst_delay_in_both_orders(tmp_path, corner, capsys, rise, fall):
+    code, figures, _ = run_timing(tmp_path, capsys, timing_waves(rise=rise, fall=fall))
+    assert code == 0
+    assert figures["tpd_rise_ns"] == pytest.approx(2.5, abs=0.01)
+    assert figures["tpd_ns"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_timing_fast_edge_stress_apart(tmp_path, corner, capsys):
+    # the 200 V/ns edge's window holds the case's whole high, so stress_v sees OUT at VDR
+    code, figures, _ = run_timing(tmp_path, capsys, timing_waves(slew=200))
+    assert code == 0
+    assert figures["stress_beyond_v"] == pytest.approx(6.8, abs=0.01)
+    assert figures["stress_v"] < 6.8
+
+
+def test_timing_extra_or_missing_edge_fails(tmp_path, corner, capsys):
+    code, _, err = run_timing(tmp_path, capsys, timing_waves(extra_out=True))
+    assert code == 1 and "OUT edges" in err
+    code, _, err = run_timing(tmp_path, capsys, timing_waves(rise=(1.5, 25.0)))
+    assert code == 1
+
+
+def test_timing_without_case_nodes_fails(tmp_path, corner, capsys):
+    waves = timing_waves()
+    del waves["v(case_trigger)"]
+    code, _, err = run_timing(tmp_path, capsys, waves)
+    assert code == 1 and "case_trigger" in err

@@ -22,6 +22,7 @@ VDR_TOLERANCE = 0.03
 SETTLE = 10e-9
 DEAD_TIME_VX = -0.3
 DEEP_DEAD_TIME_VX = -0.9
+RST_DETECTOR = "xdut.xblank.rstseen"
 CASE_LIMIT = 20e-9
 TRIGGER_EARLY = 0.5e-9
 TRIGGER_LATE = 0.7e-9
@@ -218,9 +219,10 @@ def glitch_figures(vectors, vdd, vdr, vin, found, report):
     voa = rawfile.voltage(vectors, "xdut.voa")
     vob = rawfile.voltage(vectors, "xdut.vob")
     blk = rawfile.voltage(vectors, "xdut.blk")
+    detector = rawfile.voltage(vectors, RST_DETECTOR)
     changes = [t for t, _ in input_edges(vectors, vdd)]
     groups = {"glitch_low_frac": [], "glitch_high_frac": [], "glitch_switch_frac": []}
-    droops, margins = [], []
+    droops, margins, detected = [], [], []
     for start, stop, sense in found:
         later = [t for t in changes if t > start]
         end = min([stop + WINDOW_AFTER, time[-1]] + later)
@@ -232,6 +234,9 @@ def glitch_figures(vectors, vdd, vdr, vin, found, report):
         key = "glitch_switch_frac" if not held else (
             "glitch_high_frac" if high else "glitch_low_frac")
         groups[key].append(fraction)
+        # a converter's falling edge follows a RST, which the detector must see
+        if held or sense > 0:
+            detected.append(measure.peak_fraction(time, detector, vx, start - 0.2e-9, end, vdr))
         if not held and sense > 0:
             begin, finish = measure.edge_span(time, vx, start - 1e-9, stop + 1e-9, 0.0, vin)
             margins.append(measure.blanking_margin(time, blk, vx, vddh, begin, finish))
@@ -248,6 +253,7 @@ def glitch_figures(vectors, vdd, vdr, vin, found, report):
     report("glitch_frac", max(every))
     report("latch_droop_frac", max(droops))
     report("blk_margin_ns", min(margins) * 1e9)
+    report("rst_detect_frac", max(detected))
 
 
 def timing_figures(vectors, vdd, vdr, vin, found, report):
@@ -399,9 +405,9 @@ def stress_figures(vectors, folder, report, beyond=None):
     zero = np.zeros_like(vectors["time"])
     parts = [("stress_v", None)]
     if beyond is not None:
-        if not beyond.any() or beyond.all():
-            raise BenchError("the stress windows leave nothing on one side")
-        parts = [("stress_v", ~beyond), ("stress_beyond_v", beyond)]
+        if beyond.all():
+            raise BenchError("the windows of the fast edges cover the whole run")
+        parts = [("stress_v", ~beyond)] + ([("stress_beyond_v", beyond)] if beyond.any() else [])
     for name, mask in parts:
         worst, where = -1.0, None
         for path, _, nodes in found:
