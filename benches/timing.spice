@@ -30,13 +30,15 @@ xdut in vdd vss ibias vddh vx out buck_hold
 * 13  500 ns  high 7 ns, edge 6 ns after OUT at 50 V/ns
 * 14  540 ns  high 10 ns, edge 9 ns after OUT at 50 V/ns
 * 15  580 ns  high 2 ns, edge 2 ns after OUT at 5 V/ns
-* 16  620 ns  high 2 ns, edge 3 ns after OUT at 15 V/ns
-* 17  660 ns  high 3 ns, edge 2 ns after OUT at 15 V/ns
-* 18  700 ns  high 3 ns, edge 2 ns after OUT at 200 V/ns
-* 19  740 ns  high 3 ns, edge 2 ns after OUT at 50 V/ns, from VX at vout_low
-* 20  780 ns  high 3 ns, edge 2 ns after OUT at 50 V/ns, from VX at vout_high
-* 21  820 ns  high 5 ns, edge 2 ns after OUT at 50 V/ns, from VX at vout_high
-* 22  860 ns  high 7 ns, edge 2 ns after OUT at 50 V/ns, from VX at vout_high
+* 16  620 ns  high 7 ns, edge 2 ns after OUT at 5 V/ns
+* 17  660 ns  high 7 ns, edge 2 ns after OUT at 15 V/ns
+* 18  700 ns  high 2 ns, edge 3 ns after OUT at 15 V/ns
+* 19  740 ns  high 3 ns, edge 2 ns after OUT at 15 V/ns
+* 20  780 ns  high 3 ns, edge 2 ns after OUT at 200 V/ns
+* 21  820 ns  high 3 ns, edge 2 ns after OUT at 50 V/ns, from VX at vout_low
+* 22  860 ns  high 3 ns, edge 2 ns after OUT at 50 V/ns, from VX at vout_high
+* 23  900 ns  high 5 ns, edge 2 ns after OUT at 50 V/ns, from VX at vout_high
+* 24  940 ns  high 7 ns, edge 2 ns after OUT at 50 V/ns, from VX at vout_high
 * The discontinuous-conduction cases sit at VOUT 1.2 V and 3.3 V (VIN 5.5 V); at a low VIN
 * the higher VOUT keeps 1.7 V below VIN. VX climbs to VOUT at 0.4 V/ns, too slow to count as
 * an edge, and the low side takes it back to 0 after the turn-off.
@@ -48,24 +50,26 @@ vcommand command 0 pwl(0 0 32n 0 32.1n {vdd} 35n {vdd} 35.1n 0 72n 0 72.1n {vdd}
 + 352.1n {vdd} 359n {vdd} 359.1n 0 392n 0 392.1n {vdd} 394n {vdd} 394.1n 0 432n 0
 + 432.1n {vdd} 435n {vdd} 435.1n 0 472n 0 472.1n {vdd} 479n {vdd} 479.1n 0 512n 0
 + 512.1n {vdd} 519n {vdd} 519.1n 0 552n 0 552.1n {vdd} 562n {vdd} 562.1n 0 592n 0
-+ 592.1n {vdd} 594n {vdd} 594.1n 0 632n 0 632.1n {vdd} 634n {vdd} 634.1n 0 672n 0
-+ 672.1n {vdd} 675n {vdd} 675.1n 0 712n 0 712.1n {vdd} 715n {vdd} 715.1n 0 752n 0
++ 592.1n {vdd} 594n {vdd} 594.1n 0 632n 0 632.1n {vdd} 639n {vdd} 639.1n 0 672n 0
++ 672.1n {vdd} 679n {vdd} 679.1n 0 712n 0 712.1n {vdd} 714n {vdd} 714.1n 0 752n 0
 + 752.1n {vdd} 755n {vdd} 755.1n 0 792n 0 792.1n {vdd} 795n {vdd} 795.1n 0 832n 0
-+ 832.1n {vdd} 837n {vdd} 837.1n 0 872n 0 872.1n {vdd} 879n {vdd} 879.1n 0)
++ 832.1n {vdd} 835n {vdd} 835.1n 0 872n 0 872.1n {vdd} 875n {vdd} 875.1n 0 912n 0
++ 912.1n {vdd} 917n {vdd} 917.1n 0 952n 0 952.1n {vdd} 959n {vdd} 959.1n 0)
 vcase_delay case_delay 0 pwl(0 -1 20n -1 20.1n 2 60n 2 60.1n 3 100n 3 100.1n 3 140n 3
 + 140.1n 3 180n 3 180.1n -1 220n -1 220.1n -1 260n -1 260.1n -1 300n -1 300.1n 0.5 340n 0.5
 + 340.1n 0.5 380n 0.5 380.1n 1 420n 1 420.1n 4.5 460n 4.5 460.1n 4.5 500n 4.5 500.1n 6
-+ 540n 6 540.1n 9 580n 9 580.1n 2 620n 2 620.1n 3 660n 3 660.1n 2 700n 2 700.1n 2 740n 2
-+ 740.1n 2 780n 2 780.1n 2 820n 2 820.1n 2 860n 2 860.1n 2)
++ 540n 6 540.1n 9 580n 9 580.1n 2 620n 2 620.1n 2 660n 2 660.1n 2 700n 2 700.1n 3 740n 3
++ 740.1n 2 780n 2 780.1n 2 820n 2 820.1n 2 860n 2 860.1n 2 900n 2 900.1n 2 940n 2 940.1n 2)
 vcase_slew case_slew 0 pwl(0 50 20n 50 20.1n 50 60n 50 60.1n 50 100n 50 100.1n 50 140n 50
 + 140.1n 50 180n 50 180.1n 50 220n 50 220.1n 50 260n 50 260.1n 50 300n 50 300.1n 50 340n 50
 + 340.1n 50 380n 50 380.1n 50 420n 50 420.1n 50 460n 50 460.1n 50 500n 50 500.1n 50 540n 50
-+ 540.1n 50 580n 50 580.1n 5 620n 5 620.1n 15 660n 15 660.1n 15 700n 15 700.1n 200 740n 200
-+ 740.1n 50 780n 50 780.1n 50 820n 50 820.1n 50 860n 50 860.1n 50)
-vcase_base case_base 0 pwl(0 0 741n 0 {741n+vout_low/0.4e9} {vout_low} 756.6n {vout_low}
-+ 756.7n 0 781n 0 {781n+vout_high/0.4e9} {vout_high} 796.6n {vout_high} 796.7n 0 821n 0
-+ {821n+vout_high/0.4e9} {vout_high} 836.6n {vout_high} 836.7n 0 861n 0
-+ {861n+vout_high/0.4e9} {vout_high} 876.6n {vout_high} 876.7n 0)
++ 540.1n 50 580n 50 580.1n 5 620n 5 620.1n 5 660n 5 660.1n 15 700n 15 700.1n 15 740n 15
++ 740.1n 15 780n 15 780.1n 200 820n 200 820.1n 50 860n 50 860.1n 50 900n 50 900.1n 50
++ 940n 50 940.1n 50)
+vcase_base case_base 0 pwl(0 0 821n 0 {821n+vout_low/0.4e9} {vout_low} 836.6n {vout_low}
++ 836.7n 0 861n 0 {861n+vout_high/0.4e9} {vout_high} 876.6n {vout_high} 876.7n 0 901n 0
++ {901n+vout_high/0.4e9} {vout_high} 916.6n {vout_high} 916.7n 0 941n 0
++ {941n+vout_high/0.4e9} {vout_high} 956.6n {vout_high} 956.7n 0)
 
 * CONVERTER
 * The rig's own stand-in is off; this one starts the ramp d after OUT crosses VDR/2 and
@@ -117,7 +121,7 @@ acase_pending_dac [case_pending_digital] [case_pending] case_pending_dac
 squench_case tank tank_quench_case case_pending 0 quench_switch
 rquench_case tank_quench_case 0 {0.5/(ring_omega*ring_capacitance)}
 
-.tran 10p 900n 0 50p
+.tran 10p 980n 0 50p
 
 .control
 set num_threads=1
