@@ -3,23 +3,25 @@
 * EDGE SENSE
 * A positive VX edge pulls SENSE down through its capacitor to the substrate and the diode
 * holds it at VX - 0.7 V, so only thick devices touch it. The resistor sets the slew that
-* counts as an edge (about 15 V/ns), above the ring that follows a converter edge.
+* counts as an edge: 50 V/ns at every corner, 15 V/ns at slow_cold only, never 5 V/ns, the
+* ring after an edge, or the 2.2 V rise from VOUT 3.3 V (timing bench).
 XCS SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, 1 mA at 50 V/ns; large against XSP's gate, so the dip holds with low passives
 XRS SENSE VDDH VDDH sky130_fd_pr__res_high_po_0p35 l=5 $ about 5 kOhm, RC near 0.1 ns
 XDS VX SENSE sky130_fd_pr__diode_pw2nd_05v5 area=0.5 perim=3 $ catches the edge current below VX
 XSP EDGE SENSE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ thick gate, SENSE swings past VDR; full EDGE in a 100 ps dip
-* The weak pull-down stretches EDGE, so an edge counts as ended 0.5 to 0.9 ns after the
-* ramp stops.
-XSN EDGE VDDH VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-down, sets the stretch
+* EDGE falls within 0.15 ns of the ramp's end at every corner (timing bench).
+XSN EDGE VDDH VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-down
 XEBN EDGEB EDGE VX VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast on a new edge
 XEBP EDGEB EDGE VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ hvt for leakage
+
 * RST DETECT
 * A RST pulls V2B down alone, a VX edge pulls V2A and V2B together. RSTSEEN rises only when
-* the B copy beats one and a half A copies. V2B rises about 0.5 V past VDDH on a falling
-* edge, so a thin lvt cascode keeps the copy's drain off VX; it costs one thin threshold.
+* the B copy beats the A copy. After a short high a SET's tail holds V2A low for some ns,
+* and one and a half A copies there cost 0.13 ns of the fall at slow_cold. V2B rises about
+* 0.5 V past VDDH on a falling edge, so a thin cascode keeps the copy's drain off VX.
 XKB KBDRAIN V2B VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about a seventh of P1B, long for leakage
-XKCB RSTSEEN VX KBDRAIN VDDH sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cascode, keeps KBDRAIN a threshold above VX
-XKBC VDDH KBDRAIN VDDH VDDH sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate as a 4 fF cap; holds KBDRAIN when V2B moves
+XKCB RSTSEEN VX KBDRAIN VDDH sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cascode, KBDRAIN rests about 0.5 V above VX
+XKBC VDDH KBDRAIN VDDH VDDH sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate as a 4 fF cap; without it a RST kicked KBDRAIN 0.8 V below VX
 XKA KADRAIN V2A VDDH VDDH sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XKB, equal load on V2A
 XKCA KMIRROR VX KADRAIN VDDH sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XKCB
 XKAC VDDH KADRAIN VDDH VDDH sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XKBC

@@ -211,7 +211,8 @@ def dvdt_waves(low_bump, high_dip, blk_fall=153.0 * NS, detect=(0.1, 0.3)):
                        + ((time > 285 * NS) & (time < 287 * NS)))
     return {"time": time, "v(in)": vin, "v(out)": out, "v(vx)": vx, "v(vddh)": vx + 1.8,
             "v(xdut.n1)": vx + 0.9, "v(xdut.voa)": vx + state, "v(xdut.vob)": vx + 1.8 - state,
-            "v(xdut.blk)": blk, "v(xdut.xblank.rstseen)": seen}
+            "v(xdut.blk)": blk, "v(xdut.xblank.rstseen)": seen,
+            "v(xdut.rst)": 1.8 * ((time > 284 * NS) & (time < 288 * NS))}
 
 
 @pytest.mark.parametrize("low_bump, high_dip", [(0.2, 0.35), (0.35, 0.2)])
@@ -244,6 +245,21 @@ def test_dvdt_rst_detector_worst_in_both_orders(tmp_path, corner, capsys, held, 
     printed = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
     assert float(figures["rst_detect_frac"]) == pytest.approx(max(held, own), abs=0.01)
+
+
+def test_dvdt_rst_detector_left_alone_while_a_rst_is_on(tmp_path, corner, capsys):
+    # a RST held as a level over the held edge at 50 ns lifts the detector there
+    waves = dvdt_waves(0.1, 0.1, detect=(0.9, 0.2))
+    waves["v(xdut.rst)"] = 1.8 * ((waves["time"] > 45 * NS) & (waves["time"] < 60 * NS))
+    write_raw(tmp_path / "dvdt.raw", waves)
+    (tmp_path / "run.sp").write_text((Path(__file__).parent / "cases" / "flatten.spice")
+                                     .read_text())
+    (tmp_path / "cells.spice").write_text("")
+    assert post.main(["dvdt", "--dir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    assert float(figures["rst_detect_frac"]) == pytest.approx(0.2, abs=0.01)
+    assert "RST on for" in printed
 
 
 def test_dvdt_without_the_rst_detector_fails(tmp_path, corner, capsys):
