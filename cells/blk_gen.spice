@@ -47,6 +47,10 @@ XHCN2 HELD HELDB VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XHCP1 HCMID OUTB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-up, series
 XHCP2 HELD HELDB HCMID VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-up, series
 XHV V2B HELD VX VX sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ held RST; thick, since V2B rises 0.5 V past VDDH
+* After a short high the SET's tail keeps the A copies pushing OUT up against the RST; a
+* held RST ends that tail. HELDB is high again before the converter's falling edge lifts V2A.
+XHA V2A HELDB VDDH VDDH sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts V2A to VDDH while a RST is held
+XHAD V2B VDDH VDDH VDDH sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off, equal load on V2B
 
 * POWER-UP HOLD
 * Comes up holding, since lvt pulls HOLD up and HOLDN down while hvt and long devices
