@@ -91,9 +91,37 @@ def test_deadtime_known_answer(tmp_path, corner, capsys):
     figures = delay_figures(capsys.readouterr().out)
     assert figures["tpd_deadtime_ns"] == pytest.approx(2.5, abs=0.01)
     assert figures["deadtime_vx_v"] == pytest.approx(-0.75, abs=0.01)
-    assert figures["tpd_deadtime_1v0_ns"] == pytest.approx(3.5, abs=0.01)
+    assert figures["tpd_1v0_ns"] == pytest.approx(3.5, abs=0.01)
     assert figures["deadtime_1v0_vx_v"] == pytest.approx(-1.0, abs=0.01)
     assert "tpd_ns" not in figures
+
+
+DEAD_ONLY = slice(4, None)
+
+
+def test_deadtime_bench_with_dead_time_edges_alone(tmp_path, corner, capsys):
+    """The deadtime bench's own pattern: rises in dead time, each followed by a fall at VX = 0."""
+    write_raw(tmp_path / "deadtime.raw",
+              delay_waves(KNOWN_DELAYS[DEAD_ONLY], edges=IN_EDGES[DEAD_ONLY]))
+    assert post.main(["deadtime", "--dir", str(tmp_path)]) == 0
+    figures = delay_figures(capsys.readouterr().out)
+    assert figures["tpd_deadtime_ns"] == pytest.approx(2.5, abs=0.01)
+    assert figures["tpd_1v0_ns"] == pytest.approx(3.5, abs=0.01)
+    assert "tpd_rise_ns" not in figures
+
+
+def test_delay_bench_without_rising_edge_fails(tmp_path, corner, capsys):
+    falls = [1, 3]
+    write_raw(tmp_path / "delay.raw", delay_waves([KNOWN_DELAYS[i] for i in falls],
+                                                  edges=[IN_EDGES[i] for i in falls]))
+    assert post.main(["delay", "--dir", str(tmp_path)]) == 1
+    assert "rising and falling edges" in capsys.readouterr().err
+
+
+def test_deadtime_bench_without_one_volt_edge_fails(tmp_path, corner, capsys):
+    write_raw(tmp_path / "deadtime.raw", delay_waves(KNOWN_DELAYS, levels=(-0.7, -0.75, -0.8)))
+    assert post.main(["deadtime", "--dir", str(tmp_path)]) == 1
+    assert "the 1.0 V level" in capsys.readouterr().err
 
 
 def test_delay_bench_with_dead_time_edges_fails(tmp_path, corner, capsys):
@@ -112,16 +140,27 @@ def test_deadtime_worst_in_both_orders(tmp_path, corner, capsys, first, second):
     assert figures["tpd_deadtime_ns"] == pytest.approx(2.6, abs=0.01)
 
 
-def test_lost_turn_on_at_one_volt_is_counted(tmp_path, corner, capsys):
+@pytest.mark.parametrize("first, second", [(2.2, 3.4), (3.4, 2.2)])
+def test_one_volt_worst_in_both_orders(tmp_path, corner, capsys, first, second):
+    delays = list(KNOWN_DELAYS)
+    delays[6], delays[8] = first, second
+    write_raw(tmp_path / "deadtime.raw", delay_waves(delays, levels=(-0.7, -1.0, -1.0)))
+    assert post.main(["deadtime", "--dir", str(tmp_path)]) == 0
+    figures = delay_figures(capsys.readouterr().out)
+    assert figures["tpd_1v0_ns"] == pytest.approx(3.4, abs=0.01)
+    assert figures["tpd_deadtime_ns"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_lost_turn_on_at_one_volt_fails(tmp_path, corner, capsys):
     delays = list(KNOWN_DELAYS)
     delays[8] = None
     delays[9] = None
     write_raw(tmp_path / "deadtime.raw", delay_waves(delays))
-    assert post.main(["deadtime", "--dir", str(tmp_path)]) == 0
-    figures = delay_figures(capsys.readouterr().out)
-    assert figures["deadtime_1v0_lost"] == 1
-    assert "tpd_deadtime_1v0_ns" not in figures
-    assert figures["tpd_deadtime_ns"] == pytest.approx(2.5, abs=0.01)
+    assert post.main(["deadtime", "--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "no OUT edge after the IN edge at 280.00 ns (VX -1.00 V)" in captured.err
+    assert "315.00" not in captured.err
+    assert "still low from the missing turn-on" in captured.out
 
 
 def fall_back(waves, edge, after):
@@ -133,14 +172,12 @@ def fall_back(waves, edge, after):
     return waves
 
 
-def test_turn_on_that_falls_back_at_one_volt_is_lost(tmp_path, corner, capsys):
+def test_turn_on_that_falls_back_at_one_volt_fails(tmp_path, corner, capsys):
     write_raw(tmp_path / "deadtime.raw", fall_back(delay_waves(KNOWN_DELAYS), 8, 3.0))
-    assert post.main(["deadtime", "--dir", str(tmp_path)]) == 0
-    printed = capsys.readouterr().out
-    figures = delay_figures(printed)
-    assert figures["deadtime_1v0_lost"] == 1
-    assert "tpd_deadtime_1v0_ns" not in figures
-    went_back = re.search(r"OUT went back ([0-9.]+) ns later", printed)
+    assert post.main(["deadtime", "--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "no OUT edge after the IN edge at 280." in captured.err
+    went_back = re.search(r"OUT went back ([0-9.]+) ns later", captured.out)
     assert float(went_back.group(1)) == pytest.approx(3.0, abs=0.01)
 
 

@@ -112,17 +112,18 @@ def delay_figures(vectors, vdd, report, dead_time=False):
 
     An IN edge with VX below DEAD_TIME_VX finds VX on the low side's body
     diode. Rising edges there count at the 0.7 V level down to DEEP_DEAD_TIME_VX
-    and at the 1.0 V level below it. A missing OUT edge is an error, but at the
-    1.0 V level, which the datasheet reports and no row judges, it is counted.
-    The delay bench reports the edges away from dead time and may hold none in it;
-    the deadtime bench reports the dead-time edges.
+    and at the 1.0 V level below it. A missing OUT edge is an error at every
+    level; the falling IN edge after a missing turn-on finds OUT still low and
+    is not counted again. The delay bench reports the edges away from dead time
+    and may hold none in it; the deadtime bench reports the dead-time edges and
+    needs no rising edge away from it.
     """
     time = vectors["time"]
     vx = rawfile.voltage(vectors, "vx")
     outputs = output_edges(vectors)
     pairs = measure.delays(input_edges(vectors, vdd), outputs, time[-1], strict=False)
     normal, dead, deep, missing = [], [], [], []
-    lost = False
+    after_missing = False
     for index, (start, sense, delay) in enumerate(pairs):
         level = measure.level_at(time, vx, start)
         shown = "none" if delay is None else f"{delay * 1e9:.3f} ns"
@@ -137,12 +138,12 @@ def delay_figures(vectors, vdd, report, dead_time=False):
                 print(f"OUT went back {(back[0] - start - delay) * 1e9:.3f} ns later, "
                       "before the next IN edge")
                 delay = None
-        if lost and sense < 0 and delay is None:
-            print("OUT was still low from the lost turn-on before it")
-            lost = False
+        if after_missing and sense < 0 and delay is None:
+            print("OUT was still low from the missing turn-on before it")
+            after_missing = False
             continue
-        lost = delay is None and sense > 0 and level < DEEP_DEAD_TIME_VX
-        if delay is None and not lost:
+        after_missing = delay is None and sense > 0
+        if delay is None:
             missing.append(f"{start * 1e9:.2f} ns (VX {level:.2f} V)")
         elif level >= DEAD_TIME_VX:
             normal.append((sense, delay))
@@ -157,12 +158,12 @@ def delay_figures(vectors, vdd, report, dead_time=False):
         raise BenchError("no OUT edge after the IN edge at " + ", ".join(missing))
     rising = [d for s, d in normal if s > 0]
     falling = [d for s, d in normal if s < 0]
-    if not rising or not falling:
-        raise BenchError("the delay bench needs rising and falling edges away from dead time")
     if not dead_time:
         if dead or deep:
             raise BenchError("the delay bench holds rising edges in dead time, which the "
                              "deadtime bench reports")
+        if not rising or not falling:
+            raise BenchError("the delay bench needs rising and falling edges away from dead time")
         report("tpd_rise_ns", max(rising) * 1e9)
         report("tpd_fall_ns", max(falling) * 1e9)
         report("tpd_ns", max(rising + falling) * 1e9)
@@ -172,10 +173,7 @@ def delay_figures(vectors, vdd, report, dead_time=False):
                          "the 1.0 V level")
     report("tpd_deadtime_ns", max(d for d, _ in dead) * 1e9)
     report("deadtime_vx_v", min(v for _, v in dead))
-    carried = [d for d, _ in deep if d is not None]
-    report("deadtime_1v0_lost", len(deep) - len(carried), integer=True)
-    if carried:
-        report("tpd_deadtime_1v0_ns", max(carried) * 1e9)
+    report("tpd_1v0_ns", max(d for d, _ in deep) * 1e9)
     report("deadtime_1v0_vx_v", min(v for _, v in deep))
 
 
