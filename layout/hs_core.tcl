@@ -112,15 +112,10 @@ proc hs_device {cell type params kind} {
 set mos {topc 0 botc 1 viagl 100 nf 1}
 hs_device pair    sky130_fd_pr__nfet_g5v0d10v5  [dict merge $mos "w $pair_w l $pair_l"] mos
 hs_device mirror0 sky130_fd_pr__pfet_01v8_lvt   [dict merge $mos "w $p0_w l $p0_l"] mos
-hs_device mirror  sky130_fd_pr__pfet_01v8_lvt   [dict merge $mos {w 10 l 0.7}] mos ;# a fifth of P1, all of P2
+hs_device mirror  sky130_fd_pr__pfet_01v8_lvt   [dict merge $mos {w 10 l 0.7}] mos ;# a third of each copy
 hs_device clamp   sky130_fd_pr__pfet_01v8_lvt   [dict merge $mos {w 8 l 0.35}] mos
 hs_device block   sky130_fd_pr__pfet_g5v0d10v5  [dict merge $mos {w 6 l 0.5}] mos
-hs_device nmirror sky130_fd_pr__nfet_01v8       [dict merge $mos {w 1 l 0.25}] mos
-hs_device bleed   sky130_fd_pr__nfet_01v8       [dict merge $mos {w 0.42 l 1}] mos
-hs_device tripn   sky130_fd_pr__nfet_01v8_lvt   [dict merge $mos {w 2 l 0.15}] mos
-hs_device invn    sky130_fd_pr__nfet_01v8_lvt   [dict merge $mos {w 0.84 l 0.15}] mos
-hs_device invp    sky130_fd_pr__pfet_01v8_hvt   [dict merge $mos {w 0.42 l 1}] mos
-hs_device tripp   sky130_fd_pr__pfet_01v8_hvt   [dict merge $mos {w 4 l 0.15}] mos
+hs_device nmirror sky130_fd_pr__nfet_01v8       [dict merge $mos {w 1.5 l 0.25}] mos
 hs_device hold    sky130_fd_pr__nfet_01v8       [dict merge $mos {w 1 l 0.15}] mos
 hs_device nlatch  sky130_fd_pr__nfet_01v8       [dict merge $mos {w 0.42 l 0.5}] mos
 hs_device platch  sky130_fd_pr__pfet_01v8       [dict merge $mos {w 0.42 l 0.5}] mos
@@ -133,10 +128,8 @@ hs_device cap     sky130_fd_pr__cap_mim_m3_1    {w 2 l 2} mim
 # PLACEMENT
 # Rows from the bottom; each entry: instance cell orientation {terminal net ...}.
 # Side A lies left of x = 0, side B is its mirror image. Dummies have every terminal on one net.
-# P1 is four fingers of 10 um and P2 two, placed P1 P2 P1 P0 P1 P2 P1, so that they share
-# their centroid on P0. Each trip node's three mirror devices sit beside the diode that
-# drives them. The inverters' PMOS, the latch's starve device and its cap sit in the top
-# row's n-well, between the blocking devices, 3 um clear of their thick-oxide marker.
+# Each copy is three fingers of 10 um, placed P1 P2 P2 P0 P1 P1 P2 so that P1 and P2 share
+# their centroid on P0.
 set rows {
     {substrate {
         {DPL pair n {gate VSS left VSS right VSS guard VSS}}
@@ -148,28 +141,18 @@ set rows {
     }}
     {pwell {
         {D1A clampd n {guard VX cathode V2A}}
+        {MZA hold n {gate BLK left VX right NGA guard VX}}
         {NDA nmirror n {gate NGA left VX right NGA guard VX}}
-        {NCA1 nmirror n {gate NGA left VX right TB guard VX}}
-        {NCA2 nmirror n {gate NGA left VX right TB guard VX}}
-        {NCA3 nmirror n {gate NGA left VX right TB guard VX}}
-        {HA bleed n {gate HOLD left VX right TA guard VX}}
-        {KA bleed n {gate VOA left VX right TA guard VX}}
-        {INA invn n {gate TA left VX right TIA guard VX}}
-        {TNA tripn n {gate TA left VX right VOB guard VX}}
+        {NCA nmirror n {gate NGA left VX right VOB guard VX}}
         {RA nstarve n {gate HOLD left VX right VOA guard VX}}
         {NA nlatch n {gate VOB left TAIL right VOA guard VX}}
         {NT nstarve n {gate VDDH left VX right TAIL guard VX}}
         {CT cap n {top TAIL bottom VX}}
         {NB nlatch h {gate VOA left TAIL right VOB guard VX}}
         {RB nstarve h {gate VX left VX right VOB guard VX}}
-        {TNB tripn h {gate TB left VX right VOA guard VX}}
-        {INB invn h {gate TB left VX right TIB guard VX}}
-        {KB bleed h {gate VOB left VX right TB guard VX}}
-        {HB bleed h {gate HOLD left VX right TB guard VX}}
-        {NCB3 nmirror h {gate NGB left VX right TA guard VX}}
-        {NCB2 nmirror h {gate NGB left VX right TA guard VX}}
-        {NCB1 nmirror h {gate NGB left VX right TA guard VX}}
+        {NCB nmirror h {gate NGB left VX right VOA guard VX}}
         {NDB nmirror h {gate NGB left VX right NGB guard VX}}
+        {MZB hold h {gate BLK left VX right NGB guard VX}}
         {D1B clampd h {guard VX cathode V2B}}
     }}
     {nwell {
@@ -177,22 +160,22 @@ set rows {
         {DMA mirror n {gate VDDH left VDDH right VDDH guard VDDH}}
         {P1A1 mirror n {gate V2A left VDDH right PUA guard VDDH}}
         {P2A1 mirror n {gate V2A left VDDH right CRA guard VDDH}}
-        {P1A2 mirror n {gate V2A left VDDH right PUA guard VDDH}}
-        {P0A mirror0 n {gate V2A left VDDH right V2A guard VDDH}}
-        {P1A3 mirror n {gate V2A left VDDH right PUA guard VDDH}}
         {P2A2 mirror n {gate V2A left VDDH right CRA guard VDDH}}
-        {P1A4 mirror n {gate V2A left VDDH right PUA guard VDDH}}
+        {P0A mirror0 n {gate V2A left VDDH right V2A guard VDDH}}
+        {P1A2 mirror n {gate V2A left VDDH right PUA guard VDDH}}
+        {P1A3 mirror n {gate V2A left VDDH right PUA guard VDDH}}
+        {P2A3 mirror n {gate V2A left VDDH right CRA guard VDDH}}
         {DNA mirror n {gate VDDH left VDDH right VDDH guard VDDH}}
-        {TPA tripp n {gate TIA left VDDH right VOA guard VDDH}}
         {PA platch n {gate VOB left HEAD right VOA guard VDDH}}
+        {CH cap h {top HEAD bottom VDDH}}
+        {PT pstarve n {gate VX left VDDH right HEAD guard VDDH}}
         {PB platch h {gate VOA left HEAD right VOB guard VDDH}}
-        {TPB tripp h {gate TIB left VDDH right VOB guard VDDH}}
         {DNB mirror h {gate VDDH left VDDH right VDDH guard VDDH}}
-        {P1B4 mirror h {gate V2B left VDDH right PUB guard VDDH}}
-        {P2B2 mirror h {gate V2B left VDDH right CRB guard VDDH}}
+        {P2B3 mirror h {gate V2B left VDDH right CRB guard VDDH}}
         {P1B3 mirror h {gate V2B left VDDH right PUB guard VDDH}}
-        {P0B mirror0 h {gate V2B left VDDH right V2B guard VDDH}}
         {P1B2 mirror h {gate V2B left VDDH right PUB guard VDDH}}
+        {P0B mirror0 h {gate V2B left VDDH right V2B guard VDDH}}
+        {P2B2 mirror h {gate V2B left VDDH right CRB guard VDDH}}
         {P2B1 mirror h {gate V2B left VDDH right CRB guard VDDH}}
         {P1B1 mirror h {gate V2B left VDDH right PUB guard VDDH}}
         {DMB mirror h {gate VDDH left VDDH right VDDH guard VDDH}}
@@ -202,14 +185,8 @@ set rows {
         {R1A1 pullup n {guard VDDH bottom V2A top R1AM}}
         {R1A2 pullup n {guard VDDH bottom VDDH top R1AM}}
         {MCA block n {gate VX left CRA right NGA guard VDDH}}
-        {MBA block n {gate BLK left PUA right TA guard VDDH}}
-        {SPACE 3.0}
-        {IPA invp n {gate TA left VDDH right TIA guard VDDH}}
-        {PT pstarve n {gate VX left VDDH right HEAD guard VDDH}}
-        {CH cap h {top HEAD bottom VDDH}}
-        {IPB invp h {gate TB left VDDH right TIB guard VDDH}}
-        {SPACE 3.0}
-        {MBB block h {gate BLK left PUB right TB guard VDDH}}
+        {MBA block n {gate BLK left PUA right VOA guard VDDH}}
+        {MBB block h {gate BLK left PUB right VOB guard VDDH}}
         {MCB block h {gate VX left CRB right NGB guard VDDH}}
         {R1B2 pullup h {guard VDDH bottom VDDH top R1BM}}
         {R1B1 pullup h {guard VDDH bottom V2B top R1BM}}
@@ -391,23 +368,7 @@ foreach row $rows {
     lassign $rowy($r) y1 y2
     lassign $rowx($r) x1 x2
     switch [lindex $row 0] {
-        nwell { hs_rect nwell [expr {$x1-0.4}] [expr {$y1-0.4}] [expr {$x2+0.4}] [expr {$y2+0.4}] }
-        hvwell {
-            # An n-well that holds a thick device is thick oxide as a whole, so each group
-            # between SPACE entries gets its own well and the thin group stays thin.
-            set groups {}; set g {}
-            foreach d [lindex $row 1] {
-                if {[lindex $d 0] eq "SPACE"} { lappend groups $g; set g {}; continue }
-                lassign $place([lindex $d 0]) cell orient xo
-                lassign [dict get $cells $cell bounds] bx1 by1 bx2 by2
-                if {$orient eq "h"} { lappend g [expr {$xo - $bx2}] [expr {$xo - $bx1}] } else { lappend g [expr {$xo + $bx1}] [expr {$xo + $bx2}] }
-            }
-            lappend groups $g
-            foreach g $groups {
-                if {$g eq ""} continue
-                hs_rect nwell [expr {[tcl::mathfunc::min {*}$g]-0.4}] [expr {$y1-0.4}] [expr {[tcl::mathfunc::max {*}$g]+0.4}] [expr {$y2+0.4}]
-            }
-        }
+        nwell - hvwell { hs_rect nwell [expr {$x1-0.4}] [expr {$y1-0.4}] [expr {$x2+0.4}] [expr {$y2+0.4}] }
         pwell { hs_rect pwell [expr {$x1-0.2}] [expr {$y1-0.2}] [expr {$x2+0.2}] [expr {$y2+0.2}] }
     }
     incr r
@@ -464,7 +425,7 @@ proc median {values} {
     return [expr {($m % 2) ? [lindex $v [expr {$m / 2}]] : ([lindex $v [expr {$m / 2 - 1}]] + [lindex $v [expr {$m / 2}]]) / 2.0}]
 }
 # the fast nets choose first; the supplies go outside the rows, clear of them
-set first {TA VOA BLK V2A TAIL HEAD NGA PUA CRA TIA HOLD}
+set first {VOA BLK V2A TAIL HEAD NGA PUA CRA HOLD}
 set supplies {VDDH VX VSS}
 set edge [expr {int(ceil(($dnx2 + 1.0) / $trunkpitch))}]
 set multi {}
