@@ -42,10 +42,12 @@ by the schematic plus estimated wire capacitance:
   tt 1.41 ns, fast_hot 1.11 ns;
 - static, fast_hot: 1.68 uA (former 1.81 uA);
 - delay, slow_cold: 3.12 ns (former 2.90 ns; row at most 3 ns): the fall after the 3 ns high, a
-  RST that waits for BLK to end. After the converter's edge V2A and V2B both sit low and recover
-  through R1 over about 10 ns; with the mirror three times over, the common part pulls TB down
-  half again as hard as it pushes it, so the RST's own current must first beat half the common
-  current;
+  RST that waits for BLK to end. V2A is still 0.5 to 0.8 V above VX then, recovering from the
+  SET through R1 (about 12 ns), so P2A still conducts and its mirror, three times over, sinks
+  about 90 uA from TB while MBB (w 6, V_SG about 1.5 V) passes about 100 uA of the RST's copy:
+  TB climbs at 1 V/ns and the latch flips 0.9 ns after BLK ends. With the copies split 50/12
+  and five mirror devices (a fifth over) the same fall takes 3.31 ns (schematic what-if), so the
+  ratio alone does not cure it: MB's width does;
 - dvdt, fast_hot: stress 2.319 V at the latch's starve device PT (former 2.304 V at out_buf's
   xpb1), glitch 0.078 (0.075), blk_margin 0.367 ns (0.386): the deep n-well grew from 84.3 x 69.3
   to 83.2 x 75.2 um, since the trip nets added metal 2 tracks to two channels;
@@ -60,6 +62,6 @@ Not kept (reverted): the row is still missed at slow_cold (3.54 ns extracted, ag
 the former circuit), and the circuit broke the delay row (3.12 ns) and raised stress by 15 mV.
 The lever the what-ifs show is the wire on the trip node and on PUA (about 0.7 ns): a drawing
 that puts MB, the trip NMOS and the mirror outputs of one side next to each other, with TA on one
-short track, together with a mirror that over-cancels only by the leakage's need (about a fifth,
-not half), so that a RST after BLK is not slowed. The turn-on at VX -1.0 V at slow_cold needs
+short track, and a push through MB that beats the other side's mirror while the SET's V2A is
+still recovering (a wider MB costs trip-node capacitance, so the two go together). The turn-on at VX -1.0 V at slow_cold needs
 more than a PMOS gated from V2A can give (V_SG at most 0.62 V).
