@@ -47,21 +47,24 @@ by the schematic plus estimated wire capacitance:
   about 90 uA from TB while MBB (w 6, V_SG about 1.5 V) passes about 100 uA of the RST's copy:
   TB climbs at 1 V/ns and the latch flips 0.9 ns after BLK ends. With the copies split 50/12
   and five mirror devices (a fifth over) the same fall takes 3.31 ns (schematic what-if), so the
-  ratio alone does not cure it: MB's width does;
+  ratio alone does not cure it. With MB at w 12 as well: the fall 2.66 ns and the dead-time
+  turn-on unchanged at 3.19 ns (the smaller pre-rise of PUA pays for the wider drain on TA);
 - dvdt, fast_hot: stress 2.319 V at the latch's starve device PT (former 2.304 V at out_buf's
   xpb1), glitch 0.078 (0.075), blk_margin 0.367 ns (0.386): the deep n-well grew from 84.3 x 69.3
   to 83.2 x 75.2 um, since the trip nets added metal 2 tracks to two channels;
 - what-ifs on the schematic with the extracted wire loads (3.34 ns where the extraction gave
   3.54 ns): a PMOS keeper from VDDH on TA gated by TIA 3.38 ns; copies split 50/12 with five
   mirror devices 3.19 ns; the same with the wire on TA and PUA cut from 23 and 19 fF to 5 fF
-  2.53 ns. The turn-on at -0.99 V stays lost in every case: the copy gives a few uA at
-  V_SG 0.61 V and PUA must first rise about 0.3 V to the thick cascode's threshold.
+  2.53 ns; with MB at w 12 too, 2.59 ns and the delay bench's fall 2.31 ns. The turn-on at
+  -0.99 V stays lost in every case: the copy gives a few uA at V_SG 0.61 V and PUA must first
+  rise about 0.3 V to the thick cascode's threshold.
 
 ## Result
 Not kept (reverted): the row is still missed at slow_cold (3.54 ns extracted, against lost with
 the former circuit), and the circuit broke the delay row (3.12 ns) and raised stress by 15 mV.
 The lever the what-ifs show is the wire on the trip node and on PUA (about 0.7 ns): a drawing
 that puts MB, the trip NMOS and the mirror outputs of one side next to each other, with TA on one
-short track, and a push through MB that beats the other side's mirror while the SET's V2A is
-still recovering (a wider MB costs trip-node capacitance, so the two go together). The turn-on at VX -1.0 V at slow_cold needs
-more than a PMOS gated from V2A can give (V_SG at most 0.62 V).
+short track, with MB at w 12 so that the push beats the other side's mirror while the SET's V2A
+is still recovering, and the copies split 50/12 with five mirror devices; all without growing
+the deep n-well, which the trip nets' extra tracks did here. The turn-on at VX -1.0 V at
+slow_cold needs more than a PMOS gated from V2A can give (V_SG at most 0.62 V).
