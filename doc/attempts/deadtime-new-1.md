@@ -50,8 +50,9 @@ by the schematic plus estimated wire capacitance:
   ratio alone does not cure it. With MB at w 12 as well: the fall 2.66 ns and the dead-time
   turn-on unchanged at 3.19 ns (the smaller pre-rise of PUA pays for the wider drain on TA);
 - dvdt, fast_hot: stress 2.319 V at the latch's starve device PT (former 2.304 V at out_buf's
-  xpb1), glitch 0.078 (0.075), latch_droop 0.54 (0.23), blk_margin 0.367 ns (0.386): the deep n-well grew from 84.3 x 69.3
-  to 83.2 x 75.2 um, since the trip nets added metal 2 tracks to two channels;
+  xpb1), glitch 0.078 (0.075), latch_droop 0.54 (0.23), blk_margin 0.367 ns (0.386): the deep
+  n-well grew from 84.3 x 69.3 to 83.2 x 75.2 um, since the trip nets added metal 2 tracks to two
+  channels;
 - what-ifs on the schematic with the extracted wire loads (3.34 ns where the extraction gave
   3.54 ns): a PMOS keeper from VDDH on TA gated by TIA 3.38 ns; copies split 50/12 with five
   mirror devices 3.19 ns; the same with the wire on TA and PUA cut from 23 and 19 fF to 5 fF
