@@ -50,9 +50,9 @@ by the schematic plus estimated wire capacitance:
   ratio alone does not cure it. With MB at w 12 as well: the fall 2.66 ns and the dead-time
   turn-on unchanged at 3.19 ns (the smaller pre-rise of PUA pays for the wider drain on TA);
 - dvdt, fast_hot: stress 2.319 V at the latch's starve device PT (former 2.304 V at out_buf's
-  xpb1), glitch 0.078 (0.075), latch_droop 0.54 (0.23), blk_margin 0.367 ns (0.386): the deep
+  xpb1), glitch 0.078 (0.075), latch_droop 0.54 (0.23), blk_margin 0.367 ns (0.386). The deep
   n-well grew from 84.3 x 69.3 to 83.2 x 75.2 um, since the trip nets added metal 2 tracks to two
-  channels;
+  channels; its larger capacitance to VSS is the likely cause of the stress (not separated);
 - what-ifs on the schematic with the extracted wire loads (3.34 ns where the extraction gave
   3.54 ns): a PMOS keeper from VDDH on TA gated by TIA 3.38 ns; copies split 50/12 with five
   mirror devices 3.19 ns; the same with the wire on TA and PUA cut from 23 and 19 fF to 5 fF
@@ -62,7 +62,8 @@ by the schematic plus estimated wire capacitance:
 
 ## Result
 Not kept (reverted): the row is still missed at slow_cold (3.54 ns extracted, against lost with
-the former circuit), and the circuit broke the delay row (3.12 ns) and raised stress by 15 mV.
+the former circuit), and the circuit broke the delay row (3.12 ns) and raised stress by 15 mV
+and the latch droop.
 The lever the what-ifs show is the wire on the trip node and on PUA (about 0.7 ns): a drawing
 that puts MB, the trip NMOS and the mirror outputs of one side next to each other, with TA on one
 short track, with MB at w 12 so that the push beats the other side's mirror while the SET's V2A
