@@ -22,13 +22,6 @@ Xnb1 b1 VOB VX VX sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 Xpb2 b2 b1 VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to Xpa2
 Xnb2 b2 b1 VX VX sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ equal to Xna2
 
-* KEEPER
-* A converter's falling edge pushes the high VOB about 0.15 V past VDDH through the B copy's
-* gate-drain charge and the latch wiring to the substrate, and the starved latch cannot hold
-* it (stress at fast_hot). A keeper from the first inverter's output ties VOB to VDDH while
-* OUT is low, the fail-safe state; it is off while VOB is low.
-Xkb VOB b1 VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak against a copy, hvt for leakage
-
 * DUMMY LOAD
 Xhold_dummy b2 VX sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ equal to Xhold
 Xpb3 b3 b2 VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the driver's first stage, hvt for leakage
