@@ -11,10 +11,9 @@ electrical set_timer;     // time since command rose, against the SET width
 electrical rst_timer;     // time since command fell, against the RST width
 electrical set_copy;      // SET as it reaches the copies, after the mirror's turn-on
 electrical rst_copy;      // RST as it reaches the copies
+electrical rst_held;      // a RST that came while OUT was high, kept until OUT falls
 electrical buffer;        // the output buffer's inner node
-electrical blank_timer;   // time since OUT rose, against the longest blanking
-electrical edge_seen;     // a rising VX edge came while OUT was high
-electrical edge_done;     // time since that edge ended, against the blanking lag
+electrical edge_blank;    // a rising VX edge, held for the blanking lag after it ends
 electrical vx_slope;      // dVX/dt in V/ns, filtered over t_slope
 electrical vddh_slope;    // dVDDH/dt in V/ns, filtered over t_slope
 electrical snubber;       // the decoupling's damping node
@@ -48,7 +47,6 @@ parameter real r_out = 100 from (0:inf);             // OUT pull-up and pull-dow
 
 // BLANKING
 parameter integer blanking = 1 from [0:1];          // 1: BLK from OUT and the VX edge as well as the BLK pin
-parameter real t_blank = 4e-9 from (0:inf);         // longest BLK with no edge, from OUT rising, s
 parameter real t_blank_lag = 0.5e-9 from [0:inf);   // from the edge's 90% point to BLK low, s
 parameter real edge_slew = 15e9 from (0:inf);       // VX slope taken as an edge, above the ring that follows one, V/s
 
@@ -63,9 +61,9 @@ parameter real t_fast = 10e-12 from (0:inf);      // reset time of the helper st
 parameter real t_slope = 10e-12 from (0:inf);     // filter of the slopes of VX and VDDH, s
 
 real vdd, vdr, va, vb, x_in, x_cmd, x_pulse, x_set, x_rst, tau;
-real set_on, rst_on, slope, i_cm, i_a, i_b, i_pa, i_pb, gate;
+real set_on, rst_on, x_held, rst_drive, slope, i_cm, i_a, i_b, i_pa, i_pb, gate;
 real target_a, target_b, x_buffer, x_out, out_high;
-real x_timer, x_seen, x_done, on_edge, blank, blk_pin;
+real x_edge, on_edge, blank, blk_pin;
 
 analog function real step;  // smooth step from 0 to 1 about 0
   input x;
@@ -87,6 +85,7 @@ analog begin
   vdr = V(VDDH, VX);
   va = V(VOA, VX);
   vb = V(VOB, VX);
+  out_high = step((V(OUT, VX) - vdr / 2) / 0.05);
 
   // PULSE GENERATOR
   // command follows IN after t_set or t_rst. Each edge has its own timer, which runs
@@ -106,6 +105,15 @@ analog begin
   I(rst_timer) <+ c_state * (ddt(V(rst_timer)) - (1 - x_cmd - x_pulse) / tau);
   rst_on = (1 - x_cmd) * (1 - step((x_pulse - 0.5) / 0.01));
 
+  // HELD RST
+  // BLK is high whenever OUT is high, so a RST is held until OUT falls and acts as soon as
+  // BLK ends; t_mirror_rst takes in its detection and BLK's release.
+  x_held = V(rst_held);
+  I(rst_held) <+ c_state * (ddt(V(rst_held))
+    - (rst_on * out_high * (1 - x_held) - (1 - out_high) * x_held) / t_fast);
+  x_held = step((x_held - 0.5) / 0.02);
+  rst_drive = 1 - (1 - rst_on) * (1 - x_held);
+
   // MIRROR TURN-ON
   // V2A must fall by a threshold before the copies conduct; the turn-off is fast.
   // Every helper state moves in t_fast at least, so a zero delay stays finite.
@@ -113,8 +121,8 @@ analog begin
   tau = (t_fast + t_mirror_set * step((set_on - x_set) / 0.02)) / ln(2);
   I(set_copy) <+ c_state * (ddt(V(set_copy)) - (set_on - x_set) / tau);
   x_rst = V(rst_copy);
-  tau = (t_fast + t_mirror_rst * step((rst_on - x_rst) / 0.02)) / ln(2);
-  I(rst_copy) <+ c_state * (ddt(V(rst_copy)) - (rst_on - x_rst) / tau);
+  tau = (t_fast + t_mirror_rst * step((rst_drive - x_rst) / 0.02)) / ln(2);
+  I(rst_copy) <+ c_state * (ddt(V(rst_copy)) - (rst_drive - x_rst) / tau);
   x_set = step((x_set - 0.5) / 0.02);
   x_rst = step((x_rst - 0.5) / 0.02);
 
@@ -133,20 +141,14 @@ analog begin
   i_b = 0.5 * (i_b + sqrt(i_b * i_b + 1e-16));
 
   // BLANKING
-  // BLK rises with OUT and ends t_blank_lag after the converter's rising edge, or
-  // t_blank after OUT rose if no edge comes.
-  out_high = step((V(OUT, VX) - vdr / 2) / 0.05);
-  x_timer = V(blank_timer);
-  tau = (t_blank + (t_fast - t_blank) * step((x_timer - out_high) / 0.02)) / ln(2);
-  I(blank_timer) <+ c_state * (ddt(V(blank_timer)) - (out_high - x_timer) / tau);
+  // BLK is high while OUT is high until a RST is held, and from a rising VX edge until
+  // t_blank_lag after it ends, whatever OUT.
   on_edge = step((1e9 * V(vx_slope) - edge_slew) / (0.2 * edge_slew));
-  x_seen = V(edge_seen);
-  I(edge_seen) <+ c_state * (ddt(V(edge_seen))
-    - (on_edge * out_high * (1 - x_seen) - (1 - out_high) * x_seen) / t_fast);
-  x_done = V(edge_done);
-  tau = (t_fast + t_blank_lag * step((x_seen * (1 - on_edge) - x_done) / 0.02)) / ln(2);
-  I(edge_done) <+ c_state * (ddt(V(edge_done)) - (x_seen * (1 - on_edge) - x_done) / tau);
-  blank = blanking * out_high * (1 - step((x_timer - 0.5) / 0.01)) * (1 - step((x_done - 0.5) / 0.01));
+  x_edge = V(edge_blank);
+  tau = (t_fast + t_blank_lag * step((x_edge - on_edge) / 0.02)) / ln(2);
+  I(edge_blank) <+ c_state * (ddt(V(edge_blank)) - (on_edge - x_edge) / tau);
+  x_edge = step((x_edge - 0.5) / 0.01);
+  blank = blanking * (1 - (1 - out_high * (1 - x_held)) * (1 - x_edge));
   blk_pin = step((V(BLK, VX) - vdr / 2) / 0.05);
   gate = (1 - blank) * (1 - blk_pin);
 

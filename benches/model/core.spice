@@ -48,7 +48,6 @@ meas tran set_flip trig v(set) val=$&half rise=1 targ latch val=$&vdr_half rise=
 meas tran rst_flip trig v(rst) val=$&half rise=1 targ latch val=$&vdr_half fall=1
 meas tran buffer_rise trig latch val=$&vdr_half rise=1 targ output val=$&vdr_half rise=1
 meas tran buffer_fall trig latch val=$&vdr_half fall=1 targ output val=$&vdr_half fall=1
-meas tran blank_width trig output val=$&vdr_half rise=1 targ blank val=$&vdr_half fall=1
 meas tran blank_lag trig v(vx) val=$&vx_top rise=1 targ blank val=$&vdr_half fall=2
 meas tran release_flip trig blank val=$&vdr_half fall=2 targ latch val=$&vdr_half fall=2
 meas tran rst_lead trig v(rst) val=$&half rise=2 targ blank val=$&vdr_half fall=2
@@ -57,7 +56,6 @@ let t_set_flip_ns = set_flip*1e9
 let t_rst_flip_ns = rst_flip*1e9
 let t_buffer_rise_ns = buffer_rise*1e9
 let t_buffer_fall_ns = buffer_fall*1e9
-let t_blank_ns = blank_width*1e9
 let t_blank_lag_ns = blank_lag*1e9
 let t_release_flip_ns = release_flip*1e9
 let i_signal_ua = -pair_current*1e6
@@ -65,7 +63,6 @@ echo "t_set_flip_ns = $&t_set_flip_ns"
 echo "t_rst_flip_ns = $&t_rst_flip_ns"
 echo "t_buffer_rise_ns = $&t_buffer_rise_ns"
 echo "t_buffer_fall_ns = $&t_buffer_fall_ns"
-echo "t_blank_ns = $&t_blank_ns"
 echo "t_blank_lag_ns = $&t_blank_lag_ns"
 echo "t_release_flip_ns = $&t_release_flip_ns"
 echo "i_signal_ua = $&i_signal_ua"

@@ -238,7 +238,6 @@ def fit(runner, measured, c_p1, c_latch):
         "c_latch": c_latch,
         "t_buffer_rise": measured["t_buffer_rise_ns"] * ns,
         "t_buffer_fall": measured["t_buffer_fall_ns"] * ns,
-        "t_blank": measured["t_blank_ns"] * ns,
         "t_blank_lag": measured["t_blank_lag_ns"] * ns,
         "c_decap": measured["c_decap_pf"] * 1e-12,
         "c_snubber": measured["c_snubber_pf"] * 1e-12,
@@ -329,7 +328,7 @@ def main(argv=None):
                                                   "t_pulse_rst_ns"])
         measured.update(runner.run("core.spice", [
             "t_set_flip_ns", "t_rst_flip_ns", "t_buffer_rise_ns", "t_buffer_fall_ns",
-            "t_blank_ns", "t_blank_lag_ns", "t_release_flip_ns", "i_signal_ua",
+            "t_blank_lag_ns", "t_release_flip_ns", "i_signal_ua",
             "t_rst_before_release_ns"]))
         measured.update(runner.run("decap.spice", ["c_decap_pf", "c_snubber_pf",
                                                    "r_snubber_ohm"]))
