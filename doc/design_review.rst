@@ -6,15 +6,19 @@ R10 and a second gave cases S1 to S4, both before the first cut. A third reading
 netlists and run files gave R11 to R16. A fourth, of the blanking redesign (blk_gen) alone at
 commit 4c4bf38, read its netlist and the benches and ran about 60 short nominal decks on the
 extracted core that change only the stimulus (the command, the converter's OUT-to-edge delay d,
-2 ns in the rig, the slew and the ring); it gave R17 to R22. Those decks lie outside the project
-and are not committed: their cases still need benches of the project's own. Each row names the failing case, its severity, the fix (or
-the reason for none) and the bench, row or run that covers it, with what that run gave.
+2 ns in the rig, the slew and the ring); it gave R17 to R22, whose cases the timing bench now
+holds. A fifth reading, of the drawn core, the model and the datasheet at commit 3a7a55e, gave R23
+to R27. Each row names the failing case, its severity, the fix (or the reason for none) and the
+bench, row or run that covers it, with what that run gave.
 
 Rows R1 to S4 quote the whole ``signoff run signoff/buck_hold.toml`` of 2026-12-22 on the
 schematic, as they were closed then. Rows R11 to R16 quote the runs of 2026-12-23 named in them:
 "CI run" is the whole ``.ci/run`` of that day, whose figures the README's table gives, and the
 other figures come from ``signoff sim ... --samples 0`` at the corner named. "Extracted" means the
 drawn hs_core from ``signoff extract`` (capacitance only) with the other blocks on the schematic.
+Rows R15 and R17 to R27 quote the runs of 2026-12-23 on the rebuilt blk_gen, the stacked decap and
+the 1 nH loop: "signoff run" is the whole ``signoff run signoff/buck_hold.toml`` of that day, the
+others nominal ``signoff sim`` runs at the corner named, all extracted.
 
 .. list-table::
    :header-rows: 1
@@ -151,9 +155,7 @@ drawn hs_core from ``signoff extract`` (capacitance only) with the other blocks 
        core the turn-on at -0.83 V is lost; three attempts there (wider metal pitch, lvt mirror,
        what-ifs with the wire removed, best 3.00 ns) show no drawing of this sizing reaches 3 ns,
        so the row is out of reach without a new pull path or pulse (design notes)
-     - own row deadtime on its own bench, with its three records as out_of_reach; a missing edge
-       fails the bench. Extracted: lost at slow_cold (pending); -1.0 V printed as
-       deadtime_1v0_lost
+     - own row deadtime, now 30 samples at every corner; see R23
    * - R16
      - start-up failed in 12 of 30 samples at fast_hot; the lock ran samples at tt alone
      - high
@@ -169,44 +171,82 @@ drawn hs_core from ``signoff extract`` (capacitance only) with the other blocks 
        (SEEN sets only from about 15 V/ns at slow_cold). RSTSEEN takes about 2 ns of a 2.3 ns RST,
        so a weaker case could lose the turn-off
      - high
-     - none yet. Planned: a floating latch, set by RSTSEEN and cleared by OUT low, that pulls VOA
-       down harder than XRA once BLK ends; and benches with highs of 1.5-7 ns, converter delays of
-       1-5 ns, the converter still and edges of 5-20 V/ns at the three corners
-     - review decks (nominal, extracted); open as review-rst-during-blk in signoff/pending. The
-       delay row's 3 ns high at d = 2 ns gives 2.90 ns at slow_cold (datasheet rerun)
+     - blk_gen rebuilt: BLK is high while OUT is high until a RST is held, and while a positive edge
+       is sensed. A detector of equal V2B and V2A copies behind thin cascodes sets a floating latch
+       only while OUT is high; OUT low clears it and wins. The held RST ends BLK, pulls V2B down
+       and lifts V2A, so the copies flip the latch as soon as BLK ends
+     - own row timing (benches/timing.spice: d of 0.5-9 ns and none, highs of 1.5-10 ns, edges of
+       5-200 V/ns, turn-ons from VOUT 1.2 and 3.3 V): 2.959 ns at slow_cold, 2.335 at tt, 2.039 at
+       fast_hot (nominal; signoff run). No false turn-off in any case; the detector's worst
+       excursion in the dvdt samples is printed as dvdt.rst_detect_frac (at most 0.156 VDR)
    * - R18
      - a converter edge 4.3-4.6 ns after OUT meets BLK's timed end at fast_hot: VOB kicked 0.36 V
        below VX, stress 2.310 V (d = 4.45 ns); at tt an edge 6 ns after OUT leaves a BLK margin of
        -0.035 ns
      - high
-     - none yet: state the converter's delay window in the datasheet, slow the timed end, and
-       sweep d from 0.5 to 9 ns at every corner with stress judged
-     - review decks; open as review-timer-edge-stress
+     - the timer is gone: BLK ends only on a held RST or after a sensed edge. What remains is R24's:
+       a RST that meets the edge (d of 6 and 9 ns) lets BLK fall in the ring
+     - own row timing_stress: 2.232 V at fast_hot (nominal), missed, in signoff/pending
    * - R19
      - with d = 0.5 ns BLK leads the edge by 0.18 ns at slow_cold, under the 0.3 ns of the blocking
        row; BLK rises 0.34 ns after OUT
      - medium
-     - none yet: state a shortest OUT-to-edge delay (about 0.7 ns) or raise BLK from VOA
-     - review decks; open as review-fast-driver-lead
+     - stated as a limit of use: the datasheet asks for the converter's edge at least 0.55 ns after
+       OUT
+     - timing.blk_lead_ns at d = 0.5 ns: 0.248 ns at slow_cold, 0.364 at tt, 0.370 at fast_hot;
+       open as review-fast-driver-lead
    * - R20
      - BLK's timed width spreads 4.4 ns (fast_hot), 5.9 ns (tt), 9.3 ns (slow_cold); it is printed
-       by no bench, and the long end lengthens R17's slow path while the short end sets R18
+       by no bench
      - medium
-     - none yet: print the timed width from a bench at every corner; a threshold that tracks the RC
-     - review decks; open as review-timer-spread
+     - no timer: with no edge BLK lasts until the RST is held
+     - timing.blk_width_ns (BLK's width with no edge, 6.3-7.0 ns for a 7 ns high) and
+       timing.blk_end_ns (1.38-1.77 ns from IN falling)
    * - R21
      - blk_gen's stress has no margin at fast_hot: XDNN1 2.196-2.203 V with only the converter's
        timing changed; ENDB rises 50 mV above VDDH while VDR rings to 2.155 V
      - medium
-     - none yet: hold ENDB as DONEMID and BLKDN are held
-     - review decks; open as review-blk-stress-margin, beside stress-mismatch
+     - the done gate is gone; blk_gen's nodes are held by gate capacitors where they float
+     - stress and timing_stress rows: blk_gen's worst device is now under the latch's (signoff run)
    * - R22
-     - comments disagree with the runs: XRS's edge threshold (about 15 V/ns written, 20-30 V/ns at
-       tt and fast_hot), XTC's "near 6 ns" (4.4-9.3 ns), XSN's 0.5-0.9 ns (0.40 ns lag at
-       fast_hot), HOLDN's capacitor (a MIM of about 20 fF, not a PMOS gate); the datasheet's
-       "a turn-off command during BLK is carried" holds only for the rig's d = 2 ns, fast edges and
-       highs of 3 ns or more
+     - comments disagree with the runs: XRS's edge threshold, XTC's "near 6 ns", XSN's 0.5-0.9 ns,
+       HOLDN's capacitor
      - low
-     - the datasheet now says so (Blanking); the cell comments are left until blk_gen changes for
-       R17
+     - blk_gen's comments rewritten from the timing bench's runs
      - read
+   * - R23
+     - the dead-time turn-on is lost at slow_cold on the extracted core (VX -0.83 V), and the
+       datasheet narrowed VX in dead time to -0.6 V
+     - high
+     - a trip-node turn-on path (a copy charging a small VX-referenced node, emptied by the other
+       side's mirrored copy, one lvt threshold to the latch) was drawn in two versions: 3.54 and
+       3.48 ns at -0.82 V, but it broke the delay, static and dvdt rows and was not kept
+       (doc/attempts/deadtime-new-1.md, -2.md). The datasheet gives VX in dead time down to -1.0 V
+       with the turn-on's failure at slow_cold stated
+     - own row deadtime (30 samples at every corner, dead-time edges only; -1.0 V printed as
+       deadtime.tpd_1v0_ns, a lost edge an error): met at tt and fast_hot, lost at slow_cold; open
+       in signoff/pending
+   * - R24
+     - stress passed by 4 mV only because the floating domain's parasitics were missing; the
+       bootstrap loop's inductance was stated nowhere
+     - high
+     - deep n-well of blk_gen and out_buf and the decap's plates in the wire loads; the rig's loop at
+       1 nH, stated in the datasheet; the decap rebuilt as stacked MIM units (11 pF, with a 39 pF,
+       5 Ohm damping leg)
+     - locked stress row, 30 samples at every corner: 26 of 90 past 2.2 V, up to 2.219 V (fast_hot,
+       signoff run); open in signoff/pending with the causes found (design notes, sixth round)
+   * - R25
+     - the delay row has no margin for IBIAS at 9 uA (3.009 ns at slow_cold)
+     - high
+     - none yet
+     - open as review-bias-tolerance
+   * - R26
+     - IBIAS lost while OUT is high leaves OUT high
+     - high
+     - none yet
+     - open as review-bias-loss
+   * - R27
+     - the power-up hold draws 160-212 uA from VDDH while IBIAS rises
+     - medium
+     - none yet
+     - open as review-hold-current

@@ -8,9 +8,10 @@ of IN becomes a current pulse in one of two g5v0d10v5 input devices, and 1.8 V m
 n-well copy that pulse onto a floating latch. Each side pushes its own latch node up and pulls the
 other down, so the common-mode noise current C_P1·dv/dt that a VX edge draws from both input drains
 cancels on each node. Around the converter's own turn-on edge the copies are blocked altogether:
-BLK rises from OUT well before the edge, cuts every path from the mirrors to the latch (g5v0d10v5
-switches MB, clamps MZ that hold the cross mirrors at VX), and falls once a capacitive sensor has
-seen the edge end, or as soon as a turn-off command arrives alone. The floating core is drawn in
+BLK is high whenever OUT is high and on any positive VX edge that a capacitive sensor sees, and it
+cuts every path from the mirrors to the latch (g5v0d10v5 switches MB, clamps MZ that hold the cross
+mirrors at VX). A turn-off command is seen by a differential detector, held in a small floating
+latch until OUT falls, and ends BLK, so it is never lost inside BLK. The floating core is drawn in
 Magic from the kit's generators, and every bench simulates its extraction.
 
 ## Block diagram
@@ -23,10 +24,11 @@ Magic from the kit's generators, and every bench simulates its extraction.
          NOR interlock,        │           |    (side B the same, crossed)                 MZA holds it off in BLK)
          power-up reset)       SA/SB       |    D1A/D1B: VX ─>|─ V2A/V2B      R1: V2A/V2B to VDDH
                                │           |    latch VOA/VOB (starved), XRA: power-up reset of VOA
- IBIAS ──> bias_mirror ── 300 uA sinks     |    blk_gen: BLK from OUT; ends on the sensed end of the VX edge
-           └─ NSTV (starving bias)         |             (SENSE: 20 fF to VSS, 5 kOhm), on a lone RST, or at 6 ns;
-                                           |             power-up hold until the first OUT high
-                                           |    decap 5.6 pF with a damped RC across VDDH-VX
+ IBIAS ──> bias_mirror ── 300 uA sinks     |    blk_gen: BLK while OUT is high, until a RST is held;
+           └─ NSTV (starving bias)         |             BLK on a sensed positive VX edge (SENSE: 20 fF to VSS);
+                                           |             RST detector (V2B copy against V2A copy) sets the held
+                                           |             RST, cleared by OUT low; power-up hold until the first OUT high
+                                           |    decap: 11 pF stacked MIM, damped by 39 pF with 5 Ohm
                                            |    out_buf: VOA ──> OUT ──> gate driver's first stage
 ```
 
@@ -44,58 +46,55 @@ with estimated wire loads.
 
 ## Results
 
-Figures from the whole `.ci/run` of 2026-12-23 on commit bf15a47, on this machine (`make test`,
-which writes build/signoff/buck_hold/spec/table.md); the circuit is that of commit 4c4bf38, whose
-`make datasheet` rerun gives the nominal figures of doc/datasheet.md. The floating core is its
-drawn and extracted layout (capacitance only); the other blocks are schematics with estimated
-wire loads (`signoff` labels every row "on the schematic" for that reason). Corners: tt (27 C,
-1.8 V, VIN 5.0 V), slow_cold (ss, -40 C, 1.62 V, VIN 5.5 V), fast_hot (ff, 125 C, 1.98 V, VIN
-5.5 V); static runs at 125 C at each corner, and dvdt, blocking and startup run 30 fixed-seed
-mismatch samples at every corner.
+Figures from the whole `.ci/run` of 2026-12-23 on commit 41da17d, from a clean clone with an empty
+HOME on this machine (`make test`, which writes build/signoff/buck_hold/spec/table.md). The
+commits after it change only documents. The floating core is its drawn and extracted layout
+(capacitance only); the other blocks are schematics with estimated wire loads, including the
+deep n-well of blk_gen and out_buf, and `signoff` labels every row "on the schematic" for that
+reason. Corners: tt (27 C, 1.8 V, VIN 5.0 V), slow_cold (ss, -40 C, 1.62 V, VIN 5.5 V), fast_hot
+(ff, 125 C, 1.98 V, VIN 5.5 V); static runs at 125 C at each corner; dvdt, stress, blocking,
+startup and deadtime run 30 fixed-seed mismatch samples at every corner. The bootstrap loop is
+1 nH.
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
 | function_tt, function: output edges missed or added | 0 | 0 | all three | met |
-| delay: propagation delay, either edge | 3 ns | 2.90 ns (tt 1.72, fast_hot 1.31) | slow_cold, fall after the 3 ns high | met |
-| deadtime (own row): turn-on with VX on the body diode | 3 ns | lost at -0.83 V (tt 1.41, fast_hot 1.11) | slow_cold | missed, out of reach (three records in doc/attempts/), pending |
-| dvdt: glitch toward the wrong rail, +50/-20 V/ns | 0.5 VDR | 0.104 VDR | slow_cold, sample 12 | met |
-| blocking (own row): BLK's margin round the converter's edge | at least 0.3 ns | 0.370 ns | fast_hot, sample 29 | met |
-| stress: largest voltage across a 1.8 V device | 2.2 V | 2.196 V (2.209 V at worst in mismatch, not judged) | fast_hot | met; the mismatch excess is pending |
-| current: VDD plus VDDH, 10 MHz, 50% | 150 uA | 52.7 uA | tt | met |
-| static: VDDH current, input held, 125 C | 2 uA | 1.81 uA | fast_hot | met |
-| startup: OUT while the supplies ramp | 0.5 VDR | 0.029 VDR | slow_cold, sample 24 | met |
-| restart (own row): OUT after VDD returns, IBIAS slow or late | 0.5 VDR | 1.9e-6 VDR | fast_hot | met |
-| model: Verilog-A delay against the transistors, worse edge | 15% | 10.8% (tt 8.0, slow_cold 10.7) | fast_hot | met |
-| dvdt_200 (stretch): glitch at +200 V/ns | 0.5 VDR | 0.111 VDR | slow_cold | met, gates nothing |
-| delay_2ns (stretch) | 2 ns | 2.90 ns | slow_cold | missed, gates nothing |
+| delay: propagation delay, either edge | 3 ns | 2.71 ns (tt 2.03, fast_hot 1.76) | slow_cold, fall after the 3 ns high | met |
+| timing (own row): delay over the converter's own timing | 3 ns | 2.96 ns (tt 2.33, fast_hot 2.04) | slow_cold, a 2 ns high with the edge 3 ns after OUT | met |
+| deadtime (own row): turn-on with VX on the body diode, and at -1.0 V | 3 ns | lost at -0.82 V; tt 1.39-1.91 ns, fast_hot 1.10-1.97 ns in 30 samples | slow_cold | missed, pending |
+| dvdt: glitch toward the wrong rail, +50/-20 V/ns | 0.5 VDR | 0.037 VDR | slow_cold, sample 10 | met |
+| blocking (own row): BLK's margin round the converter's edge | at least 0.3 ns | 1.73 ns | slow_cold, sample 2 | met |
+| stress: largest voltage across a 1.8 V device, 30 samples | 2.2 V | 2.219 V (tt 2.022, slow_cold 1.820); 26 of 30 fast_hot samples past 2.2 V | fast_hot, sample 30 | missed, pending |
+| timing_stress (own row): the same over the timing bench's cases | 2.2 V | 2.232 V (tt 2.045, slow_cold 2.032) | fast_hot | missed, pending |
+| current: VDD plus VDDH, 10 MHz, 50% | 150 uA | 49.7 uA | tt | met |
+| static: VDDH current, input held, 125 C | 2 uA | 1.83 uA | fast_hot | met |
+| startup: OUT while the supplies ramp | 0.5 VDR | 0.099 VDR | slow_cold, sample 6 | met |
+| restart (own row): OUT after VDD returns, IBIAS slow or late | 0.5 VDR | 1.2e-7 VDR | fast_hot | met |
+| model: Verilog-A delay against the transistors, worse edge | 15% | 10.7% (tt 1.0, fast_hot 2.0) | slow_cold | met |
+| dvdt_200 (stretch): glitch at +200 V/ns | 0.5 VDR | 0.037 VDR | slow_cold | met, gates nothing |
+| delay_2ns (stretch) | 2 ns | 2.71 ns | slow_cold | missed, gates nothing |
 
-The same run: `signoff run signoff/buck_hold.toml` ends SIGNOFF OPEN with only the deadtime row
-open, its three planted faults caught (two circuit faults here, doc/faults.md; one layout fault in
-hs_core), and `signoff run signoff/hs_core.toml` ends SIGNOFF PASS (DRC clean in the kit's KLayout
-deck and Magic, LVS match, the flip row of hs_core alone). The whole `.ci/run` took 1628 s on
-8 cores with an empty HOME.
+The same run: `signoff run signoff/buck_hold.toml` ends SIGNOFF OPEN, with the deadtime, stress
+and timing_stress rows open and its two planted circuit faults caught (doc/faults.md), and
+`signoff run signoff/hs_core.toml` ends SIGNOFF PASS (DRC clean in the kit's KLayout deck and
+Magic, LVS match, the flip row of hs_core alone, its layout fault caught). `make test` took 660 s
+on 8 cores.
 
-The drawn core: 7817 um2, 84 um x 69 um of deep n-well. C_P1 on the extraction is 8.39 fF on V2A
-and 8.68 fF on V2B (`make cp1`). The latch droop printed beside the glitch is at most 0.28 VDR
-(fast_hot, sample 7). `make cp1-margin` (commit 4c4bf38, nominal, three corners) finds stress
-past 2.2 V at fast_hot with 30 fF added on each drain (2.266 V), so the C_P1 margin is about 3.5
-times the extracted C_P1, short of the ten aimed at (pending).
+In that run the RST detector's worst excursion during the held and the converter's positive
+edges is 0.113 VDR (dvdt.rst_detect_frac, fast_hot), so no VX edge sets the held RST; BLK leads
+the converter's edge by 0.271 ns at slow_cold when the edge comes 0.5 ns after OUT (timing
+bench), under the blocking row's 0.3 ns, so the datasheet asks for the edge at least 0.55 ns
+after OUT. The drawn core: 7817 um2, 84 um x 69 um of deep n-well, C_P1 8.39 fF on V2A and
+8.68 fF on V2B (`make cp1`).
 
-Open beyond the rows (signoff/pending, printed by CI): the dead-time turn-on at -1.0 V, the
-fall after a 3 ns high at the VIN 3.0 V crossing (3.24 ns), stress in mismatch and above
-50 V/ns, the model's noise agreement, the C_P1 margin, and the findings of a review of blk_gen
-(doc/design_review.rst R17 to R22): a turn-off command that arrives during BLK can fall late
-(up to 7.3 ns at slow_cold for a 2 ns high with the converter's edge 3 ns after OUT), and the
-converter's edge must come about 0.7-4 ns after OUT rises.
+Open beyond the rows (signoff/pending, printed by CI): stress above 50 V/ns, pulse_gen's
+power-up hold that stays on in some fast_hot samples, a stiff VX source that a deck outside the
+project could not start, the model's noise agreement, the C_P1 margin, and the bias findings
+R25 to R27 of the design review (doc/design_review.rst).
 
 The datasheet (doc/datasheet.md, `make datasheet`) gives the characteristics over the corners
 with their runs; doc/model.md the model and its sweeps; doc/faults.md the planted faults;
 doc/crossings.md the crossing corners; doc/design-notes.md every design failure met.
-
-Departures from the reviewed plan, each with its reason in doc/design-notes.md and
-doc/design_review.rst: BLK is not a fixed window but rises from OUT and ends on a sensed edge end,
-a RST seen alone or a 6 ns limit; the power-up state comes from a hold latch in blk_gen and XRA,
-not from a skewed latch; C2 was removed; the decoupling and its damping form a block of their own.
 
 ## Using it
 
@@ -109,8 +108,8 @@ the machine's sign-off command, which judges every row, draws nothing and runs D
 extraction of the drawn core. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 `.ci/run` installs the pinned Python packages (requirements.txt) in build/venv, runs `make test` and
-prints signoff/pending. A whole `.ci/run` from a clean clone, with an empty HOME, took 1628 s on
-8 cores (commit bf15a47).
+prints signoff/pending. A whole `.ci/run` from a clean clone, with an empty HOME, took 660 s of
+`make test` on 8 cores (commit 41da17d).
 
 While working on one bench: `signoff sim signoff/buck_hold.toml BENCH --corner tt`. The block
 benches in benches/blocks/ are plain ngspice decks; `make blocks` runs them at tt. Outside CI,

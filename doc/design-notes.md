@@ -339,3 +339,114 @@ of those runs' decks with more nodes saved.
   remembers a RST seen during BLK. The review also found stress of 2.31 V when the converter's edge
   meets BLK's timed end (fast_hot), a short BLK lead for a fast gate driver, and a timer that
   spreads 4.4-9.3 ns. All are open in signoff/pending; none was mended in this round.
+
+## Sixth round: the converter's timing, dead time and the floating domain's loads
+
+Figures from `signoff sim signoff/buck_hold.toml BENCH --corner C --samples 0` runs of 2026-12-23
+with the drawn core extracted (capacitance only) and the other blocks on the schematic, from plain
+ngspice on copies of those runs' decks with one element changed (what-ifs), and from the whole
+`signoff run` of that day where a sample count is given.
+
+### Floating-domain loads and decoupling
+
+- **Stress rose to 2.304 V at fast_hot once the floating domain's loads were counted** (dvdt,
+  out_buf's dummy input). cells/wire_loads.spice now carries the deep n-well of blk_gen (170 fF)
+  and out_buf (45 fF) at the Magic technology file's 120 aF/um2, and the rig's bootstrap loop is
+  1 nH. VDR rang from 1.635 to 2.212 V after each edge: the about 1 pF from VDDH to the substrate
+  draws its charge from the 5.6 pF decap, and the loop overshoots it.
+- **A MOS decap made it worse.** 10.6 pF of thin-oxide gates straight across VDDH-VX (2.330 V)
+  moved the loop's resonance towards the rig's 1 GHz ring, and the same gates in the damping leg
+  (2.289-2.294 V) brought their own deep n-well, 0.35-0.55 pF more to the substrate. What-ifs with
+  ideal parts showed that the damping capacitance matters most (VDR peak 2.07-2.11 V from 30 pF up).
+- **Kept: stacked MIM units** (metal 3-4 and metal 4-5), 11 pF across VDDH-VX and 39 pF with 5 Ohm
+  in the damping leg, the resistor at VDDH so that every plate facing the substrate is on VX.
+  VDR now stays within 1.752-2.104 V and stress fell to 2.255 V (fast_hot), with no deep n-well.
+
+### Stress at the converter's own edges
+
+- **The remaining stress comes from two kicks on the latch** (stress per edge window of the dvdt and
+  timing runs at fast_hot). On the converter's falling edge after a turn-off, V2B is still
+  recovering from the RST through R1, the B copy is still on, and as the edge lifts V2B the copy's
+  channel charge flows into PUB and through MBB into VOB: VOB sits 25 mV above VDDH before the edge
+  and 0.14 V above it at the edge's end (2.218 V). On a positive edge with a RST that arrives during
+  it, BLK falls while VX still rings and MB's channel charge kicks the low node about 0.1 V below VX
+  (timing, 2.232 V).
+- **A keeper on the high latch node** (hvt PMOS from out_buf's first inverter) held VOB: 2.19 V at
+  w 1, l 0.5, but then the turn-on at VX = VIN was lost at tt, and with a keeper on each node the
+  delay at slow_cold reached 2.99 ns. At w 0.42, l 0.5 it left 2.200 V. Not kept.
+- **BLK held high after a turn-off until the RST detector let go** (so that MBB is off while V2B
+  recovers) gave 2.240 V: BLK's own rise kicked VOB 0.15 V past VDDH. Not kept.
+- **R1 at 10 kOhm** (what-if) gave 2.223 V: V2B's node, with the copies' gates, is about 0.35 pF,
+  and it still sat 0.35 V below VDDH at the edge. A three-high BLK pull-down stack (what-if) removed
+  the kick at BLK's fall but not the falling-edge push. Both rows stay open in signoff/pending.
+
+### Dead-time turn-on
+
+- **A trip-node turn-on path was drawn and not kept** (doc/attempts/deadtime-new-1.md and -2.md).
+  Each side's copy charged a small node held at VX, emptied by the other side's mirrored copy, and
+  one lvt threshold drove the latch. At slow_cold it gave 3.54 ns at -0.82 V (3.48 ns with wider
+  blocking PMOS), against lost with the former circuit, but it broke other rows:
+  - a bleed on the trip node took 10 of the copy's 20 uA at slow_cold; the node is now cleared
+    only once the latch has flipped, and in the power-up hold;
+  - mirror devices wider than their diode (w 3.3 against 1.5) copied a subthreshold current 10%
+    short at 125 C, and one with nf = 3 47% short, so the trip node floated up on the copies'
+    leakage (static 5.6 and 31.9 uA at fast_hot); the mirror was rebuilt of equal single devices;
+  - clamping the mirror gates during BLK emptied the mirror for about 50 ns after each BLK, and the
+    copies' leakage then charged the trip nodes: OUT toggled every 0.5 us with IN held at fast_hot;
+  - thin PMOS placed in one n-well with a g5v0d10v5 device were extracted as thick and failed LVS;
+    each device group of that row now has its own n-well;
+  - a RST 3 ns after a SET found V2A still recovering, and P2A's mirror out-pulled MB at w 6: the
+    delay at slow_cold became 3.12 ns; MB at w 12 fixed that (2.80 ns) but left the latch open to
+    the ring after a sensed edge, and OUT flipped on held edges (attempt 2);
+  - the extra nets grew the deep n-well by 7% and 25%.
+  The lever that the what-ifs name is the wire on the trip node and on PU (19-23 fF; 2.5-2.6 ns
+  with 5 fF on the schematic). The turn-on at -1.0 V is lost in every variant: a PMOS gated from
+  V2A has at most 0.62 V of V_SG there at slow_cold.
+- **The deadtime bench now holds the dead-time edges alone** (one 10 ns high at VX = 0 first
+  releases the power-up hold, as earlier cycles do in operation), and a lost turn-on at -1.0 V is
+  an error, printed as tpd_1v0_ns when it comes.
+
+### Blanking rebuilt around a held RST
+
+- **The timer, the seen latch and the done gate are gone.** BLK is high while OUT is high until a
+  RST is held, and while a positive edge is sensed. A RST detector (equal copies of V2B and V2A)
+  sets a small floating latch only while OUT is high; OUT low clears it and wins. The held RST ends
+  BLK and pulls V2B down through a thick NMOS, so the copies flip the latch whenever BLK ends.
+  Timing bench, slow_cold: a 2 ns high with the converter's edge 3 ns after OUT falls in 2.96 ns
+  (7.34 ns before); turn-ons from VX at 3.3 V fall in 2.26-2.61 ns (3.26-3.85 ns before).
+- **Failures met on the way** (timing, dvdt and static benches):
+  - the RST copies' drains straight on VX saw 2.465 V, and an NMOS pull-down on V2B 2.515 V, since
+    V2B rises 0.5 V past VDDH on falling edges: a thin cascode on each copy, and the pull-down thick;
+  - pfet_01v8_lvt has no model bin at l 0.15 ("could not find a valid modelname"): l 0.35 and up;
+  - an lvt cascode let its drain rest 0.14 V above VX, and a RST's fall kicked it 0.8 V below VX
+    (2.77 V): a standard-Vt cascode and a 4 fF gate capacitor;
+  - the set latch's stack node was kicked 0.14 V below VX on a held edge (2.28 V): an 8 fF gate
+    capacitor;
+  - one and a half A copies against the B copy cost 0.13 ns at slow_cold, since a SET's tail holds
+    V2A low for some ns after a short high; equal copies, with no false set in 60 dvdt samples
+    (detector at most 0.156 VDR);
+  - after BLK ended the latch took 1.3 ns to flip against the SET's tail: the held RST also lifts
+    V2A to VDDH (XHA), 2.96 ns in the timing bench and 2.75 ns in the delay bench at slow_cold;
+  - a fast clear of the held latch kicked HELDB 0.14 V below VX at fast_hot (2.339 V): the clear
+    device is w 0.42;
+  - the timing post counted the ring's half-cycles as edges and lost late rises after 1.5 ns
+    highs: only the largest move near each converter step counts, and IN and OUT edges are paired
+    strictly in order.
+- **The start-up figure rose from about 0.02-0.03 to 0.064-0.096 VDR** (startup, nominal, three
+  corners), still far under 0.5. The timer's 40 kOhm and 210 fF load on OUT are gone, which is the
+  likely cause (not checked).
+- **In 4 of 30 fast_hot dvdt samples pulse_gen's power-up hold never releases** (samples 7, 10, 14
+  and 24; sample 7 did the same on the former blk_gen), so RST stays on as a level. OUT still
+  follows IN and every row passes there; the cause is not established (signoff/pending).
+- **The stiff VX source that stopped at 2 ps on SENSE** (a deck outside the project) was not
+  reproduced by the project's benches. A likely cause is XDS forward-biased by about VIN when every
+  node starts at 0 V and VX is forced within picoseconds, with 20 fF on SENSE and no series
+  resistance in the kit's diode; a series resistance is untested. Not mended (signoff/pending).
+
+### The model
+
+- **The model bench failed at fast_hot once BLK ended on a held RST** ("the fitted model does not
+  flip within its pulse"): the core bench's RST flip now takes in the detector and BLK's release
+  (1.45 ns), longer than the model's RST pulse. The model now holds a RST that comes while OUT is
+  high until OUT falls, ends BLK on it, and blanks from a sensed edge whatever OUT; t_blank is gone.
+  Model row 1.0% (tt), 10.7% (slow_cold) and 2.0% (fast_hot), nominal.

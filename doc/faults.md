@@ -3,7 +3,8 @@
 Two circuit faults are listed as [[fault]] in signoff/buck_hold.toml, beside the layout fault of
 signoff/hs_core.toml (tests/faults/pair_drain_swapped.patch, caught by LVS). Each patch is applied
 by signoff to a copy of the project. Figures are from nominal runs (`--samples 0`) of 2026-12-23,
-with the extracted hs_core and the other blocks as schematics: `signoff sim
+with the extracted hs_core and the other blocks as schematics (buffer_pull_down_long on the
+former blk_gen, not rerun but in the sign-off's faults check): `signoff sim
 signoff/buck_hold.toml BENCH --corner C --samples 0`, on the project and on a patched copy.
 
 ## buffer_pull_down_long
@@ -25,17 +26,15 @@ signoff/buck_hold.toml model --corner tt --samples 0`, run of 2026-12-23) fits t
 row still gives 7.49%: the model carries the slower buffer into its own delay, so it predicts
 the delay row's failure.
 
-## timer_reset_gate_swapped
+## held_rst_gate_swapped
 
-The slip: XTRS in blk_gen, which empties the BLK timer while OUT is low, has OUT on its gate
-instead of OUTB, one net name. While OUT is high it shorts TIMER to VX against the 40 kOhm
-resistor from OUT, a static path from VDDH.
+The slip: XHV in blk_gen, the thick NMOS that pulls V2B down while a RST is held, has HELDB on
+its gate instead of HELD, one net name. While no RST is held it pulls V2B towards VX, a static
+path from VDDH through P0B.
 
-The static row catches it at every corner: static.ivddh_ua at 125 C is 38.1 uA at tt, 30.3 uA at
-slow_cold and 48.6 uA at fast_hot against the limit of 2 uA, where the project gives 0.34, 0.065
-and 1.81 uA. The excess flows only with IN high, in both VX states. `signoff run
-signoff/buck_hold.toml --only faults` gives the same 48.585 uA at fast_hot
-(build/signoff/buck_hold/faults/timer_reset_gate_swapped/run).
+The static row catches it: static.ivddh_ua at 125 C is 173.3 uA at tt against the limit of 2 uA,
+where the project gives 0.342 uA (static, tt, nominal, on the project and on a patched copy).
+It replaces timer_reset_gate_swapped, whose timer left blk_gen with the held RST.
 
 ## Candidates not kept
 

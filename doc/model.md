@@ -20,10 +20,13 @@ the mismatch of C_P1A and C_P1B (and copy_mismatch) reaches the latch.
 The helpers are first-order states with smooth thresholds:
 - SET and RST: a command state follows IN after t_set or t_rst; each edge has its own timer
   that resets fast on the other edge, so each pulse lasts t_pulse_set or t_pulse_rst.
-- Mirror turn-on: the copy reaches full current t_mirror_set or t_mirror_rst after its pulse.
-- Blanking: BLK rises with OUT and ends t_blank_lag after a rising VX edge (a slope above
-  edge_slew), or t_blank after OUT rose if no edge comes. The BLK pin adds to it, and
-  `blanking=0` leaves the pin alone.
+- Held RST: a RST that comes while OUT is high is held until OUT falls, as blk_gen holds it, so
+  the RST copies keep their current after the pulse has ended.
+- Mirror turn-on: the copy reaches full current t_mirror_set or t_mirror_rst after its pulse;
+  t_mirror_rst takes in the RST detector and BLK's release.
+- Blanking: BLK is high while OUT is high until a RST is held, and from a rising VX edge (a
+  slope above edge_slew) until t_blank_lag after it ends, whatever OUT. The BLK pin adds to it,
+  and `blanking=0` leaves the pin alone.
 - Output: OUT follows VOA through VDR/2 after t_buffer_rise or t_buffer_fall, through r_out
   to VDDH or VX.
 - Floating supply: c_decap, and c_snubber with r_snubber, from VDDH to VX.
@@ -45,9 +48,9 @@ benches/model/ at the corner, with the corner's header and the netlist that sign
 - pulse_gen.spice: the pulse generator driven by a kit inverter, into the drawn pair, gives
   t_set, t_rst and both pulse widths.
 - core.spice: hs_core, blk_gen, out_buf, bias_mirror and the decoupling on the bench board,
-  with SET and RST from bench sources, gives i_signal, the flip times, the buffer delays, t_blank
-  (a SET with no edge), t_blank_lag and the flip after BLK ends (a RST that arrives inside BLK,
-  as in the delay bench's 3 ns high).
+  with SET and RST from bench sources, gives i_signal, the flip times, the buffer delays,
+  t_blank_lag and the flip after BLK ends (a RST that arrives inside BLK, as in the delay bench's
+  3 ns high).
 - decap.spice: an .ac of the decoupling cell gives c_decap, c_snubber and r_snubber.
 - The netlist itself gives C_P1A and C_P1B (hs_core's capacitors from V2A or V2B to quiet nets)
   and c_latch (the mean wiring capacitance of VOA and VOB).
@@ -57,28 +60,28 @@ model's flip after BLK ends equals the core's, and the mirror delays are what re
 core's flip from a fresh pulse. The bench stops with an error if a block run fails, the fit does
 not bracket or converge, or the fitted model misses the core's flips by more than 2%.
 
-Fitted at each corner on 2026-12-23 (`signoff sim signoff/buck_hold.toml model --corner C
---samples 0`, extracted hs_core, other blocks schematic):
+Fitted at each corner on 2026-12-23, on the design with the held RST and the stacked decap
+(`signoff sim signoff/buck_hold.toml model --corner C --samples 0`, extracted hs_core, other
+blocks schematic):
 
 | parameter | unit | tt | slow_cold | fast_hot | from |
 |---|---|---|---|---|---|
 | t_set | ns | 0.255 | 0.397 | 0.199 | pulse_gen.spice |
 | t_rst | ns | 0.197 | 0.314 | 0.151 | pulse_gen.spice |
-| t_pulse_set | ns | 1.789 | 2.305 | 1.425 | pulse_gen.spice |
-| t_pulse_rst | ns | 1.927 | 2.487 | 1.538 | pulse_gen.spice |
-| i_signal | uA | 394.8 | 396.4 | 389.7 | core.spice |
+| t_pulse_set | ns | 1.654 | 2.188 | 1.301 | pulse_gen.spice |
+| t_pulse_rst | ns | 1.779 | 2.361 | 1.404 | pulse_gen.spice |
+| i_signal | uA | 395.1 | 398.5 | 390.0 | core.spice |
 | c_p1a, c_p1b | fF | 8.39, 8.68 | 8.39, 8.68 | 8.39, 8.68 | netlist |
 | c_latch | fF | 19.9 | 19.9 | 19.9 | netlist |
-| copy_ratio | | 0.105 | 0.082 | 0.114 | fit |
-| t_mirror_set | ns | 0.312 | 0.484 | 0.149 | fit |
-| t_mirror_rst | ns | 0.481 | 1.423 | 0.365 | fit |
-| t_buffer_rise | ns | 0.263 | 0.516 | 0.215 | core.spice |
-| t_buffer_fall | ns | 0.264 | 0.436 | 0.194 | core.spice |
-| t_blank | ns | 6.19 | 9.78 | 4.71 | core.spice |
-| t_blank_lag | ns | 0.460 | 0.677 | 0.389 | core.spice |
-| c_decap | pF | 6.34 | 7.12 | 5.61 | decap.spice |
-| c_snubber | pF | 12.7 | 14.2 | 11.2 | decap.spice |
-| r_snubber | Ohm | 9.75 | 10.67 | 9.29 | decap.spice |
+| copy_ratio | | 0.123 | 0.086 | 0.151 | fit |
+| t_mirror_set | ns | 0.434 | 0.553 | 0.331 | fit |
+| t_mirror_rst | ns | 1.117 | 1.189 | 1.043 | fit |
+| t_buffer_rise | ns | 0.260 | 0.507 | 0.212 | core.spice |
+| t_buffer_fall | ns | 0.259 | 0.451 | 0.190 | core.spice |
+| t_blank_lag | ns | 0.633 | 0.516 | 0.685 | core.spice |
+| c_decap | pF | 12.7 | 14.2 | 11.2 | decap.spice |
+| c_snubber | pF | 44.4 | 49.8 | 39.2 | decap.spice |
+| r_snubber | Ohm | 4.85 | 5.29 | 4.63 | decap.spice |
 
 i_latch (10 uA), v_latch (0.1 V), edge_slew (15 V/ns, as blk_gen's edge sense), r_out (100 Ohm)
 and copy_mismatch (0) are set, not fitted. The extraction is capacitance only and does not
@@ -94,20 +97,23 @@ falling errors. Runs of 2026-12-23, nominal (`signoff sim signoff/buck_hold.toml
 
 | corner | model rise / fall (ns) | transistors rise / fall (ns) | error rise / fall | delay_err_pct |
 |---|---|---|---|---|
-| tt | 1.405 / 1.850 | 1.402 / 1.714 | 0.2% / 7.9% | 7.93 |
-| slow_cold | 2.105 / 3.079 | 1.902 / 2.931 | 10.7% / 5.1% | 10.66 |
-| fast_hot | 1.140 / 1.428 | 1.135 / 1.325 | 0.4% / 7.7% | 7.73 |
+| tt | 1.420 / 2.046 | 1.419 / 2.025 | 0.1% / 1.0% | 1.04 |
+| slow_cold | 2.119 / 2.880 | 1.914 / 2.712 | 10.7% / 6.2% | 10.71 |
+| fast_hot | 1.156 / 1.795 | 1.149 / 1.760 | 0.6% / 2.0% | 1.99 |
 
-The worse fall is the one after the 3 ns high, where the RST waits for BLK to end. The model's
+The worse fall is the one after the 3 ns high, where the RST is held until BLK ends. The model's
 rise at slow_cold is slow by the sum of its block delays, which exceeds the whole shifter's by
 0.2 ns (the bench's ideal SET edge against the pulse generator's own).
 
-These runs were made before the change to pulse_gen's power-up hold (commit 4c4bf38), which moved
-the transistors' fall after the 3 ns high. The whole `.ci/run` of 2026-12-23 on commit bf15a47
-gives delay_err_pct 8.00 (tt), 10.68 (slow_cold) and 10.80 (fast_hot); the per-edge figures
-above were not rerun.
+Before the held RST the model timed BLK from OUT with a fitted t_blank; once blk_gen ended BLK
+on the RST, that model missed every RST flip at fast_hot ("the fitted model does not flip within
+its pulse"), since the core's RST flip now takes in the detector (1.45 ns against a 1.40 ns
+pulse). The model row's figures in the README come from the final `.ci/run`.
 
 ## Sweeps
+
+The sweeps and the noise comparison below were run on the former model and blanking (the
+timer, no held RST) and were not rerun on this one; their figures describe that model.
 
 Both are make targets outside CI. They fit the model at each corner with the model bench
 (build/model-fit/), run only the model, and write build/model-dvdt.txt and build/model-duty.txt.
