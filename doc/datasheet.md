@@ -6,10 +6,11 @@ converter of a power-management chip. It carries the PWM command IN from the 1.8
 the switching node VX slews at +50 V/ns and -20 V/ns. Each edge of IN becomes a current pulse in
 one of two thick-oxide input devices, and 1.8 V mirrors in a deep n-well copy it onto a floating
 latch. Each side pushes its own latch node up and pulls the other down, so the common-mode current
-C_P1·dv/dt that a VX edge draws from both input drains cancels. Around the converter's own turn-on
-edge the copies are blocked altogether: BLK rises from OUT before the edge and falls once the edge
-has been sensed to end, on a lone turn-off command, or after about 6 ns. The floating core
-(hs_core) is drawn and extracted; the other blocks are schematics with estimated wire loads.
+C_P1·dv/dt that a VX edge draws from both input drains cancels. The copies are blocked altogether
+(BLK) while OUT is high and on every positive VX edge that a capacitive sensor sees. A turn-off
+command is seen by a differential detector and held in a floating latch until OUT falls; it ends
+BLK, so it is carried whenever it comes. The floating core (hs_core) is drawn and extracted; the
+other blocks are schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -21,10 +22,11 @@ has been sensed to end, on a lone turn-off command, or after about 6 ns. The flo
          NOR interlock,        │           |    (side B the same, crossed)                 MZA holds it off in BLK)
          power-up reset)       SA/SB       |    D1A/D1B: VX ─>|─ V2A/V2B      R1: V2A/V2B to VDDH
                                │           |    latch VOA/VOB (starved), XRA: power-up reset of VOA
- IBIAS ──> bias_mirror ── 300 uA sinks     |    blk_gen: BLK from OUT; ends on the sensed end of the VX edge
-           └─ NSTV (starving bias)         |             (SENSE: 20 fF to VSS, 5 kOhm), on a lone RST, or at 6 ns;
-                                           |             power-up hold until the first OUT high
-                                           |    decap 5.6 pF with a damped RC across VDDH-VX
+ IBIAS ──> bias_mirror ── 300 uA sinks     |    blk_gen: BLK while OUT is high, until a RST is held;
+           └─ NSTV (starving bias)         |             BLK on a sensed positive VX edge (SENSE: 20 fF to VSS);
+                                           |             RST detector (V2B copy against V2A copy) sets the held
+                                           |             RST, cleared by OUT low; power-up hold until the first OUT high
+                                           |    decap: 11 pF stacked MIM, damped by 39 pF with 5 Ohm
                                            |    out_buf: VOA ──> OUT ──> gate driver's first stage
 ```
 
@@ -48,33 +50,31 @@ The subcircuit is `buck_hold` in cells/buck_hold.spice, with its ports in this o
 |---|---|---|---|---|
 | VDD | 1.62 | 1.98 | V | |
 | VDR = VDDH - VX | 1.62 | 1.98 | V | held by the bootstrap, within 3% between edges on every bench |
+| bootstrap loop inductance | | 1 | nH | bootstrap capacitor's ESL and its bond wires; the rig runs at 1 nH |
 | VIN (converter input) | 3.0 | 5.5 | V | |
 | VX, switching | 0 | VIN | V | |
-| VX, dead time (low side's body diode) | -0.6 | 0 | V | turn-on within 3 ns at every corner, see Delay against VX |
+| VX, dead time (low side's body diode) | -1.0 | 0 | V | the body diode sets it; the turn-on misses 3 ns at slow_cold, see Delay against VX |
 | temperature | -40 | 125 | C | |
-| IBIAS | 10 | 10 | uA | absent IBIAS leaves OUT low |
-| positive VX edge | | 50 | V/ns | rated; the state is held to 200 V/ns, but stress passes 2.2 V above 50 V/ns at fast_hot (2.212-2.312 V) |
+| IBIAS | 10 | 10 | uA | a tolerance of +-10% is not yet covered (design review R25) |
+| positive VX edge | | 50 | V/ns | rated; the state is held to 200 V/ns, but stress passes 2.2 V above 100 V/ns at fast_hot |
 | negative VX edge | | 20 | V/ns | |
+| converter's positive edge after OUT rises | 0.55 | | ns | BLK's lead is under 0.3 ns below it at slow_cold |
 | OUT load | | | | the gate driver's first stage: 1.8 V inverter, Wp 4 um, Wn 2 um, L 0.15 um |
 
 ## How the figures were made
 
-Every figure below comes from the rerun of `make datasheet` on 2026-12-23, on the design of
-commit 4c4bf38, made with `make -o build/venv/bin/python datasheet DATASHEET_CORES=6` (`-o`
-keeps make from rebuilding the venv). It runs `signoff sim benches/datasheet.toml BENCH --corner
-CORNERS --samples 0 -j 6` for each bench, function included, into build/datasheet/, extracts
-hs_core for C_P1 and the area, and draws the plots. The source is the **extracted core**: hs_core
-drawn by layout/hs_core.tcl and extracted with capacitance only, and the other blocks (pulse_gen,
-bias_mirror, blk_gen, out_buf, decap) on the schematic with their estimated wire loads. The runs
-are nominal (no mismatch). The benches are those of the sign-off rows (benches/*.spice, with
-posts in python/buckhold/datasheet.py that add figures) and four datasheet benches in
-benches/datasheet/.
+The nominal figures come from the rerun of `make datasheet` on 2026-12-23, on the design of
+commit 41da17d, made with `make -o build/venv/bin/python datasheet DATASHEET_CORES=6`. It runs
+`signoff sim benches/datasheet.toml BENCH --corner CORNERS --samples 0 -j 6` for each bench into
+build/datasheet/, extracts hs_core for C_P1 and the area, and draws the plots. The source is the
+**extracted core**: hs_core drawn by layout/hs_core.tcl and extracted with capacitance only, and
+the other blocks (pulse_gen, bias_mirror, blk_gen, out_buf, decap) on the schematic with their
+estimated wire loads. The benches are those of the sign-off rows (benches/*.spice, with posts in
+python/buckhold/datasheet.py that add figures) and three datasheet benches in benches/datasheet/.
 
-A few figures were not made by the rerun, and each is marked where it is quoted: the mismatch
-figures (the whole `.ci/run` of 2026-12-23 on commit bf15a47, whose circuit is that of 4c4bf38),
-`make cp1-margin` and the restart bench (`signoff sim signoff/buck_hold.toml restart --corner C
---samples 0`), both run on 4c4bf38, and the blk_gen review's cases (nominal decks outside the
-sign-off, doc/design_review.rst R17 to R22).
+Figures marked "CI run" come from the whole `.ci/run` of 2026-12-23 on commit 41da17d, the same
+circuit: the mismatch samples (30 fixed-seed samples a corner of the dvdt, stress, blocking,
+startup and deadtime rows), the timing bench and the restart bench, all extracted.
 
 | corner | process | temp | VDD | VDR | VIN | res, cap |
 |---|---|---|---|---|---|---|
@@ -93,29 +93,40 @@ IN at 50% of VDD to OUT - VX at VDR/2, IN edges of 100 ps from a standard-cell i
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| rising delay | VX = 0, converter still | 1.137 (fast_hot) | 1.403 | 1.906 (slow_cold) | ns | delay |
-| falling delay | VX = 0, converter still | 1.248 (fast_hot) | 1.585 | 2.225 (slow_cold) | ns | delay |
-| rising delay | VX = VIN, converter still | 0.881 (fast_hot) | 1.144 | 1.672 (slow_cold) | ns | delay |
-| falling delay | VX = VIN, converter still | 1.041 (fast_hot) | 1.403 | 1.971 (slow_cold) | ns | delay |
-| rising delay | 10 ns high, converter switching | 1.082 (fast_hot) | 1.302 | 1.871 (slow_cold) | ns | delay |
-| falling delay | 10 ns high, converter switching | 0.981 (fast_hot) | 1.356 | 1.910 (slow_cold) | ns | delay |
-| rising delay | 3 ns high, converter switching | 1.082 (fast_hot) | 1.310 | 1.899 (slow_cold) | ns | delay |
-| falling delay | 3 ns high: the command arrives during BLK | 1.311 (fast_hot) | 1.721 | 2.899 (slow_cold) | ns | delay |
-| worst of the above | | 1.311 (fast_hot) | 1.721 | 2.899 (slow_cold) | ns | delay (tpd_ns) |
+| rising delay | VX = 0, converter still | 1.149 (fast_hot) | 1.419 | 1.914 (slow_cold) | ns | delay |
+| falling delay | VX = 0, converter still | 1.760 (fast_hot) | 2.025 | 2.629 (slow_cold) | ns | delay |
+| rising delay | VX = VIN, converter still | 0.887 (fast_hot) | 1.158 | 1.679 (slow_cold) | ns | delay |
+| falling delay | VX = VIN, converter still | 1.443 (fast_hot) | 1.776 | 2.298 (slow_cold) | ns | delay |
+| rising delay | 10 ns high, converter switching | 1.093 (fast_hot) | 1.317 | 1.879 (slow_cold) | ns | delay |
+| falling delay | 10 ns high, converter switching | 1.441 (fast_hot) | 1.766 | 2.241 (slow_cold) | ns | delay |
+| rising delay | 3 ns high, converter switching | 1.093 (fast_hot) | 1.329 | 1.914 (slow_cold) | ns | delay |
+| falling delay | 3 ns high: the command arrives during the converter's edge | 1.474 (fast_hot) | 1.820 | 2.712 (slow_cold) | ns | delay |
+| worst of the above | | 1.760 (fast_hot) | 2.025 | 2.712 (slow_cold) | ns | delay (tpd_ns) |
 
-A turn-off command that arrives while BLK is high is carried, not lost, in the delay bench's case:
-in the 3 ns high the RST pulse meets the converter's rising edge 2 ns after OUT, BLK ends on the
-sensed end of that edge, and OUT falls 2.90 ns after IN at slow_cold. This is the slowest edge of
-the bench and sets its delay. It does not hold for every converter: the review of blk_gen
-(doc/design_review.rst, R17) found the fall 3.3-7.3 ns late at slow_cold for highs of 1.5-2.5 ns
-when the converter's edge comes 2-4 ns after OUT, 3.7-5.5 ns with no converter edge, and
-3.5-4.2 ns with edges of 5-15 V/ns (nominal review decks outside the sign-off, not rerun here).
-Until blk_gen latches a RST seen during BLK, a turn-off within 3 ns is given only for highs of
-3 ns or more, a converter edge 2 ns after OUT and edges of 50 V/ns.
+Every turn-off goes through the RST detector and the held RST, since BLK is high whenever OUT is
+high, so falls are 0.4-0.7 ns slower than rises.
 
-The function bench (the row deck benches/function.spice, run `function`) sends 10 MHz commands at
-10, 50 and 90% duty and one 3 ns pulse, with the converter following OUT: no output edge is
-missed or added at tt, slow_cold or fast_hot (errors 0 at each).
+The converter's own timing (benches/timing.spice, run `timing`, CI run) sweeps its delay d from
+OUT to its edge (0.5, 1, 2, 3, 4.5, 6 and 9 ns, and no edge), highs of 1.5 to 10 ns, edges of 5,
+15, 50 and 200 V/ns (at a low VIN 40 V/ns a volt of VIN, what the rig's loop passes), and
+turn-ons from VX at VOUT 1.2 and 3.3 V, as in discontinuous conduction; IN and OUT edges are
+paired in order, and a missing or extra edge is an error.
+
+| parameter | tt | slow_cold | fast_hot | unit | run |
+|---|---|---|---|---|---|
+| worst rising delay | 1.419 | 1.914 | 1.149 | ns | timing |
+| worst falling delay | 2.335 | **2.960** | 2.039 | ns | timing (tpd_ns) |
+| OUT glitch toward the wrong rail | 0.027 | 0.037 | 0.027 | VDR | timing |
+| BLK's lead at d = 0.5 ns | 0.372 | **0.271** | 0.375 | ns | timing (blk_lead_ns) |
+| BLK's width with no converter edge (7 ns high) | 6.85 | 6.28 | 6.99 | ns | timing (blk_width_ns) |
+| BLK's end after IN falls, no converter edge | 1.47 | 1.77 | 1.37 | ns | timing (blk_end_ns) |
+| stress, edges up to 50 V/ns | 2.045 | 2.032 | **2.232** | V | timing (stress_v) |
+| stress, the 200 V/ns case | 2.154 | 2.019 | **2.341** | V | timing (stress_beyond_v) |
+
+The slowest fall at slow_cold is a 2 ns high with the converter's edge 3 ns after OUT. The
+function bench (run `function`) sends 10 MHz commands at 10, 50 and 90% duty and one 3 ns pulse,
+with the converter following OUT: no output edge is missed or added at tt, slow_cold or fast_hot
+(errors 0 at each).
 
 ### Delay against VX
 
@@ -128,18 +139,19 @@ sit up to 16 mV above their targets.
 
 | VX (V) | tt rise / fall (ns) | slow_cold rise / fall (ns) | fast_hot rise / fall (ns) |
 |---|---|---|---|
-| -1.0 | 1.991 / 2.151 | **lost** | 1.260 / 1.388 |
-| -0.9 | 1.715 / 1.898 | **lost** | 1.230 / 1.357 |
-| -0.8 | 1.588 / 1.771 | **lost** | 1.208 / 1.336 |
-| -0.7 | 1.519 / 1.700 | **3.137** / 2.979 | 1.190 / 1.317 |
-| -0.6 | 1.477 / 1.658 | 2.549 / 2.563 | 1.174 / 1.303 |
-| -0.5 | 1.452 / 1.630 | 2.343 / 2.394 | 1.164 / 1.292 |
-| 0 | 1.404 / 1.581 | 1.906 / 2.213 | 1.137 / 1.265 |
-| VIN | 1.232 / 1.409 | 1.667 / 1.971 | 0.926 / 1.056 |
+| -1.0 | 2.004 / 3.813 | **lost** | 1.272 / 2.025 |
+| -0.9 | 1.728 / 2.840 | **lost** | 1.242 / 1.948 |
+| -0.8 | 1.602 / 2.501 | **lost** | 1.219 / 1.899 |
+| -0.7 | 1.533 / 2.312 | **3.142** / 6.767 | 1.202 / 1.864 |
+| -0.6 | 1.491 / 2.200 | 2.557 / 3.564 | 1.186 / 1.837 |
+| -0.5 | 1.466 / 2.132 | 2.350 / 3.096 | 1.175 / 1.816 |
+| 0 | 1.420 / 2.028 | 1.914 / 2.632 | 1.149 / 1.762 |
+| VIN | 1.242 / 1.795 | 1.666 / 2.318 | 0.932 / 1.445 |
 
-"Lost" means that OUT never rose (and so never fell). The highest VX at which a turn-on is lost
-or slower than 3 ns sets the dead-time floor: **-0.6 V**, from slow_cold. tt and fast_hot carry
-every level down to -1.0 V within 3 ns.
+"Lost" means that OUT never rose (and so never fell). The rising delay is within 3 ns down to
+-1.0 V at tt and fast_hot, and down to **-0.6 V** at slow_cold. The falls with VX held below 0
+are slower, since the RST detector's copies then have little V_SG, but in operation a turn-off
+comes with the high side on and VX at VIN.
 
 ![Delay against VX](datasheet_delay_vx.png)
 
@@ -148,12 +160,16 @@ on the body diode at 0.5 A of load current, and with the pin forced to -1.0 V:
 
 | parameter | tt | slow_cold | fast_hot | unit | run |
 |---|---|---|---|---|---|
-| VX on the body diode at 0.5 A | -0.714 | -0.834 | -0.563 | V | deadtime |
-| rising delay there | 1.411 | **lost** | 1.114 | ns | deadtime |
-| rising delay, pin forced near -1.0 V | 1.755 (-0.990 V) | **lost** (-0.993 V) | 1.196 (-0.984 V) | ns | deadtime |
+| VX on the body diode at 0.5 A | -0.712 | -0.820 | -0.547 | V | deadtime |
+| rising delay there | 1.422 | **lost** | 1.126 | ns | deadtime |
+| rising delay, pin forced near -1.0 V | 1.772 (-0.990 V) | **lost** (-0.993 V) | 1.208 (-0.984 V) | ns | deadtime |
+| rising delay on the body diode, 30 samples | 1.39-1.91 | **lost** | 1.10-1.97 | ns | CI run |
+| rising delay at -1.0 V, 30 samples | 1.73-2.13 | **lost** | 1.19-1.91 | ns | CI run |
 
-At slow_cold the body diode's own drop at 0.5 A (-0.83 V) is below the floor, so a turn-on in
-dead time is lost there. This is the open deadtime row of the sign-off (signoff/pending).
+At slow_cold the body diode's own drop at 0.5 A (-0.82 V) is below the level where the turn-on
+is carried, so a turn-on in dead time is lost there: the copies gated from V2A have at most
+0.78 V of V_SG when VDDH sits 0.79 V above VSS. This is the open deadtime row of the sign-off
+(signoff/pending).
 
 ### Held state and dv/dt
 
@@ -161,82 +177,65 @@ The dvdt bench applies, in sequence, +50 V/ns and -20 V/ns VX edges with IN held
 high, and the converter's own edges after IN changes. Glitch is the worst excursion of OUT toward
 the wrong rail, as a share of VDR; stress is the largest voltage between any two terminals of any
 1.8 V device. The positive rate was raised with `--at slew_rise=100e9,150e9` (run `dvdt_rates`)
-and by the dvdt200 bench (whose sequence leaves out the first command); the slope is measured at
-the pin, 20% to 80%.
+and by the dvdt200 bench; the slope is measured at the pin, 20% to 80%.
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| glitch | +50 / -20 V/ns (pin 51.8-52.0 V/ns) | 0.074 (tt) | 0.074 | 0.100 (slow_cold) | VDR | dvdt |
-| glitch | +100 / -20 V/ns (pin 108.0-108.5 V/ns) | 0.081 (tt) | 0.081 | 0.109 (slow_cold) | VDR | dvdt_rates |
-| glitch | +150 / -20 V/ns (pin 159.8-161.8 V/ns) | 0.082 (tt) | 0.082 | 0.111 (slow_cold) | VDR | dvdt_rates |
-| glitch | +200 / -20 V/ns (pin 198.4-204.9 V/ns) | 0.083 (tt) | 0.083 | 0.111 (slow_cold) | VDR | dvdt200 |
-| latch droop | +50 / -20 V/ns | 0.153 (slow_cold) | 0.177 | 0.178 (fast_hot) | VDR | dvdt |
-| stress, 1.8 V devices | +50 / -20 V/ns | 1.839 (slow_cold) | 1.997 | 2.196 (fast_hot) | V | dvdt |
-| stress, 1.8 V devices | +100 / -20 V/ns | 1.863 (slow_cold) | 2.039 | **2.212** (fast_hot) | V | dvdt_rates |
-| stress, 1.8 V devices | +150 / -20 V/ns | 1.886 (slow_cold) | 2.074 | **2.254** (fast_hot) | V | dvdt_rates |
-| stress, 1.8 V devices | +200 / -20 V/ns | 1.934 (slow_cold) | 2.122 | **2.312** (fast_hot) | V | dvdt200 |
-| glitch, mismatch | +50 / -20 V/ns, 30 samples a corner | 0.069 (tt) | | 0.105 (slow_cold) | VDR | CI run |
-| latch droop, mismatch | +50 / -20 V/ns, 30 samples a corner | 0.151 (slow_cold) | | 0.281 (fast_hot) | VDR | CI run |
-| stress, mismatch | +50 / -20 V/ns, 30 samples a corner | 1.827 (slow_cold) | | **2.209** (fast_hot) | V | CI run |
+| glitch | +50 / -20 V/ns (pin 51.8-52.0 V/ns) | 0.024 (tt) | 0.024 | 0.033 (slow_cold) | VDR | dvdt |
+| glitch | +100 / -20 V/ns (pin 107.7-108.3 V/ns) | 0.026 (tt) | 0.026 | 0.036 (slow_cold) | VDR | dvdt_rates |
+| glitch | +150 / -20 V/ns (pin 159.2-161.2 V/ns) | 0.026 (tt) | 0.026 | 0.037 (slow_cold) | VDR | dvdt_rates |
+| glitch | +200 / -20 V/ns (pin 196.8-203.9 V/ns) | 0.027 (tt) | 0.027 | 0.037 (slow_cold) | VDR | dvdt200 |
+| latch droop | +50 / -20 V/ns | 0.099 (tt) | 0.099 | 0.126 (fast_hot) | VDR | dvdt |
+| stress, 1.8 V devices | +50 / -20 V/ns | 1.817 (slow_cold) | 2.016 | **2.218** (fast_hot) | V | dvdt |
+| stress, 1.8 V devices | +100 / -20 V/ns | 1.834 (slow_cold) | 2.020 | **2.218** (fast_hot) | V | dvdt_rates |
+| stress, 1.8 V devices | +150 / -20 V/ns | 1.902 (slow_cold) | 2.092 | **2.278** (fast_hot) | V | dvdt_rates |
+| stress, 1.8 V devices | +200 / -20 V/ns | 1.961 (slow_cold) | 2.150 | **2.342** (fast_hot) | V | dvdt200 |
+| RST detector's excursion, no RST on | +50 / -20 V/ns | 0.054 (tt) | 0.054 | 0.080 (fast_hot) | VDR | dvdt |
+| glitch, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 0.026 (tt) | 0.026 | 0.037 (slow_cold) | VDR | CI run |
+| latch droop, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 0.122 (slow_cold) | 0.144 | 0.226 (fast_hot) | VDR | CI run |
+| RST detector's excursion, mismatch | 30 samples a corner, worst of each corner | 0.078 (tt) | 0.078 | 0.113 (fast_hot) | VDR | CI run |
+| stress, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 1.820 (slow_cold) | 2.022 | **2.219** (fast_hot) | V | CI run |
 
-- The mismatch rows marked "CI run" come from the dvdt row's 30 fixed-seed samples at each
-  corner (extracted core) in the whole `.ci/run` of 2026-12-23 on commit bf15a47 (the same
-  circuit as 4c4bf38), read from each sample's post log. In 5 of the 30 fast_hot samples the
-  stress passed 2.2 V (2.202 to 2.209 V, worst in sample 12, at XSDN2 or XDNN1 in blk_gen),
-  against 2.196 V in the nominal run. The stress row of the sign-off judges the nominal run
-  alone; the samples' excess is open (stress-mismatch).
+- Stress misses the 2.2 V limit at fast_hot: 2.218 V nominally and in 26 of the 30 fast_hot
+  samples (up to 2.219 V, sample 30). The worst edge is the converter's falling edge 2 ns after a
+  turn-off: V2B is still recovering from the RST, and as the edge lifts it the B copy's channel
+  charge pushes VOB 0.14 V past VDDH through MBB. The stress row is open (signoff/pending; design
+  notes, sixth round).
 - The largest positive rate held, IN held high or low and at the converter's own edge: 200 V/ns,
-  the highest tried, with the glitch at 0.112 VDR or less and BLK's margin at 0.358 ns or more at
-  every corner.
-- The rating is 50 V/ns, because at fast_hot the stress passes the 2.2 V limit on 1.8 V devices
-  above it: 2.212 V at 100 V/ns, 2.254 V at 150 V/ns and 2.312 V at 200 V/ns, all in blk_gen
-  (XSDN2, the second inverter of SEEN's delay to the DONE gate, at 100 V/ns; XSBP1, a series
-  pull-up of the edge-seen NOR latch, above). At 50 V/ns the worst device is XSDN2 too (2.196 V,
-  fast_hot), 4 mV under the limit.
-- C_P1 margin: `make cp1-margin` (the dvdt bench with 0, 30, 60, 120 and 240 fF added on each
-  pair drain, nominal, the three corners, run on 2026-12-23 on commit 4c4bf38). Stress binds
-  first: at fast_hot it passes 2.2 V with 30 fF added (2.266 V; 2.535 V at 60 fF), so the margin
-  is about 3.5 times the extracted C_P1 of 8.7 fF, against the ten aimed at (open, cp1-margin-short).
-  The glitch stays at or under 0.107 VDR up to 60 fF at every corner; with 120 fF OUT flips at
-  slow_cold (0.98 VDR) and glitches 0.47 VDR at fast_hot; the fast_hot 240 fF run's post failed
-  (no figure). At tt stress passes 2.2 V between 60 fF (2.047 V) and 120 fF (2.375 V).
+  the highest tried, with the glitch at 0.037 VDR or less at every corner.
+- The RST detector's excursion stays at or under 0.113 VDR, so no VX edge sets the held RST.
+- C_P1 margin: `make cp1-margin` was not rerun on this design. On the former blk_gen and decap
+  (commit 4c4bf38) stress passed 2.2 V at fast_hot with 30 fF added on each pair drain, about 3.5
+  times the extracted C_P1 (open, cp1-margin-short).
 - Model sweep: see doc/model.md.
 
 ![Held state against dv/dt](datasheet_dvdt.png)
 
 ### Blanking (BLK) at the converter's edge
 
-BLK is taken high above VDR/2. Lead is BLK's rise before the converter's positive VX edge leaves
-10% of VIN; lag is its fall after the edge passes 90%. Run `dvdt` (+50 V/ns); the dvdt row bench
-prints the smaller of the two as blk_margin_ns, held to at least 0.3 ns by the sign-off.
+BLK is taken high above VDR/2. It rises with OUT and stays high until a turn-off command is held,
+and it is also high from a sensed positive VX edge until shortly after the edge ends. Lead is
+BLK's rise before the converter's positive VX edge leaves 10% of VIN. The dvdt row bench prints
+the smaller of lead and lag as blk_margin_ns, held to at least 0.3 ns by the sign-off; the lag
+after the edge now lasts until the turn-off (27-118 ns in the dvdt bench), so the lead sets it.
 
 | parameter | min | typ | max | unit | run |
 |---|---|---|---|---|---|
-| BLK lead before the edge, shortest | 1.684 (slow_cold) | 1.810 | 1.831 (fast_hot) | ns | dvdt |
-| BLK lag after the edge, shortest | 0.401 (fast_hot) | 0.452 | 0.639 (slow_cold) | ns | dvdt |
-| BLK lag after the edge, longest | 0.413 (fast_hot) | 0.457 | 0.642 (slow_cold) | ns | dvdt |
-| BLK margin | 0.401 (fast_hot) | 0.452 | 0.639 (slow_cold) | ns | dvdt |
-| BLK margin, mismatch, 30 samples a corner | 0.370 (fast_hot, sample 29) | | 0.657 (slow_cold) | ns | CI run |
-| BLK margin at 100 V/ns | 0.382 (fast_hot) | 0.426 | 0.639 (slow_cold) | ns | dvdt_rates |
-| BLK margin at 150 V/ns | 0.358 (fast_hot) | 0.427 | 0.639 (slow_cold) | ns | dvdt_rates |
-| BLK margin at 200 V/ns | 0.377 (fast_hot) | 0.442 | 0.647 (slow_cold) | ns | dvdt200 |
+| BLK lead before the edge, d = 2 ns | 1.761 (slow_cold) | 1.867 | 1.868 (fast_hot) | ns | dvdt |
+| BLK margin, mismatch, 30 samples a corner | 1.731 (slow_cold, sample 2) | | 1.884 (tt) | ns | CI run |
+| BLK margin at 100 V/ns | 1.756 (slow_cold) | 1.876 | 1.876 (tt) | ns | dvdt_rates |
+| BLK margin at 200 V/ns | 1.729 (slow_cold) | 1.874 | 1.877 (fast_hot) | ns | dvdt200 |
+| BLK lead at d = 0.5 ns | **0.271** (slow_cold) | 0.372 | 0.375 (fast_hot) | ns | timing, CI run |
 
-Lead and lag are taken at each of the converter's own positive edges in the run. The margin is set
-by the lag at every corner and rate.
-
-With no VX edge, BLK ends on its timer after OUT rises, or on a turn-off command that comes
-alone. The review decks measured the timed width at 4.4 ns (fast_hot), 5.9 ns (tt) and 9.3 ns
-(slow_cold), nominal; no sign-off bench prints it (R20). The review also found a converter edge
-4.3-4.6 ns after OUT meeting the timer's end at fast_hot with stress at 2.31 V (R18), and BLK's
-lead falling to 0.18 ns at slow_cold for an edge 0.5 ns after OUT (R19). The converter's gate
-driver should therefore bring the positive VX edge between about 0.7 ns and 4 ns after OUT rises;
-the rig uses 2 ns. These are open (signoff/pending).
+With no converter edge BLK ends on the held turn-off, 1.37-1.77 ns after IN falls (timing
+bench). There is no timer. The converter's gate driver must bring the positive VX edge at least
+0.55 ns after OUT rises, where BLK's lead reaches 0.3 ns at slow_cold; the rig uses 2 ns.
 
 ### Supply current
 
 | parameter | conditions | typ | unit | run |
 |---|---|---|---|---|
-| I(VDD) + I(VDDH) | 10 MHz, 50% duty, VX switching, tt | 52.68 | uA | current (the row deck) |
+| I(VDD) + I(VDDH) | 10 MHz, 50% duty, VX switching, tt | 49.73 | uA | current (the row deck) |
 
 The specification's limit is 150 uA at tt. The figure includes the 10 uA of IBIAS, and IN's own
 driver is not counted. Against frequency and duty (bench benches/datasheet/current_sweep.spice,
@@ -245,15 +244,15 @@ every command:
 
 | frequency | 10% duty | 50% duty | 90% duty |
 |---|---|---|---|
-| 1 MHz | 18.00 (3.51) | 18.01 (3.52) | 18.02 (3.53) |
-| 5 MHz | 33.22 (17.38) | 33.42 (17.58) | 33.39 (17.54) |
-| 10 MHz | 51.33 (33.80) | 52.67 (35.13) | 52.78 (35.24) |
-| 20 MHz | 86.66 (65.84) | 90.57 (69.66) | 92.37 (71.41) |
+| 1 MHz | 17.70 (3.21) | 17.71 (3.22) | 17.71 (3.22) |
+| 5 MHz | 31.91 (16.06) | 31.95 (16.10) | 31.99 (16.14) |
+| 10 MHz | 49.52 (32.00) | 49.73 (32.19) | 49.53 (31.99) |
+| 20 MHz | 84.98 (64.19) | 85.36 (64.45) | 85.13 (64.26) |
 
 I(VDD) + I(VDDH) in uA, with I(VDDH) alone in parentheses. The current is nearly independent of
 duty: about 14.2 uA of static VDD current (IBIAS itself, the bias mirror and the pulse
-generator) plus about 3.8 pC a switching period, 3.5 pC of it from VDDH. The slow_cold and fast_hot
-corners were not run for this sweep.
+generator) plus about 3.5 pC a switching period, 3.2 pC of it from VDDH. The slow_cold and
+fast_hot corners were not run for this sweep.
 
 ![Supply current](datasheet_current.png)
 
@@ -263,10 +262,10 @@ includes the 10 uA of IBIAS.
 
 | temp | VDDH tt | VDDH slow_cold | VDDH fast_hot | VDD tt | VDD slow_cold | VDD fast_hot |
 |---|---|---|---|---|---|---|
-| -40 C | 0.0012 | 0.0013 | 0.0012 | 14.16 | 13.89 | 14.97 |
-| 27 C | 0.0022 | 0.0017 | 0.0163 | 14.15 | 14.50 | 15.04 |
-| 85 C | 0.054 | 0.0077 | 0.389 | 14.24 | 15.45 | 15.83 |
-| 125 C | 0.340 | 0.065 | **1.814** | 14.56 | 16.71 | 18.49 |
+| -40 C | 0.0013 | 0.0014 | 0.0014 | 14.16 | 13.89 | 14.97 |
+| 27 C | 0.0021 | 0.0018 | 0.0206 | 14.15 | 14.50 | 15.04 |
+| 85 C | 0.054 | 0.0072 | 0.392 | 14.24 | 15.45 | 15.83 |
+| 125 C | 0.342 | 0.065 | **1.833** | 14.56 | 16.71 | 18.49 |
 
 All in uA. The specification's limit is 2 uA from VDDH at 125 C.
 
@@ -277,14 +276,14 @@ All in uA. The specification's limit is 2 uA from VDDH at 125 C.
 OUT stays low while the supplies come up, IN low: the startup bench (benches/startup.spice, run
 `startup`) ramps VDD and the bootstrap in both orders, with IBIAS present and absent, and gives
 the highest (OUT - VX)/VDR until the first command. The four cases of one ramp time differ by
-less than 0.0001.
+less than 0.0003.
 
 | supply ramp | tt | slow_cold | fast_hot | unit | run |
 |---|---|---|---|---|---|
-| 100 ns | 0.0225 | 0.0287 | 0.0168 | VDR | startup |
-| 2 us | 0.0142 | 0.0183 | 0.0097 | VDR | startup |
-| 1 ms | 0.0078 | 0.0109 | 0.0050 | VDR | startup |
-| worst, mismatch (30 samples a corner) | 0.0142 (fast_hot) | 0.0229 (tt) | 0.0293 (slow_cold) | VDR | CI run |
+| 100 ns | 0.0849 | 0.0959 | 0.0683 | VDR | startup |
+| 2 us | 0.0625 | 0.0743 | 0.0407 | VDR | startup |
+| 1 ms | 0.0239 | 0.0293 | 0.0104 | VDR | startup |
+| worst, mismatch (30 samples a corner) | 0.087 | 0.099 | 0.072 | VDR | CI run |
 
 The specification's limit is 0.5 VDR.
 
@@ -296,31 +295,31 @@ from that moment, and IN falls 30 ns later.
 | first IN rise, from VDD and IBIAS valid | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
 | -800 ns (IBIAS at 20%) | **lost** | **lost** | **lost** | ns |
-| -700 ns | **17.7 late** | **26.9 late** | **3.893** | ns |
-| -600 ns | **3.106** | **4.066** | 2.313 | ns |
-| -500 ns | 2.453 | **3.294** | 2.026 | ns |
-| -400 ns | 2.240 | **3.014** | 1.900 | ns |
-| -300 ns (IBIAS at 70%) | 1.569 | 2.871 | 1.835 | ns |
-| -200 ns | 1.501 | 2.277 | 1.798 | ns |
-| 0 | 1.411 | 2.150 | 1.753 | ns |
-| +200 ns | 1.404 | 2.135 | 1.084 | ns |
+| -700 ns | **17.7 late** | **26.9 late** | **4.059** | ns |
+| -600 ns | **3.192** | **4.143** | 2.390 | ns |
+| -500 ns | 2.518 | **3.344** | 2.091 | ns |
+| -400 ns | 2.297 | **3.057** | 1.957 | ns |
+| -300 ns (IBIAS at 70%) | 1.592 | 2.912 | 1.887 | ns |
+| -200 ns | 1.520 | 2.294 | 1.847 | ns |
+| 0 | 1.428 | 2.159 | 1.798 | ns |
+| +200 ns | 1.421 | 2.142 | 1.095 | ns |
 
 Rising delay of the first command. The IP is ready when VDD and IBIAS are both valid: the first
 command is carried within 3 ns from 300 ns before that moment at every corner, when this 1 us
-rise has brought IBIAS to 70%. Earlier, while the bias settles, a command is slowed past 3 ns
-(IBIAS at 60% or less at slow_cold, 40% or less at tt, 30% at fast_hot). At 30% of IBIAS the
-first command is carried only 17.7 ns (tt) or 26.9 ns (slow_cold) late, and at 20% it is lost at
-every corner: the power-up hold has not released (it waits for about 4.3 uA, seen through a
-100 ns filter). After a lost first command OUT stays low until the next one. The IN fall 30 ns
-later took up to 8.79 ns (slow_cold, after the late turn-on at -700 ns) and at most 2.94 ns from
--600 ns on.
+rise has brought IBIAS to 70%. Earlier, while the bias settles, a command is slowed past 3 ns,
+and at 20% of IBIAS it is lost at every corner: the power-up hold has not released (it waits for
+about 4.3 uA, seen through a 100 ns filter). After a lost first command OUT stays low until the
+next one.
 
 ![Ready time](datasheet_ready.png)
 
 ### Layout
 
 The floating core hs_core (input pair, mirrors, blocking switches, clamps, latch) is drawn in
-Magic by layout/hs_core.tcl from the kit's device generators. The other blocks have no layout.
+Magic by layout/hs_core.tcl from the kit's device generators. The other blocks have no layout; their deep n-well and the decap's plates are estimated in
+cells/wire_loads.spice (blk_gen 170 fF and out_buf 45 fF to the substrate at 120 aF/um2, the
+decap's eighteen metal 3 plates of about 30 x 30 um 290 fF on VX). The decap's stacked MIM units
+would take about 130 x 125 um.
 
 | parameter | value | unit | source |
 |---|---|---|---|
@@ -343,52 +342,34 @@ The picture is drawn by `make picture`.
 ## Limits of use
 
 - **Supplies and temperature.** VIN 3.0-5.5 V, VDD and VDR 1.62-1.98 V, -40 to 125 C. The
-  figures above cover the three sign-off corners. The crossings of these ranges (process,
-  temperature and supplies from different extremes) are run by `make crossings`, not by `make
-  datasheet`; their figures and misses are in doc/crossings.md and are not quoted here.
+  figures above cover the three sign-off corners. The crossings of these ranges are run by `make
+  crossings`, not by `make datasheet`; their figures and misses are in doc/crossings.md.
+- **Bootstrap loop.** At most 1 nH between the bootstrap capacitor and the VDDH and VX pins; with
+  the on-chip decap (11 pF, damped by 39 pF with 5 Ohm) VDR stays within 1.752-2.104 V through
+  the dvdt bench's edges at fast_hot.
 - **Dead time.** A turn-on command is carried within 3 ns at every corner only while VX is at or
   above **-0.6 V**. At slow_cold a command issued with the load current in the low side's body
-  diode (VX -0.83 V at 0.5 A) is lost, and OUT stays low. The controller must raise IN before
-  VX falls below -0.6 V, that is while the low side still conducts or before its body diode
-  takes the current, or accept a lost turn-on at cold, slow corners.
+  diode (VX -0.82 V at 0.5 A) is lost, and OUT stays low. This is not met (signoff/pending).
+- **Converter timing.** The positive VX edge must come at least 0.55 ns after OUT rises.
 - **IN low before VDD goes.** With VDD or IBIAS absent no pulse reaches the floating latch, so
-  OUT keeps the state that it had, and the high-side switch stays on if OUT was high, for as long
-  as the bootstrap holds VDR. IN must therefore be taken low, and OUT must have fallen (3 ns),
-  before VDD or IBIAS is removed. The restart bench (benches/restart.spice) starts with VDD absent,
-  IN low and OUT held high by a charged bootstrap, and brings VDD back over 100 ns, 2 us and
-  1 ms with IBIAS rising over 1 us, 100 us or 1 ms or arriving 20 us late: the power-up RST brings
-  OUT back low in every case (OUT at the end at most 1.9e-6 VDR, fast_hot; `signoff sim
-  signoff/buck_hold.toml restart --corner C --samples 0` at the three corners on commit
-  4c4bf38). Until VDD returns, nothing turns the high side off.
-- **Stress.** Every 1.8 V device must see at most 2.2 V between any two terminals. The limit binds
-  at fast_hot. The nominal run gives 2.196 V at +50 V/ns (XSDN2 in blk_gen, in SEEN's delay to
-  the DONE gate), 4 mV under the limit. At +100, +150 and +200 V/ns the nominal run gives 2.212,
-  2.254 and 2.312 V, all in blk_gen (XSDN2 at 100 V/ns, then XSBP1, a series pull-up of the
-  edge-seen NOR latch). The positive VX edge is therefore rated 50 V/ns. In mismatch 5 of the
-  30 fast_hot samples pass the limit at +50 V/ns (up to 2.209 V, CI run), 30 fF more on each
-  pair drain breaks it (cp1-margin), and so would a larger VDR ring or a converter edge that
-  meets BLK's timed end (R18).
-- **Pulse width.** A 3 ns high is carried with both edges (delay bench), and 5 ns highs and lows
-  at 20 MHz are carried with no edge missed or added (current_sweep at tt, errors 0 in all
-  twelve cases). A turn-off command that arrives during BLK is carried within 3 ns only in the
-  delay bench's case (3 ns high, converter edge 2 ns after OUT, 50 V/ns): see Blanking.
-- **Converter timing.** The positive VX edge should come about 0.7-4 ns after OUT rises, at
-  50 V/ns (R18, R19; open).
+  OUT keeps the state that it had for as long as the bootstrap holds VDR (design review R26). IN
+  must therefore be taken low, and OUT must have fallen (3 ns), before VDD or IBIAS is removed.
+  The restart bench (benches/restart.spice) starts with VDD absent, IN low and OUT held high by a
+  charged bootstrap, and brings VDD back over 100 ns, 2 us and 1 ms with IBIAS rising over 1 us,
+  100 us or 1 ms or arriving 20 us late: the power-up RST brings OUT back low in every case (OUT
+  at the end at most 1.2e-7 VDR, fast_hot, CI run).
+- **Stress.** Every 1.8 V device must see at most 2.2 V between any two terminals. At fast_hot
+  the design misses it by up to 19 mV at 50 V/ns (dvdt, mismatch) and by 32 mV in the timing
+  bench, and by 0.14 V at 200 V/ns; at tt and slow_cold the worst is 2.15 V at 200 V/ns. Open
+  (signoff/pending).
 
 ## Not measured
 
 - Model sweep: see doc/model.md. No figure here comes from the Verilog-A model.
-- Mismatch: the rerun has no sampled run. The mismatch figures quoted come from the CI run on
-  bf15a47 (dvdt, blocking and startup rows, 30 samples a corner); no other bench was run in
-  mismatch.
 - The supply current sweep was run at tt alone.
 - The delay against VX was taken at the three corners' own VIN (5.0 and 5.5 V) only, not at VIN
-  3.0 V. VX -0.83 V is not a point of that sweep: a trial with the pin forced there at slow_cold
-  crawled and stopped after five minutes with a time step too small (ecommand's branch, after
-  a lost turn-on), so that level is given by the deadtime bench, where the body diode sets it.
-- The restart cases, `make cp1-margin` and the mismatch runs are not part of the rerun, and DRC
-  and LVS were not run for this datasheet; their figures are quoted with their source.
-- The blk_gen review's cases (converter delays other than 2 ns, highs under 3 ns, no converter
-  edge, slow edges) have no bench of the project's yet; their figures come from the review's
-  nominal decks.
+  3.0 V.
+- `make cp1-margin` was not rerun, and DRC and LVS were not run for this datasheet (they are in
+  the CI run's `signoff run signoff/hs_core.toml`, SIGNOFF PASS).
+- IBIAS at 9 and 11 uA, and a lost IBIAS while OUT is high, are not run (design review R25, R26).
 - Noise and jitter are not given.
