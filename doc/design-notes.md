@@ -226,7 +226,7 @@ with the extracted hs_core edited (what-ifs, not drawings).
   after the change above) EDGE peaked at 1.01 V of 2.06 V, SEEN never set and BLK ended by its
   timer; the BLK margin there still held, and the stress of that sample was 2.227 V, where the
   stress row is judged on the nominal run. The new inverter lowered EDGE's nominal peak from 1.16 V
-  to 1.06 V. Open in signoff/pending as edge-sense-swing.
+  to 1.06 V. It was listed as open; the seen latch left blk_gen in the sixth round.
 - **A slowly rising IBIAS left OUT high after a restart.** The absolute check is back (four bias
   units through eight 100 kOhm sections against a PMOS threshold), now with hysteresis: a PMOS
   shorts one section until the check passes, so it releases at 4.28 uA and holds again below
@@ -274,7 +274,8 @@ datasheet's from `make datasheet`.
   3.9 ns, BLK followed it and cut the copies, and the latch fell back 3 ns later, so the next fall
   found OUT already low and the deadtime bench stopped on a missing edge. The deadtime post now
   counts a turn-on only if OUT stays across until the next IN edge; this one is counted in
-  deadtime_1v0_lost, which no row judges. A what-if with BLK held low let the latch finish.
+  deadtime_1v0_lost, which no row judged then (since the sixth round a lost turn-on at -1.0 V is
+  an error of the deadtime row). A what-if with BLK held low let the latch finish.
 - **Common-mode noise current without a VX edge glitches OUT** (make model-noise, tt, IN held low):
   the same current into both pair drains crosses VDR/2 at 659 uA a drain, which is C_P1 times
   about 77 V/ns. Each copy loses its current near the rail it pushes into, so the two currents
