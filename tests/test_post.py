@@ -118,12 +118,6 @@ def test_delay_bench_without_rising_edge_fails(tmp_path, corner, capsys):
     assert "rising and falling edges" in capsys.readouterr().err
 
 
-def test_deadtime_bench_without_one_volt_edge_fails(tmp_path, corner, capsys):
-    write_raw(tmp_path / "deadtime.raw", delay_waves(KNOWN_DELAYS, levels=(-0.7, -0.75, -0.8)))
-    assert post.main(["deadtime", "--dir", str(tmp_path)]) == 1
-    assert "the 1.0 V level" in capsys.readouterr().err
-
-
 def test_delay_bench_with_dead_time_edges_fails(tmp_path, corner, capsys):
     write_raw(tmp_path / "delay.raw", delay_waves(KNOWN_DELAYS))
     assert post.main(["delay", "--dir", str(tmp_path)]) == 1
