@@ -436,9 +436,11 @@ ngspice on copies of those runs' decks with one element changed (what-ifs), and 
 - **The start-up figure rose from about 0.02-0.03 to 0.064-0.096 VDR** (startup, nominal, three
   corners), still far under 0.5. The timer's 40 kOhm and 210 fF load on OUT are gone, which is the
   likely cause (not checked).
-- **In 4 of 30 fast_hot dvdt samples pulse_gen's power-up hold never releases** (samples 7, 10, 14
-  and 24; sample 7 did the same on the former blk_gen), so RST stays on as a level. OUT still
-  follows IN and every row passes there; the cause is not established (signoff/pending).
+- **In some mismatch samples pulse_gen's power-up hold never releases** (dvdt samples 7, 10, 14
+  and 24 at fast_hot and 24 at tt and slow_cold in the CI run; sample 7 did the same on the former
+  blk_gen), so RST stays on as a level while IN is low. OUT still follows IN and the dvdt rows
+  pass there, but the pair then draws its 300 uA from VDDH while IN is low. The cause is not
+  established (signoff/pending).
 - **The stiff VX source that stopped at 2 ps on SENSE** (a deck outside the project) was not
   reproduced by the project's benches. A likely cause is XDS forward-biased by about VIN when every
   node starts at 0 V and VX is forced within picoseconds, with 20 fF on SENSE and no series
