@@ -88,7 +88,7 @@ after OUT. The drawn core: 7817 um2, 84 um x 69 um of deep n-well, C_P1 8.39 fF 
 8.68 fF on V2B (`make cp1`).
 
 Open beyond the rows (signoff/pending, printed by CI): stress above 50 V/ns, pulse_gen's
-power-up hold that stays on in some fast_hot samples, a stiff VX source that a deck outside the
+power-up hold that stays on in some mismatch samples, a stiff VX source that a deck outside the
 project could not start, the model's noise agreement, the C_P1 margin, and the bias findings
 R25 to R27 of the design review (doc/design_review.rst).
 
