@@ -47,8 +47,9 @@ with estimated wire loads.
 ## Results
 
 Figures from the whole `.ci/run` of 2026-12-23 on commit 41da17d, from a clean clone with an empty
-HOME on this machine (`make test`, which writes build/signoff/buck_hold/spec/table.md). The
-commits after it change only documents. The floating core is its drawn and extracted layout
+HOME on this machine (`make test`, which writes build/signoff/buck_hold/spec/table.md). A second
+whole `.ci/run` on commit 1acc752 (one duplicated test removed, documents) gave the same figures;
+the commit after it changes only this paragraph. The floating core is its drawn and extracted layout
 (capacitance only); the other blocks are schematics with estimated wire loads, including the
 deep n-well of blk_gen and out_buf, and `signoff` labels every row "on the schematic" for that
 reason. Corners: tt (27 C, 1.8 V, VIN 5.0 V), slow_cold (ss, -40 C, 1.62 V, VIN 5.5 V), fast_hot
@@ -78,7 +79,7 @@ The same run: `signoff run signoff/buck_hold.toml` ends SIGNOFF OPEN, with the d
 and timing_stress rows open and its two planted circuit faults caught (doc/faults.md), and
 `signoff run signoff/hs_core.toml` ends SIGNOFF PASS (DRC clean in the kit's KLayout deck and
 Magic, LVS match, the flip row of hs_core alone, its layout fault caught). `make test` took 660 s
-on 8 cores.
+(542 s on 1acc752) on 8 cores.
 
 In that run the RST detector's worst excursion during the held and the converter's positive
 edges is 0.113 VDR (dvdt.rst_detect_frac, fast_hot), so no VX edge sets the held RST; BLK leads
@@ -108,8 +109,8 @@ the machine's sign-off command, which judges every row, draws nothing and runs D
 extraction of the drawn core. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 `.ci/run` installs the pinned Python packages (requirements.txt) in build/venv, runs `make test` and
-prints signoff/pending. A whole `.ci/run` from a clean clone, with an empty HOME, took 660 s of
-`make test` on 8 cores (commit 41da17d).
+prints signoff/pending. A whole `.ci/run` from a clean clone, with an empty HOME, took 542 s of
+`make test` on 8 cores (commit 1acc752).
 
 While working on one bench: `signoff sim signoff/buck_hold.toml BENCH --corner tt`. The block
 benches in benches/blocks/ are plain ngspice decks; `make blocks` runs them at tt. Outside CI,
