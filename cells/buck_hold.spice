@@ -17,5 +17,5 @@ xwire_pulse SET RST VSS wires_pulse_gen
 xwire_bias SA SB NSTV VSS wires_bias_mirror
 xwire_blank V2A V2B BLK VDDH VX VSS wires_blk_gen
 xwire_buffer OUT VDDH VX VSS wires_out_buf
-xwire_decap VDDH VX VSS wires_decap
+xwire_decap VX VSS wires_decap
 .ends

@@ -29,7 +29,6 @@ cwell VDDH VSS 45f $ deep n-well of about 20 x 18 um with its ring
 * DECOUPLING OVER FIELD
 * The MIM array needs no well. Each bottom plate is metal 3 of about 30 x 30 um over the
 * substrate, 12.4 aF/um2 and 41 aF/um of edge (sky130A.tech, metal3).
-.subckt wires_decap VDDH VX VSS
-cplates VX VSS 195f $ twelve plates, all on VX
-cwell VDDH VSS 200f $ deep n-well of the MOS bank, about 45 x 37 um with its ring
+.subckt wires_decap VX VSS
+cplates VX VSS 290f $ eighteen plates, all on VX
 .ends
