@@ -246,15 +246,26 @@ def dvdt_waves(low_bump, high_dip, blk_fall=153.0 * NS, detect=(0.1, 0.3)):
             "v(xdut.rst)": 1.8 * ((time > 284 * NS) & (time < 288 * NS))}
 
 
+def run_bench(tmp_path, capsys, bench, waves):
+    """Run the post of BENCH on waves, with the flattened test netlist; code, figures, output."""
+    write_raw(tmp_path / f"{bench}.raw", waves)
+    (tmp_path / "run.sp").write_text((Path(__file__).parent / "cases" / "flatten.spice")
+                                     .read_text())
+    (tmp_path / "cells.spice").write_text("")
+    code = post.main([bench, "--dir", str(tmp_path)])
+    captured = capsys.readouterr()
+    return code, delay_figures(captured.out), captured
+
+
+def run_timing(tmp_path, capsys, waves):
+    code, figures, captured = run_bench(tmp_path, capsys, "timing", waves)
+    return code, figures, captured.err
+
+
 @pytest.mark.parametrize("low_bump, high_dip", [(0.2, 0.35), (0.35, 0.2)])
 def test_dvdt_glitch_and_stress(tmp_path, corner, capsys, low_bump, high_dip):
-    write_raw(tmp_path / "dvdt.raw", dvdt_waves(low_bump, high_dip))
-    case = tmp_path / "run.sp"
-    case.write_text((Path(__file__).parent / "cases" / "flatten.spice").read_text())
-    (tmp_path / "cells.spice").write_text("")
-    assert post.main(["dvdt", "--dir", str(tmp_path)]) == 0
-    printed = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    code, figures, _ = run_bench(tmp_path, capsys, "dvdt", dvdt_waves(low_bump, high_dip))
+    assert code == 0
     assert float(figures["glitch_low_frac"]) == pytest.approx(low_bump, abs=0.01)
     assert float(figures["glitch_high_frac"]) == pytest.approx(high_dip, abs=0.01)
     assert float(figures["glitch_frac"]) == pytest.approx(0.35, abs=0.01)
@@ -268,13 +279,9 @@ def test_dvdt_glitch_and_stress(tmp_path, corner, capsys, low_bump, high_dip):
 
 @pytest.mark.parametrize("held, own", [(0.15, 0.4), (0.4, 0.15)])
 def test_dvdt_rst_detector_worst_in_both_orders(tmp_path, corner, capsys, held, own):
-    write_raw(tmp_path / "dvdt.raw", dvdt_waves(0.1, 0.1, detect=(held, own)))
-    case = tmp_path / "run.sp"
-    case.write_text((Path(__file__).parent / "cases" / "flatten.spice").read_text())
-    (tmp_path / "cells.spice").write_text("")
-    assert post.main(["dvdt", "--dir", str(tmp_path)]) == 0
-    printed = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    code, figures, _ = run_bench(tmp_path, capsys, "dvdt",
+                                 dvdt_waves(0.1, 0.1, detect=(held, own)))
+    assert code == 0
     assert float(figures["rst_detect_frac"]) == pytest.approx(max(held, own), abs=0.01)
 
 
@@ -282,26 +289,18 @@ def test_dvdt_rst_detector_left_alone_while_a_rst_is_on(tmp_path, corner, capsys
     # a RST held as a level over the held edge at 50 ns lifts the detector there
     waves = dvdt_waves(0.1, 0.1, detect=(0.9, 0.2))
     waves["v(xdut.rst)"] = 1.8 * ((waves["time"] > 45 * NS) & (waves["time"] < 60 * NS))
-    write_raw(tmp_path / "dvdt.raw", waves)
-    (tmp_path / "run.sp").write_text((Path(__file__).parent / "cases" / "flatten.spice")
-                                     .read_text())
-    (tmp_path / "cells.spice").write_text("")
-    assert post.main(["dvdt", "--dir", str(tmp_path)]) == 0
-    printed = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    code, figures, captured = run_bench(tmp_path, capsys, "dvdt", waves)
+    assert code == 0
     assert float(figures["rst_detect_frac"]) == pytest.approx(0.2, abs=0.01)
-    assert "RST on for" in printed
+    assert "RST on for" in captured.out
 
 
 def test_dvdt_without_the_rst_detector_fails(tmp_path, corner, capsys):
     waves = dvdt_waves(0.1, 0.1)
     del waves["v(xdut.xblank.rstseen)"]
-    write_raw(tmp_path / "dvdt.raw", waves)
-    (tmp_path / "run.sp").write_text((Path(__file__).parent / "cases" / "flatten.spice")
-                                     .read_text())
-    (tmp_path / "cells.spice").write_text("")
-    assert post.main(["dvdt", "--dir", str(tmp_path)]) == 1
-    assert "rstseen" in capsys.readouterr().err
+    code, _, captured = run_bench(tmp_path, capsys, "dvdt", waves)
+    assert code == 1
+    assert "rstseen" in captured.err
 
 
 def test_dvdt_without_its_netlist_fails(tmp_path, corner, capsys):
@@ -365,16 +364,6 @@ def timing_waves(rise=(1.5, 1.2), fall=(2.0, 2.6), slew=50, extra_out=False, gli
             "v(case_slew)": np.full_like(time, float(slew)), "v(case_base)": np.zeros_like(time),
             "v(case_trigger)": trigger}
 
-
-def run_timing(tmp_path, capsys, waves):
-    write_raw(tmp_path / "timing.raw", waves)
-    (tmp_path / "run.sp").write_text((Path(__file__).parent / "cases" / "flatten.spice")
-                                     .read_text())
-    (tmp_path / "cells.spice").write_text("")
-    code = post.main(["timing", "--dir", str(tmp_path)])
-    captured = capsys.readouterr()
-    figures = dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
-    return code, {k: float(v) for k, v in figures.items()}, captured.err
 
 
 def test_timing_known_answer(tmp_path, corner, capsys):
