@@ -186,7 +186,8 @@ others nominal ``signoff sim`` runs at the corner named, all extracted.
      - high
      - the timer is gone: BLK ends only on a held RST or after a sensed edge. What remains is R24's:
        a RST that meets the edge (d of 6 and 9 ns) lets BLK fall in the ring
-     - own row timing_stress: 2.232 V at fast_hot (nominal), missed, in signoff/pending
+     - own row timing_stress: 2.217 V at fast_hot (nominal, CI run on aea0ac7), missed, in
+       signoff/pending
    * - R19
      - with d = 0.5 ns BLK leads the edge by 0.18 ns at slow_cold, under the 0.3 ns of the blocking
        row; BLK rises 0.34 ns after OUT
@@ -233,8 +234,8 @@ others nominal ``signoff sim`` runs at the corner named, all extracted.
      - deep n-well of blk_gen and out_buf and the decap's plates in the wire loads; the rig's loop at
        1 nH, stated in the datasheet; the decap rebuilt as stacked MIM units (11 pF, with a 39 pF,
        5 Ohm damping leg)
-     - locked stress row, 30 samples at every corner: 26 of 90 past 2.2 V, up to 2.219 V (fast_hot,
-       signoff run); open in signoff/pending with the causes found (design notes, sixth round)
+     - locked stress row, 30 samples at every corner: 26 of 90 past 2.2 V, up to 2.212 V (fast_hot,
+       CI run on aea0ac7); open in signoff/pending with the causes found (design notes, sixth round)
    * - R25
      - the delay row has no margin for IBIAS at 9 uA (3.009 ns at slow_cold)
      - high

@@ -46,10 +46,12 @@ with estimated wire loads.
 
 ## Results
 
-Figures from the whole `.ci/run` of 2026-12-23 on commit 41da17d, from a clean clone with an empty
-HOME on this machine (`make test`, which writes build/signoff/buck_hold/spec/table.md). A second
-whole `.ci/run` on commit 1acc752 (one duplicated test removed, documents) gave the same figures;
-the commit after it changes only this paragraph. The floating core is its drawn and extracted layout
+Figures from the whole `.ci/run` of 2026-12-23 on commit aea0ac7, from a clean clone with an empty
+HOME on this machine (`make test`, which writes build/signoff/buck_hold/spec/table.md). That commit
+corrected the wire loads (200 fF from VDDH to the substrate, of a MOS decap bank not kept, had
+stayed in them), and the run failed only on the startup row, which is now pending; the commits
+after it are that pending row, a test clean-up and documents, and the closing `.ci/run` is on the
+last of them. The floating core is its drawn and extracted layout
 (capacitance only); the other blocks are schematics with estimated wire loads, including the
 deep n-well of blk_gen and out_buf, and `signoff` labels every row "on the schematic" for that
 reason. Corners: tt (27 C, 1.8 V, VIN 5.0 V), slow_cold (ss, -40 C, 1.62 V, VIN 5.5 V), fast_hot
@@ -60,29 +62,29 @@ startup and deadtime run 30 fixed-seed mismatch samples at every corner. The boo
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
 | function_tt, function: output edges missed or added | 0 | 0 | all three | met |
-| delay: propagation delay, either edge | 3 ns | 2.71 ns (tt 2.03, fast_hot 1.76) | slow_cold, fall after the 3 ns high | met |
+| delay: propagation delay, either edge | 3 ns | 2.72 ns (tt 2.03, fast_hot 1.76) | slow_cold, fall after the 3 ns high | met |
 | timing (own row): delay over the converter's own timing | 3 ns | 2.96 ns (tt 2.33, fast_hot 2.04) | slow_cold, a 2 ns high with the edge 3 ns after OUT | met |
 | deadtime (own row): turn-on with VX on the body diode, and at -1.0 V | 3 ns | lost at -0.82 V; tt 1.39-1.91 ns, fast_hot 1.10-1.97 ns in 30 samples | slow_cold | missed, pending |
-| dvdt: glitch toward the wrong rail, +50/-20 V/ns | 0.5 VDR | 0.037 VDR | slow_cold, sample 10 | met |
-| blocking (own row): BLK's margin round the converter's edge | at least 0.3 ns | 1.73 ns | slow_cold, sample 2 | met |
-| stress: largest voltage across a 1.8 V device, 30 samples | 2.2 V | 2.219 V (tt 2.022, slow_cold 1.820); 26 of 30 fast_hot samples past 2.2 V | fast_hot, sample 30 | missed, pending |
-| timing_stress (own row): the same over the timing bench's cases | 2.2 V | 2.232 V (tt 2.045, slow_cold 2.032) | fast_hot | missed, pending |
+| dvdt: glitch toward the wrong rail, +50/-20 V/ns | 0.5 VDR | 0.031 VDR | slow_cold, sample 10 | met |
+| blocking (own row): BLK's margin round the converter's edge | at least 0.3 ns | 1.72 ns | slow_cold | met |
+| stress: largest voltage across a 1.8 V device, 30 samples | 2.2 V | 2.212 V (tt 2.018, slow_cold 1.815); 26 of 30 fast_hot samples past 2.2 V | fast_hot, sample 15 | missed, pending |
+| timing_stress (own row): the same over the timing bench's cases | 2.2 V | 2.217 V (tt 2.035, slow_cold 2.021) | fast_hot | missed, pending |
 | current: VDD plus VDDH, 10 MHz, 50% | 150 uA | 49.7 uA | tt | met |
 | static: VDDH current, input held, 125 C | 2 uA | 1.83 uA | fast_hot | met |
-| startup: OUT while the supplies ramp | 0.5 VDR | 0.099 VDR | slow_cold, sample 6 | met |
+| startup: OUT while the supplies ramp | 0.5 VDR | 1.000 VDR in fast_hot sample 29 (1 ms ramp, bootstrap first, IBIAS present); 0.099 in the other 89 | fast_hot, sample 29 | missed, pending |
 | restart (own row): OUT after VDD returns, IBIAS slow or late | 0.5 VDR | 1.2e-7 VDR | fast_hot | met |
-| model: Verilog-A delay against the transistors, worse edge | 15% | 10.7% (tt 1.0, fast_hot 2.0) | slow_cold | met |
-| dvdt_200 (stretch): glitch at +200 V/ns | 0.5 VDR | 0.037 VDR | slow_cold | met, gates nothing |
-| delay_2ns (stretch) | 2 ns | 2.71 ns | slow_cold | missed, gates nothing |
+| model: Verilog-A delay against the transistors, worse edge | 15% | 10.7% (tt 1.1, fast_hot 2.0) | slow_cold | met |
+| dvdt_200 (stretch): glitch at +200 V/ns | 0.5 VDR | 0.031 VDR | slow_cold | met, gates nothing |
+| delay_2ns (stretch) | 2 ns | 2.72 ns | slow_cold | missed, gates nothing |
 
-The same run: `signoff run signoff/buck_hold.toml` ends SIGNOFF OPEN, with the deadtime, stress
-and timing_stress rows open and its two planted circuit faults caught (doc/faults.md), and
+The closing run: `signoff run signoff/buck_hold.toml` ends SIGNOFF OPEN, with the deadtime, stress,
+timing_stress and startup rows open and its two planted circuit faults caught (doc/faults.md), and
 `signoff run signoff/hs_core.toml` ends SIGNOFF PASS (DRC clean in the kit's KLayout deck and
 Magic, LVS match, the flip row of hs_core alone, its layout fault caught). `make test` took 660 s
 (542 s on 1acc752) on 8 cores.
 
 In that run the RST detector's worst excursion during the held and the converter's positive
-edges is 0.113 VDR (dvdt.rst_detect_frac, fast_hot), so no VX edge sets the held RST; BLK leads
+edges is 0.104 VDR (dvdt.rst_detect_frac, fast_hot), so no VX edge sets the held RST; BLK leads
 the converter's edge by 0.271 ns at slow_cold when the edge comes 0.5 ns after OUT (timing
 bench), under the blocking row's 0.3 ns, so the datasheet asks for the edge at least 0.55 ns
 after OUT. The drawn core: 7817 um2, 84 um x 69 um of deep n-well, C_P1 8.39 fF on V2A and

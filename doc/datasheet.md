@@ -64,15 +64,15 @@ The subcircuit is `buck_hold` in cells/buck_hold.spice, with its ports in this o
 ## How the figures were made
 
 The nominal figures come from the rerun of `make datasheet` on 2026-12-23, on the design of
-commit 41da17d, made with `make -o build/venv/bin/python datasheet DATASHEET_CORES=6`. It runs
-`signoff sim benches/datasheet.toml BENCH --corner CORNERS --samples 0 -j 6` for each bench into
+commit aea0ac7, made with `make -o build/venv/bin/python datasheet DATASHEET_CORES=3`. It runs
+`signoff sim benches/datasheet.toml BENCH --corner CORNERS --samples 0 -j 3` for each bench into
 build/datasheet/, extracts hs_core for C_P1 and the area, and draws the plots. The source is the
 **extracted core**: hs_core drawn by layout/hs_core.tcl and extracted with capacitance only, and
 the other blocks (pulse_gen, bias_mirror, blk_gen, out_buf, decap) on the schematic with their
 estimated wire loads. The benches are those of the sign-off rows (benches/*.spice, with posts in
 python/buckhold/datasheet.py that add figures) and three datasheet benches in benches/datasheet/.
 
-Figures marked "CI run" come from the whole `.ci/run` of 2026-12-23 on commit 41da17d, the same
+Figures marked "CI run" come from the whole `.ci/run` of 2026-12-23 on commit aea0ac7, the same
 circuit: the mismatch samples (30 fixed-seed samples a corner of the dvdt, stress, blocking,
 startup and deadtime rows), the timing bench and the restart bench, all extracted.
 
@@ -95,13 +95,13 @@ IN at 50% of VDD to OUT - VX at VDR/2, IN edges of 100 ps from a standard-cell i
 |---|---|---|---|---|---|---|
 | rising delay | VX = 0, converter still | 1.149 (fast_hot) | 1.419 | 1.914 (slow_cold) | ns | delay |
 | falling delay | VX = 0, converter still | 1.760 (fast_hot) | 2.025 | 2.629 (slow_cold) | ns | delay |
-| rising delay | VX = VIN, converter still | 0.887 (fast_hot) | 1.158 | 1.679 (slow_cold) | ns | delay |
-| falling delay | VX = VIN, converter still | 1.443 (fast_hot) | 1.776 | 2.298 (slow_cold) | ns | delay |
-| rising delay | 10 ns high, converter switching | 1.093 (fast_hot) | 1.317 | 1.879 (slow_cold) | ns | delay |
-| falling delay | 10 ns high, converter switching | 1.441 (fast_hot) | 1.766 | 2.241 (slow_cold) | ns | delay |
+| rising delay | VX = VIN, converter still | 0.887 (fast_hot) | 1.157 | 1.678 (slow_cold) | ns | delay |
+| falling delay | VX = VIN, converter still | 1.444 (fast_hot) | 1.776 | 2.298 (slow_cold) | ns | delay |
+| rising delay | 10 ns high, converter switching | 1.093 (fast_hot) | 1.316 | 1.883 (slow_cold) | ns | delay |
+| falling delay | 10 ns high, converter switching | 1.444 (fast_hot) | 1.765 | 2.241 (slow_cold) | ns | delay |
 | rising delay | 3 ns high, converter switching | 1.093 (fast_hot) | 1.329 | 1.914 (slow_cold) | ns | delay |
-| falling delay | 3 ns high: the command arrives during the converter's edge | 1.474 (fast_hot) | 1.820 | 2.712 (slow_cold) | ns | delay |
-| worst of the above | | 1.760 (fast_hot) | 2.025 | 2.712 (slow_cold) | ns | delay (tpd_ns) |
+| falling delay | 3 ns high: the command arrives during the converter's edge | 1.475 (fast_hot) | 1.824 | 2.722 (slow_cold) | ns | delay |
+| worst of the above | | 1.760 (fast_hot) | 2.025 | 2.722 (slow_cold) | ns | delay (tpd_ns) |
 
 Every turn-off goes through the RST detector and the held RST, since BLK is high whenever OUT is
 high, so falls are 0.4-0.7 ns slower than rises.
@@ -115,13 +115,13 @@ paired in order, and a missing or extra edge is an error.
 | parameter | tt | slow_cold | fast_hot | unit | run |
 |---|---|---|---|---|---|
 | worst rising delay | 1.419 | 1.914 | 1.149 | ns | timing |
-| worst falling delay | 2.335 | **2.960** | 2.039 | ns | timing (tpd_ns) |
-| OUT glitch toward the wrong rail | 0.027 | 0.037 | 0.027 | VDR | timing |
-| BLK's lead at d = 0.5 ns | 0.372 | **0.271** | 0.375 | ns | timing (blk_lead_ns) |
+| worst falling delay | 2.335 | **2.959** | 2.039 | ns | timing (tpd_ns) |
+| OUT glitch toward the wrong rail | 0.022 | 0.031 | 0.022 | VDR | timing |
+| BLK's lead at d = 0.5 ns | 0.371 | **0.271** | 0.375 | ns | timing (blk_lead_ns) |
 | BLK's width with no converter edge (7 ns high) | 6.85 | 6.28 | 6.99 | ns | timing (blk_width_ns) |
 | BLK's end after IN falls, no converter edge | 1.47 | 1.77 | 1.37 | ns | timing (blk_end_ns) |
-| stress, edges up to 50 V/ns | 2.045 | 2.032 | **2.232** | V | timing (stress_v) |
-| stress, the 200 V/ns case | 2.154 | 2.019 | **2.341** | V | timing (stress_beyond_v) |
+| stress, edges up to 50 V/ns | 2.035 | 2.021 | **2.217** | V | timing (stress_v) |
+| stress, the 200 V/ns case | 2.158 | 2.023 | **2.341** | V | timing (stress_beyond_v) |
 
 The slowest fall at slow_cold is a 2 ns high with the converter's edge 3 ns after OUT. The
 function bench (run `function`) sends 10 MHz commands at 10, 50 and 90% duty and one 3 ns pulse,
@@ -139,14 +139,14 @@ sit up to 16 mV above their targets.
 
 | VX (V) | tt rise / fall (ns) | slow_cold rise / fall (ns) | fast_hot rise / fall (ns) |
 |---|---|---|---|
-| -1.0 | 2.004 / 3.813 | **lost** | 1.272 / 2.025 |
-| -0.9 | 1.728 / 2.840 | **lost** | 1.242 / 1.948 |
-| -0.8 | 1.602 / 2.501 | **lost** | 1.219 / 1.899 |
-| -0.7 | 1.533 / 2.312 | **3.142** / 6.767 | 1.202 / 1.864 |
-| -0.6 | 1.491 / 2.200 | 2.557 / 3.564 | 1.186 / 1.837 |
-| -0.5 | 1.466 / 2.132 | 2.350 / 3.096 | 1.175 / 1.816 |
-| 0 | 1.420 / 2.028 | 1.914 / 2.632 | 1.149 / 1.762 |
-| VIN | 1.242 / 1.795 | 1.666 / 2.318 | 0.932 / 1.445 |
+| -1.0 | 2.004 / 3.811 | **lost** | 1.272 / 2.024 |
+| -0.9 | 1.729 / 2.838 | **lost** | 1.242 / 1.949 |
+| -0.8 | 1.602 / 2.501 | **lost** | 1.219 / 1.898 |
+| -0.7 | 1.533 / 2.312 | **3.142** / 6.766 | 1.201 / 1.862 |
+| -0.6 | 1.492 / 2.200 | 2.557 / 3.564 | 1.187 / 1.837 |
+| -0.5 | 1.466 / 2.132 | 2.350 / 3.095 | 1.175 / 1.817 |
+| 0 | 1.420 / 2.027 | 1.914 / 2.631 | 1.149 / 1.762 |
+| VIN | 1.242 / 1.795 | 1.667 / 2.318 | 0.932 / 1.445 |
 
 "Lost" means that OUT never rose (and so never fell). The rising delay is within 3 ns down to
 -1.0 V at tt and fast_hot, and down to **-0.6 V** at slow_cold. The falls with VX held below 0
@@ -162,7 +162,7 @@ on the body diode at 0.5 A of load current, and with the pin forced to -1.0 V:
 |---|---|---|---|---|---|
 | VX on the body diode at 0.5 A | -0.712 | -0.820 | -0.547 | V | deadtime |
 | rising delay there | 1.422 | **lost** | 1.126 | ns | deadtime |
-| rising delay, pin forced near -1.0 V | 1.772 (-0.990 V) | **lost** (-0.993 V) | 1.208 (-0.984 V) | ns | deadtime |
+| rising delay, pin forced near -1.0 V | 1.773 (-0.990 V) | **lost** (-0.993 V) | 1.207 (-0.984 V) | ns | deadtime |
 | rising delay on the body diode, 30 samples | 1.39-1.91 | **lost** | 1.10-1.97 | ns | CI run |
 | rising delay at -1.0 V, 30 samples | 1.73-2.13 | **lost** | 1.19-1.91 | ns | CI run |
 
@@ -181,29 +181,29 @@ and by the dvdt200 bench; the slope is measured at the pin, 20% to 80%.
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| glitch | +50 / -20 V/ns (pin 51.8-52.0 V/ns) | 0.024 (tt) | 0.024 | 0.033 (slow_cold) | VDR | dvdt |
-| glitch | +100 / -20 V/ns (pin 107.7-108.3 V/ns) | 0.026 (tt) | 0.026 | 0.036 (slow_cold) | VDR | dvdt_rates |
-| glitch | +150 / -20 V/ns (pin 159.2-161.2 V/ns) | 0.026 (tt) | 0.026 | 0.037 (slow_cold) | VDR | dvdt_rates |
-| glitch | +200 / -20 V/ns (pin 196.8-203.9 V/ns) | 0.027 (tt) | 0.027 | 0.037 (slow_cold) | VDR | dvdt200 |
-| latch droop | +50 / -20 V/ns | 0.099 (tt) | 0.099 | 0.126 (fast_hot) | VDR | dvdt |
-| stress, 1.8 V devices | +50 / -20 V/ns | 1.817 (slow_cold) | 2.016 | **2.218** (fast_hot) | V | dvdt |
-| stress, 1.8 V devices | +100 / -20 V/ns | 1.834 (slow_cold) | 2.020 | **2.218** (fast_hot) | V | dvdt_rates |
-| stress, 1.8 V devices | +150 / -20 V/ns | 1.902 (slow_cold) | 2.092 | **2.278** (fast_hot) | V | dvdt_rates |
-| stress, 1.8 V devices | +200 / -20 V/ns | 1.961 (slow_cold) | 2.150 | **2.342** (fast_hot) | V | dvdt200 |
-| RST detector's excursion, no RST on | +50 / -20 V/ns | 0.054 (tt) | 0.054 | 0.080 (fast_hot) | VDR | dvdt |
-| glitch, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 0.026 (tt) | 0.026 | 0.037 (slow_cold) | VDR | CI run |
-| latch droop, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 0.122 (slow_cold) | 0.144 | 0.226 (fast_hot) | VDR | CI run |
-| RST detector's excursion, mismatch | 30 samples a corner, worst of each corner | 0.078 (tt) | 0.078 | 0.113 (fast_hot) | VDR | CI run |
-| stress, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 1.820 (slow_cold) | 2.022 | **2.219** (fast_hot) | V | CI run |
+| glitch | +50 / -20 V/ns (pin 51.8-52.0 V/ns) | 0.020 (tt) | 0.020 | 0.028 (slow_cold) | VDR | dvdt |
+| glitch | +100 / -20 V/ns (pin 107.9-108.4 V/ns) | 0.021 (tt) | 0.021 | 0.030 (slow_cold) | VDR | dvdt_rates |
+| glitch | +150 / -20 V/ns (pin 159.6-161.2 V/ns) | 0.022 (tt) | 0.022 | 0.031 (slow_cold) | VDR | dvdt_rates |
+| glitch | +200 / -20 V/ns (pin 196.8-203.7 V/ns) | 0.022 (tt) | 0.022 | 0.031 (slow_cold) | VDR | dvdt200 |
+| latch droop | +50 / -20 V/ns | 0.095 (tt) | 0.095 | 0.126 (fast_hot) | VDR | dvdt |
+| stress, 1.8 V devices | +50 / -20 V/ns | 1.806 (slow_cold) | 2.010 | **2.208** (fast_hot) | V | dvdt |
+| stress, 1.8 V devices | +100 / -20 V/ns | 1.834 (slow_cold) | 2.022 | **2.208** (fast_hot) | V | dvdt_rates |
+| stress, 1.8 V devices | +150 / -20 V/ns | 1.903 (slow_cold) | 2.093 | **2.279** (fast_hot) | V | dvdt_rates |
+| stress, 1.8 V devices | +200 / -20 V/ns | 1.960 (slow_cold) | 2.149 | **2.341** (fast_hot) | V | dvdt200 |
+| RST detector's excursion, no RST on | +50 / -20 V/ns | 0.045 (tt) | 0.045 | 0.069 (fast_hot) | VDR | dvdt |
+| glitch, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 0.022 (tt) | 0.022 | 0.031 (slow_cold) | VDR | CI run |
+| latch droop, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 0.118 (slow_cold) | 0.141 | 0.222 (fast_hot) | VDR | CI run |
+| RST detector's excursion, mismatch | 30 samples a corner, worst of each corner | 0.071 (tt) | 0.071 | 0.104 (fast_hot) | VDR | CI run |
+| stress, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 1.815 (slow_cold) | 2.018 | **2.212** (fast_hot) | V | CI run |
 
-- Stress misses the 2.2 V limit at fast_hot: 2.218 V nominally and in 26 of the 30 fast_hot
-  samples (up to 2.219 V, sample 30). The worst edge is the converter's falling edge 2 ns after a
+- Stress misses the 2.2 V limit at fast_hot: 2.208 V nominally and in 26 of the 30 fast_hot
+  samples (up to 2.212 V, sample 15). The worst edge is the converter's falling edge 2 ns after a
   turn-off: V2B is still recovering from the RST, and as the edge lifts it the B copy's channel
   charge pushes VOB 0.14 V past VDDH through MBB. The stress row is open (signoff/pending; design
   notes, sixth round).
 - The largest positive rate held, IN held high or low and at the converter's own edge: 200 V/ns,
-  the highest tried, with the glitch at 0.037 VDR or less at every corner.
-- The RST detector's excursion stays at or under 0.113 VDR, so no VX edge sets the held RST.
+  the highest tried, with the glitch at 0.031 VDR or less at every corner.
+- The RST detector's excursion stays at or under 0.104 VDR, so no VX edge sets the held RST.
 - C_P1 margin: `make cp1-margin` was not rerun on this design. On the former blk_gen and decap
   (commit 4c4bf38) stress passed 2.2 V at fast_hot with 30 fF added on each pair drain, about 3.5
   times the extracted C_P1 (open, cp1-margin-short).
@@ -221,11 +221,11 @@ after the edge now lasts until the turn-off (27-118 ns in the dvdt bench), so th
 
 | parameter | min | typ | max | unit | run |
 |---|---|---|---|---|---|
-| BLK lead before the edge, d = 2 ns | 1.761 (slow_cold) | 1.867 | 1.868 (fast_hot) | ns | dvdt |
-| BLK margin, mismatch, 30 samples a corner | 1.731 (slow_cold, sample 2) | | 1.884 (tt) | ns | CI run |
-| BLK margin at 100 V/ns | 1.756 (slow_cold) | 1.876 | 1.876 (tt) | ns | dvdt_rates |
-| BLK margin at 200 V/ns | 1.729 (slow_cold) | 1.874 | 1.877 (fast_hot) | ns | dvdt200 |
-| BLK lead at d = 0.5 ns | **0.271** (slow_cold) | 0.372 | 0.375 (fast_hot) | ns | timing, CI run |
+| BLK lead before the edge, d = 2 ns | 1.761 (slow_cold) | 1.865 | 1.870 (fast_hot) | ns | dvdt |
+| BLK margin, mismatch, 30 samples a corner | 1.719 (slow_cold) | | 1.884 (tt) | ns | CI run |
+| BLK margin at 100 V/ns | 1.756 (slow_cold) | 1.859 | 1.859 (tt) | ns | dvdt_rates |
+| BLK margin at 200 V/ns | 1.729 (slow_cold) | 1.874 | 1.879 (fast_hot) | ns | dvdt200 |
+| BLK lead at d = 0.5 ns | **0.271** (slow_cold) | 0.371 | 0.375 (fast_hot) | ns | timing, CI run |
 
 With no converter edge BLK ends on the held turn-off, 1.37-1.77 ns after IN falls (timing
 bench). There is no timer. The converter's gate driver must bring the positive VX edge at least
@@ -235,7 +235,7 @@ bench). There is no timer. The converter's gate driver must bring the positive V
 
 | parameter | conditions | typ | unit | run |
 |---|---|---|---|---|
-| I(VDD) + I(VDDH) | 10 MHz, 50% duty, VX switching, tt | 49.73 | uA | current (the row deck) |
+| I(VDD) + I(VDDH) | 10 MHz, 50% duty, VX switching, tt | 49.75 | uA | current (the row deck) |
 
 The specification's limit is 150 uA at tt. The figure includes the 10 uA of IBIAS, and IN's own
 driver is not counted. Against frequency and duty (bench benches/datasheet/current_sweep.spice,
@@ -245,9 +245,9 @@ every command:
 | frequency | 10% duty | 50% duty | 90% duty |
 |---|---|---|---|
 | 1 MHz | 17.70 (3.21) | 17.71 (3.22) | 17.71 (3.22) |
-| 5 MHz | 31.91 (16.06) | 31.95 (16.10) | 31.99 (16.14) |
-| 10 MHz | 49.52 (32.00) | 49.73 (32.19) | 49.53 (31.99) |
-| 20 MHz | 84.98 (64.19) | 85.36 (64.45) | 85.13 (64.26) |
+| 5 MHz | 31.91 (16.07) | 31.95 (16.11) | 31.99 (16.14) |
+| 10 MHz | 49.53 (32.01) | 49.74 (32.21) | 49.54 (32.00) |
+| 20 MHz | 85.02 (64.22) | 85.40 (64.48) | 84.79 (63.93) |
 
 I(VDD) + I(VDDH) in uA, with I(VDDH) alone in parentheses. The current is nearly independent of
 duty: about 14.2 uA of static VDD current (IBIAS itself, the bias mirror and the pulse
@@ -283,9 +283,11 @@ less than 0.0003.
 | 100 ns | 0.0849 | 0.0959 | 0.0683 | VDR | startup |
 | 2 us | 0.0625 | 0.0743 | 0.0407 | VDR | startup |
 | 1 ms | 0.0239 | 0.0293 | 0.0104 | VDR | startup |
-| worst, mismatch (30 samples a corner) | 0.087 | 0.099 | 0.072 | VDR | CI run |
+| worst, mismatch (30 samples a corner) | 0.087 | 0.099 | **1.000** (sample 29) | VDR | CI run |
 
-The specification's limit is 0.5 VDR.
+The specification's limit is 0.5 VDR. In fast_hot sample 29 OUT comes up high on the 1 ms
+ramp with the bootstrap first and IBIAS present (the startup row is open, signoff/pending); the
+other 29 samples stay at or under 0.072 VDR.
 
 Ready time. The ready bench (benches/datasheet/ready.spice, run `ready`) charges the bootstrap
 first, ramps VDD over 100 ns and lets IBIAS arrive at 70% of that ramp and rise over 1 us, so
@@ -295,13 +297,13 @@ from that moment, and IN falls 30 ns later.
 | first IN rise, from VDD and IBIAS valid | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
 | -800 ns (IBIAS at 20%) | **lost** | **lost** | **lost** | ns |
-| -700 ns | **17.7 late** | **26.9 late** | **4.059** | ns |
-| -600 ns | **3.192** | **4.143** | 2.390 | ns |
-| -500 ns | 2.518 | **3.344** | 2.091 | ns |
-| -400 ns | 2.297 | **3.057** | 1.957 | ns |
-| -300 ns (IBIAS at 70%) | 1.592 | 2.912 | 1.887 | ns |
-| -200 ns | 1.520 | 2.294 | 1.847 | ns |
-| 0 | 1.428 | 2.159 | 1.798 | ns |
+| -700 ns | **17.7 late** | **26.9 late** | **4.060** | ns |
+| -600 ns | **3.192** | **4.143** | 2.391 | ns |
+| -500 ns | 2.517 | **3.345** | 2.092 | ns |
+| -400 ns | 2.298 | **3.057** | 1.957 | ns |
+| -300 ns (IBIAS at 70%) | 1.592 | 2.912 | 1.888 | ns |
+| -200 ns | 1.520 | 2.293 | 1.847 | ns |
+| 0 | 1.428 | 2.159 | 1.797 | ns |
 | +200 ns | 1.421 | 2.142 | 1.095 | ns |
 
 Rising delay of the first command. The IP is ready when VDD and IBIAS are both valid: the first
@@ -345,8 +347,8 @@ The picture is drawn by `make picture`.
   figures above cover the three sign-off corners. The crossings of these ranges are run by `make
   crossings`, not by `make datasheet`; their figures and misses are in doc/crossings.md.
 - **Bootstrap loop.** At most 1 nH between the bootstrap capacitor and the VDDH and VX pins; with
-  the on-chip decap (11 pF, damped by 39 pF with 5 Ohm) VDR stays within 1.752-2.104 V through
-  the dvdt bench's edges at fast_hot.
+  the on-chip decap (11 pF, damped by 39 pF with 5 Ohm) VDR stays within 1.789-2.083 V through
+  the dvdt bench's edges at fast_hot (nominal, `signoff sim`).
 - **Dead time.** A turn-on command is carried within 3 ns at every corner only while VX is at or
   above **-0.6 V**. At slow_cold a command issued with the load current in the low side's body
   diode (VX -0.82 V at 0.5 A) is lost, and OUT stays low. This is not met (signoff/pending).
@@ -359,8 +361,8 @@ The picture is drawn by `make picture`.
   100 us or 1 ms or arriving 20 us late: the power-up RST brings OUT back low in every case (OUT
   at the end at most 1.2e-7 VDR, fast_hot, CI run).
 - **Stress.** Every 1.8 V device must see at most 2.2 V between any two terminals. At fast_hot
-  the design misses it by up to 19 mV at 50 V/ns (dvdt, mismatch) and by 32 mV in the timing
-  bench, and by 0.14 V at 200 V/ns; at tt and slow_cold the worst is 2.15 V at 200 V/ns. Open
+  the design misses it by up to 12 mV at 50 V/ns (dvdt, mismatch) and by 17 mV in the timing
+  bench, and by 0.14 V at 200 V/ns; at tt and slow_cold the worst is 2.16 V at 200 V/ns. Open
   (signoff/pending).
 
 ## Not measured

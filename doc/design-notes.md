@@ -363,6 +363,14 @@ ngspice on copies of those runs' decks with one element changed (what-ifs), and 
   in the damping leg, the resistor at VDDH so that every plate facing the substrate is on VX.
   VDR now stays within 1.752-2.104 V and stress fell to 2.255 V (fast_hot), with no deep n-well.
 
+- **The wire loads kept the deep n-well of the MOS bank after the bank was taken out** (200 fF
+  from VDDH to the substrate, and the decap's plates at the twelve of the former cell): every run
+  of this round up to commit 41da17d carried it. Corrected in aea0ac7 (plates 290 fF on VX, no
+  well): stress fell from 2.218 to 2.208 V (dvdt, fast_hot, nominal) and from 2.232 to 2.217 V
+  (timing), and in the CI run OUT came up high in one start-up sample (fast_hot sample 29, 1 ms
+  ramp, bootstrap first, IBIAS present), which had stayed at 0.07 VDR with the extra load. Its
+  cause is not established; the startup row is open in signoff/pending.
+
 ### Stress at the converter's own edges
 
 - **The remaining stress comes from two kicks on the latch** (stress per edge window of the dvdt and
