@@ -22,7 +22,8 @@ non-zero when any run misses a row or gives no figure, after running them all.
 ## Results
 
 Runs of `make crossings` (benches/crossings.toml) on 2026-12-23, on the design of commit 41da17d
-(the held-RST blk_gen, the stacked decap, the 1 nH bootstrap loop): the whole shifter with the
+(the held-RST blk_gen, the stacked decap, the 1 nH bootstrap loop), before commit aea0ac7 took
+200 fF of a decap bank that was not kept out of the wire loads (not rerun since): the whole shifter with the
 drawn core extracted (capacitance only) and the other blocks on the schematic, nominal mismatch,
 ngspice-45, build/crossings.txt. The static row applies at the hot crossings alone (the
 specification bounds it at 125 C); at the others its figure is printed for reference. The deadtime
