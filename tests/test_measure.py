@@ -113,6 +113,34 @@ def test_edge_slope_known_answer(time):
     assert slope / 1e9 == pytest.approx(-20, rel=0.01)
 
 
+def test_edge_slope_with_a_following_edge(time):
+    # a 20 V/ns fall cut short by a 50 V/ns rise 0.5 ns after it ends
+    falling = 5.0 - np.clip((time - 10 * NS) * 20e9, 0, 5.0)
+    back = np.clip((time - 10.75 * NS) * 50e9, 0, 6.0)
+    vx = falling + back
+    found = [edge for edge in measure.fast_edges(time, vx) if edge[2] < 0]
+    # read from the window's ends the direction is wrong, so the bench passes the sense
+    misread = measure.edge_slope(time, vx, found[0][0], found[0][1] + NS, 0, 5.0)
+    assert misread > 0
+    slope = measure.edge_slope(time, vx, found[0][0], found[0][1] + NS, 0, 5.0, -1)
+    assert slope / 1e9 == pytest.approx(-20, rel=0.01)
+
+
+def test_edge_slope_of_a_short_pulse(time):
+    # a 50 V/ns rise to 5.9 V that falls at 20 V/ns as soon as it ends
+    rise = np.clip((time - 10 * NS) * 50e9, 0, 5.9)
+    fall = np.clip((time - 10.118 * NS) * 20e9, 0, 7.0)
+    vx = rise - fall
+    edges = measure.fast_edges(time, vx)
+    assert [edge[2] for edge in edges] == [1, -1]
+    slopes = [measure.edge_slope(time, vx, begin - 0.2 * NS, end + 0.5 * NS, 0, 5.5, sense)
+              for begin, end, sense in edges]
+    assert slopes[0] / 1e9 == pytest.approx(50, rel=0.01)
+    assert slopes[1] / 1e9 == pytest.approx(-20, rel=0.01)
+    with pytest.raises(measure.MeasureError, match="80%"):
+        measure.edge_slope(time, vx, edges[0][0] - 0.2 * NS, edges[0][1] + 0.5 * NS, 0, 8.0, 1)
+
+
 def test_slow_move_is_not_an_edge(time):
     slow = np.clip((time - 10 * NS) * 0.2e9, 0, 5.0)
     assert measure.fast_edges(time, slow) == []
@@ -206,3 +234,66 @@ def test_peak_fraction_bad_input_fails(time):
         measure.peak_fraction(time, flat + np.nan, flat, 0, 40 * NS, 1.8)
     with pytest.raises(measure.MeasureError):
         measure.peak_fraction(time, flat, flat, 0, 40 * NS, 0.0)
+
+
+# SHORT PULSES
+def level(time, spans):
+    """+1 inside the (start, stop) spans, -1 outside, with 0.1 ns edges."""
+    wave = -np.ones_like(time)
+    for start, stop in spans:
+        wave += 2 * (np.clip((time - start) / (0.1 * NS), 0, 1)
+                     - np.clip((time - stop) / (0.1 * NS), 0, 1))
+    return wave
+
+
+SHORT_LOW_EDGES = [(5 * NS, 1), (20 * NS, -1), (20.6 * NS, 1), (35 * NS, -1)]
+
+
+def test_short_low_carried(time):
+    out = level(time, [(6 * NS, 22.5 * NS), (23.8 * NS, 36.5 * NS)])
+    wrong, pulses = measure.short_pulses(time, out, SHORT_LOW_EDGES)
+    assert wrong == []
+    assert len(pulses) == 1
+    start, width, high, settle = pulses[0]
+    assert (start, high) == (20 * NS, False)
+    assert width == pytest.approx(0.6 * NS)
+    assert settle == pytest.approx(3.25 * NS, abs=0.01 * NS)
+
+
+def test_short_low_swallowed(time):
+    out = level(time, [(6 * NS, 36.5 * NS)])
+    wrong, pulses = measure.short_pulses(time, out, SHORT_LOW_EDGES)
+    assert wrong == [] and pulses[0][3] == 0.0
+
+
+def test_short_low_loses_the_turn_on(time):
+    # OUT falls after the short low and stays low for the whole second high
+    out = level(time, [(6 * NS, 22.5 * NS)])
+    wrong, pulses = measure.short_pulses(time, out, SHORT_LOW_EDGES)
+    assert wrong == [(20.6 * NS, 35 * NS, True)]
+    assert pulses[0][3] is None
+
+
+def test_short_high_and_a_wrong_low(time):
+    # a short high that OUT carries late, then a 4 ns high after which OUT stays high
+    edges = [(12 * NS, 1), (12.8 * NS, -1), (24 * NS, 1), (28 * NS, -1)]
+    out = level(time, [(14 * NS, 15.1 * NS), (25 * NS, 40 * NS)])
+    wrong, pulses = measure.short_pulses(time, out, edges)
+    assert wrong == [(28 * NS, time[-1], False)]
+    assert [p[2] for p in pulses] == [True, True]
+    assert pulses[0][3] == pytest.approx(2.35 * NS, abs=0.01 * NS)
+    assert pulses[1][3] is None
+
+
+def test_short_pulses_garbled(time):
+    out = level(time, [(6 * NS, 22.5 * NS)])
+    with pytest.raises(measure.MeasureError):
+        measure.short_pulses(time, out, [(5 * NS, 1), (20 * NS, 1)])
+    with pytest.raises(measure.MeasureError):
+        measure.short_pulses(time, out, [])
+    with pytest.raises(measure.MeasureError):
+        measure.short_pulses(time, out, [(5 * NS, 1), (50 * NS, -1)])
+    broken = out.copy()
+    broken[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.short_pulses(time, broken, SHORT_LOW_EDGES)

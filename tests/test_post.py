@@ -336,10 +336,57 @@ def test_ring_is_not_an_edge(tmp_path, corner):
 
 
 def test_ring_past_the_overshoot_limit_stops_the_bench(tmp_path, corner, capsys):
-    # 35% of VIN overshoots past 30%, and its half-cycles swing far enough to pass for edges
+    # 35% of VIN overshoots past 30%
     write_raw(tmp_path / "function.raw", ringing_waves(0.35))
     assert post.main(["function", "--dir", str(tmp_path)]) == 1
     assert "post function:" in capsys.readouterr().err
+
+
+def short_pulse_waves(out_spans):
+    """IN high 20..60 ns, low 0.6 ns, high again to 100 ns, then a 0.8 ns high at 150 ns.
+    OUT is high over out_spans (ns); VX follows OUT 2 ns later at +50 and -20 V/ns, and the
+    last fall rings about 0 V by 1.4 V, a swing past half of VIN that is no edge."""
+    time = np.linspace(0, 200 * NS, 200001)
+    vin = 1.8 * (((time > 20 * NS) & (time < 60 * NS)) | ((time > 60.6 * NS) & (time < 100 * NS))
+                 | ((time > 150 * NS) & (time < 150.8 * NS)))
+    high = np.zeros_like(time, dtype=bool)
+    vx = np.zeros_like(time)
+    for start, stop in out_spans:
+        high |= (time > start * NS) & (time < stop * NS)
+        up, down = (start + 2) * NS, (stop + 2) * NS
+        vx = np.where(time >= up, ramp(time, up, 50e9, 0, 5.0), vx)
+        vx = np.where(time >= down, ramp(time, down, -20e9, 0, 5.0), vx)
+    after = np.clip(time - (out_spans[-1][1] + 2.25) * NS, 0, None)
+    vx += np.where(after > 0, -1.4 * np.sin(2 * np.pi * 1e9 * after) * np.exp(-after / (5 * NS)),
+                   0.0)
+    return {"time": time, "v(in)": vin, "v(out)": vx + 1.8 * high, "v(vx)": vx,
+            "v(vddh)": vx + 1.8}
+
+
+@pytest.mark.parametrize("spans, wrong, turn_on", [
+    ([(21.5, 61.5), (63.9, 101.5), (151.5, 152.6)], 0, 3.3),  # the short low carried
+    ([(21.5, 101.5), (151.5, 152.6)], 0, None),                  # swallowed
+    ([(21.5, 61.5), (151.5, 152.6)], 1, None),                   # the turn-on after it lost
+])
+def test_short_pulse_known_answers(tmp_path, corner, capsys, spans, wrong, turn_on):
+    write_raw(tmp_path / "short_pulse.raw", short_pulse_waves(spans))
+    assert post.main(["short_pulse", "--dir", str(tmp_path)]) == 0
+    figures = delay_figures(capsys.readouterr().out)
+    assert figures["wrong_ends"] == wrong
+    assert figures["turn_off_ns"] == pytest.approx(1.8, abs=0.01)
+    if turn_on is None:
+        assert figures.get("turn_on_ns", 0.0) == 0.0
+    else:
+        assert figures["turn_on_ns"] == pytest.approx(turn_on, abs=0.01)
+    assert figures["vx_fall_vpns"] == pytest.approx(-20, rel=0.03)
+
+
+def test_short_pulse_without_a_short_high_fails(tmp_path, corner, capsys):
+    waves = short_pulse_waves([(21.5, 61.5), (63.9, 101.5)])
+    waves["v(in)"] = np.where(waves["time"] > 140 * NS, 0.0, waves["v(in)"])
+    write_raw(tmp_path / "short_pulse.raw", waves)
+    assert post.main(["short_pulse", "--dir", str(tmp_path)]) == 1
+    assert "no short high" in capsys.readouterr().err
 
 
 def timing_waves(rise=(1.5, 1.2), fall=(2.0, 2.6), slew=50, extra_out=False, glitch=0.2):

@@ -145,6 +145,58 @@ def edge_mismatch(expected, actual, window=5e-9):
     return missed, used.count(False)
 
 
+def short_pulses(time, out, input_edges, min_length=10e-9):
+    """OUT's state over each IN interval, for a command of long states and short pulses.
+
+    out is OUT's level relative to its threshold (positive means high). Returns
+    (wrong_ends, pulses). wrong_ends lists the IN intervals of min_length or more,
+    as (start, end, IN high), at whose end OUT is on the other side. pulses lists each
+    shorter interval between two long ones as (start, width, IN high during it,
+    settle), where settle is the time from the interval's end until OUT last
+    crossed to IN's level before the next IN edge (0.0 if it never left that level,
+    None if it is not there at that edge).
+    """
+    time, (out,) = _check(time, out)
+    if not input_edges:
+        raise MeasureError("no input edge")
+    for index, (at, sense) in enumerate(input_edges):
+        if sense not in (1, -1) or not time[0] < at < time[-1]:
+            raise MeasureError(f"not an input edge inside the waveform: {(at, sense)!r}")
+        if index and (sense == input_edges[index - 1][1] or at <= input_edges[index - 1][0]):
+            raise MeasureError("input edges do not alternate in time order")
+    bounds = [time[0]] + [at for at, _ in input_edges] + [time[-1]]
+    highs = [input_edges[0][1] < 0] + [sense > 0 for _, sense in input_edges]
+    intervals = list(zip(bounds[:-1], bounds[1:], highs))
+
+    def high_at(at):
+        return level_at(time, out, at) > 0
+
+    wrong = [(start, end, high) for start, end, high in intervals
+             if end - start >= min_length and high_at(end) != high]
+    pulses = []
+    for index in range(1, len(intervals) - 1):
+        start, end, high = intervals[index]
+        if end - start >= min_length:
+            continue
+        following_end = intervals[index + 1][1]
+        if min(intervals[index - 1][1] - intervals[index - 1][0],
+               following_end - end) < min_length:
+            continue
+        settle = None
+        if high_at(following_end) != high:
+            mask = (time >= start) & (time <= following_end)
+            times, levels = time[mask], out[mask]
+            crossed = np.nonzero((levels[1:] > 0) != (levels[:-1] > 0))[0]
+            settle = 0.0
+            if crossed.size:
+                last = crossed[-1]
+                at = times[last] + levels[last] / (levels[last] - levels[last + 1]) * (
+                    times[last + 1] - times[last])
+                settle = max(0.0, float(at) - end)
+        pulses.append((start, end - start, high, settle))
+    return wrong, pulses
+
+
 # SWITCHING NODE
 def fast_edges(time, vx, min_slope=1e9, min_swing=1.0):
     """Fast VX edges: (start, end, sense) of runs where |dVX/dt| > min_slope/4.
@@ -172,8 +224,14 @@ def fast_edges(time, vx, min_slope=1e9, min_swing=1.0):
     return result
 
 
-def edge_slope(time, vx, start, stop, low_level, high_level):
-    """20-80% slope (V/s, signed) of the VX edge between start and stop."""
+def edge_slope(time, vx, start, stop, low_level, high_level, sense=None):
+    """20-80% slope (V/s, signed) of the VX edge between start and stop.
+
+    sense (+1 or -1) names the edge's direction; without it the direction is read
+    from the window's ends. The edge is found at its first 50% crossing of that sense
+    in the window, and its 20% and 80% points are the nearest crossings on either
+    side, so an edge of the other sense just before or after it is left out.
+    """
     time, (vx,) = _check(time, vx)
     mask = (time >= start) & (time <= stop)
     if mask.sum() < 2:
@@ -182,23 +240,31 @@ def edge_slope(time, vx, start, stop, low_level, high_level):
     if swing <= 0:
         raise MeasureError("edge levels are not ordered")
     segment_time, segment = time[mask], vx[mask]
-    rising = segment[-1] > segment[0]
-    points = []
-    for share in ((0.2, 0.8) if rising else (0.8, 0.2)):
-        level = low_level + share * swing
-        above = segment >= level if rising else segment <= level
-        if not above.any():
-            raise MeasureError("edge never reaches its 80% level")
-        index = int(np.argmax(above))
-        if index == 0:
-            points.append(segment_time[0])
-            continue
-        v0, v1 = segment[index - 1], segment[index]
-        t0, t1 = segment_time[index - 1], segment_time[index]
-        points.append(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
-    if points[1] <= points[0]:
+    rising = segment[-1] > segment[0] if sense is None else sense > 0
+    share = (segment - low_level) / swing
+    if not rising:
+        share = 1.0 - share
+    past = np.nonzero((share[1:] >= 0.5) & (share[:-1] < 0.5))[0]
+    if past.size == 0:
+        raise MeasureError("edge never crosses its 50% level")
+    middle = past[0] + 1
+
+    def crossing(index_before, level):
+        v0, v1 = share[index_before], share[index_before + 1]
+        t0, t1 = segment_time[index_before], segment_time[index_before + 1]
+        return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+    below = np.nonzero(share[:middle] < 0.2)[0]
+    above = np.nonzero(share[middle:] >= 0.8)[0]
+    if below.size == 0:
+        raise MeasureError("edge starts above its 20% level")
+    if above.size == 0:
+        raise MeasureError("edge never reaches its 80% level")
+    first = crossing(below[-1], 0.2)
+    last = crossing(middle + above[0] - 1, 0.8)
+    if last <= first:
         raise MeasureError("edge's 80% point precedes its 20% point")
-    return (0.6 * swing if rising else -0.6 * swing) / (points[1] - points[0])
+    return (0.6 * swing if rising else -0.6 * swing) / (last - first)
 
 
 # GLITCH

@@ -64,7 +64,12 @@ def rig_check(vectors, vdr, vin, rise, fall, report, cases=False):
             found.append(max(mine, key=lambda m: abs(measure.level_at(time, vx, m[1])
                                                      - measure.level_at(time, vx, m[0]))))
     else:
-        found = measure.fast_edges(time, vx, min_slope=1e9, min_swing=0.5 * vin)
+        # a converter's edge passes VIN/2; the ring after a cut-short edge can swing as far
+        # about 0 V or VIN without passing it
+        found = [(start, stop, sense) for start, stop, sense
+                 in measure.fast_edges(time, vx, min_slope=1e9, min_swing=0.5 * vin)
+                 if measure.level_at(time, vx, start) < vin / 2 < measure.level_at(time, vx, stop)
+                 or measure.level_at(time, vx, stop) < vin / 2 < measure.level_at(time, vx, start)]
     problems = []
     worst = {+1: None, -1: None}
     for start, stop, sense in found:
@@ -73,7 +78,8 @@ def rig_check(vectors, vdr, vin, rise, fall, report, cases=False):
         if cases and sense > 0:
             target = measure.level_at(time, slews, start)
             low = measure.level_at(time, bases, start)
-        slope = measure.edge_slope(time, vx, start - 0.2e-9, stop + 0.5e-9, low, vin) / 1e9
+        slope = measure.edge_slope(time, vx, start - 0.2e-9, stop + 0.5e-9, low, vin,
+                                   sense) / 1e9
         if abs(slope - target) > 0.1 * abs(target):
             problems.append(f"VX edge at {start * 1e9:.2f} ns has {slope:.1f} V/ns, "
                             f"not {target:.0f} V/ns +- 10%")
@@ -136,6 +142,44 @@ def function_figures(vectors, vdd, report):
     if len(expected) < 4:
         raise BenchError("the function bench gave fewer than four input edges")
     report("errors", measure.edge_errors(expected, output_edges(vectors)), integer=True)
+
+
+def short_pulse_figures(vectors, vdd, report):
+    """OUT over long IN states and the short lows and highs between them.
+
+    wrong_ends counts the IN intervals of 10 ns or more at whose end OUT is on the
+    other side of VDR/2 from IN. turn_on_ns and turn_off_ns are the longest times from
+    the end of a short low (high) until OUT is high (low) for good, over the pulses
+    where it gets there.
+    """
+    time = vectors["time"]
+    vx = rawfile.voltage(vectors, "vx")
+    half = (rawfile.voltage(vectors, "vddh") - vx) / 2
+    out = rawfile.voltage(vectors, "out") - vx - half
+    wrong, pulses = measure.short_pulses(time, out, input_edges(vectors, vdd))
+    for start, width, high, settle in pulses:
+        after = "rose" if not high else "fell"
+        shown = (f"{'high' if high else 'low'} of {width * 1e9:.2f} ns at {start * 1e9:.2f} ns: ")
+        if settle is None:
+            shown += f"OUT not {'low' if high else 'high'} at the next IN edge"
+        elif settle == 0:
+            shown += f"OUT stayed {'low' if high else 'high'}"
+        else:
+            shown += f"OUT settled {settle * 1e9:.3f} ns after IN {after}"
+        print(shown)
+    for start, end, high in wrong:
+        print(f"IN {'high' if high else 'low'} from {start * 1e9:.2f} to {end * 1e9:.2f} ns "
+              f"ends with OUT {'low' if high else 'high'}")
+    for high, name in ((False, "turn_on_ns"), (True, "turn_off_ns")):
+        mine = [p for p in pulses if p[2] == high]
+        if not mine:
+            raise BenchError(f"the bench holds no short {'high' if high else 'low'}")
+        settled = [settle for _, _, _, settle in mine if settle is not None]
+        if settled:
+            report(name, max(settled) * 1e9)
+        else:
+            print(f"{name}: OUT reached IN's level after no short {'high' if high else 'low'}")
+    report("wrong_ends", len(wrong), integer=True)
 
 
 def delay_figures(vectors, vdd, report, dead_time=False):
@@ -448,6 +492,8 @@ def main(argv=None):
                           cases=args.bench == "timing")
         if args.bench == "function":
             function_figures(vectors, vdd, report)
+        elif args.bench == "short_pulse":
+            short_pulse_figures(vectors, vdd, report)
         elif args.bench in ("delay", "deadtime"):
             delay_figures(vectors, vdd, report, dead_time=args.bench == "deadtime")
         elif args.bench == "timing":
