@@ -39,11 +39,15 @@ xdut in vdd vss ibias vddh vx out buck_hold
 * 22  860 ns  high 3 ns, edge 2 ns after OUT at 50 V/ns, from VX at vout_high
 * 23  900 ns  high 5 ns, edge 2 ns after OUT at 50 V/ns, from VX at vout_high
 * 24  940 ns  high 7 ns, edge 2 ns after OUT at 50 V/ns, from VX at vout_high
+* 25-69  from 980 ns  edge 1.5, 1.75 or 2 ns after OUT at 50 V/ns (15 cases each), highs
+*        from d - 0.05 to d + 0.65 ns in 0.05 ns steps
+* The last 45 cases put the turn-off 1.3-2 ns before the converter's edge at slow_cold, where
+* the fall delay peaks within a few tens of ps of high width.
 * The discontinuous-conduction cases sit at VOUT 1.2 V and 3.3 V (VIN 5.5 V); at a low VIN
 * the higher VOUT keeps 1.7 V below VIN. VX climbs to VOUT at 0.4 V/ns, too slow to count as
 * an edge, and the low side takes it back to 0 after the turn-off.
 .param vout_low=1.2 vout_high={min(3.3, vin-1.7)}
-vcommand command 0 pwl(0 0 32n 0 32.1n {vdd} 35n {vdd} 35.1n 0 72n 0 72.1n {vdd} 74n {vdd}
+vcommand command_listed 0 pwl(0 0 32n 0 32.1n {vdd} 35n {vdd} 35.1n 0 72n 0 72.1n {vdd} 74n {vdd}
 + 74.1n 0 112n 0 112.1n {vdd} 113.5n {vdd} 113.6n 0 152n 0 152.1n {vdd} 154.5n {vdd}
 + 154.6n 0 192n 0 192.1n {vdd} 194n {vdd} 194.1n 0 232n 0 232.1n {vdd} 235n {vdd} 235.1n 0
 + 272n 0 272.1n {vdd} 279n {vdd} 279.1n 0 312n 0 312.1n {vdd} 314n {vdd} 314.1n 0 352n 0
@@ -55,11 +59,20 @@ vcommand command 0 pwl(0 0 32n 0 32.1n {vdd} 35n {vdd} 35.1n 0 72n 0 72.1n {vdd}
 + 752.1n {vdd} 755n {vdd} 755.1n 0 792n 0 792.1n {vdd} 795n {vdd} 795.1n 0 832n 0
 + 832.1n {vdd} 835n {vdd} 835.1n 0 872n 0 872.1n {vdd} 875n {vdd} 875.1n 0 912n 0
 + 912.1n {vdd} 917n {vdd} 917.1n 0 952n 0 952.1n {vdd} 959n {vdd} 959.1n 0)
-vcase_delay case_delay 0 pwl(0 -1 20n -1 20.1n 2 60n 2 60.1n 3 100n 3 100.1n 3 140n 3
+vcase_delay case_delay_listed 0 pwl(0 -1 20n -1 20.1n 2 60n 2 60.1n 3 100n 3 100.1n 3 140n 3
 + 140.1n 3 180n 3 180.1n -1 220n -1 220.1n -1 260n -1 260.1n -1 300n -1 300.1n 0.5 340n 0.5
 + 340.1n 0.5 380n 0.5 380.1n 1 420n 1 420.1n 4.5 460n 4.5 460.1n 4.5 500n 4.5 500.1n 6
 + 540n 6 540.1n 9 580n 9 580.1n 2 620n 2 620.1n 2 660n 2 660.1n 2 700n 2 700.1n 3 740n 3
 + 740.1n 2 780n 2 780.1n 2 820n 2 820.1n 2 860n 2 860.1n 2 900n 2 900.1n 2 940n 2 940.1n 2)
+* The sweep's case k runs from sweep_start + 40 ns k, with IN rising 12 ns into it.
+.param sweep_start=980n sweep_cases=45
+bsweep_case sweep_case 0 v=floor((time-sweep_start)/40n)
+bsweep_phase sweep_phase 0 v=(time-sweep_start-40n*v(sweep_case)-12n)*1e9
+bsweep_delay sweep_delay 0 v=1.5+0.25*floor(min(max(v(sweep_case),0),sweep_cases-1)/15)
+bsweep_high sweep_high 0 v=v(sweep_delay)-0.05+0.05*(v(sweep_case)-15*floor(v(sweep_case)/15))
+bcommand command 0 v=time < sweep_start ? v(command_listed) : (v(sweep_case) < sweep_cases ?
++ vdd*min(1, max(0, v(sweep_phase)/0.1))*min(1, max(0, (v(sweep_high)+0.1-v(sweep_phase))/0.1)) : 0)
+bcase_delay case_delay 0 v=time < sweep_start ? v(case_delay_listed) : v(sweep_delay)
 vcase_slew case_slew 0 pwl(0 50 20n 50 20.1n 50 60n 50 60.1n 50 100n 50 100.1n 50 140n 50
 + 140.1n 50 180n 50 180.1n 50 220n 50 220.1n 50 260n 50 260.1n 50 300n 50 300.1n 50 340n 50
 + 340.1n 50 380n 50 380.1n 50 420n 50 420.1n 50 460n 50 460.1n 50 500n 50 500.1n 50 540n 50
@@ -78,6 +91,8 @@ vstandin standin_on 0 0
 .param standin_quench=0
 acase_d05 standin_command case_d05 case_delay_05
 acase_d1 standin_command case_d1 case_delay_1
+acase_d15 standin_command case_d15 case_delay_15
+acase_d175 standin_command case_d175 case_delay_175
 acase_d2 standin_command case_d2 case_delay_2
 acase_d3 standin_command case_d3 case_delay_3
 acase_d45 standin_command case_d45 case_delay_45
@@ -85,16 +100,20 @@ acase_d6 standin_command case_d6 case_delay_6
 acase_d9 standin_command case_d9 case_delay_9
 .model case_delay_05 d_buffer(rise_delay=0.5n fall_delay=0.5n input_load=1f)
 .model case_delay_1 d_buffer(rise_delay=1n fall_delay=1n input_load=1f)
+.model case_delay_15 d_buffer(rise_delay=1.5n fall_delay=1.5n input_load=1f)
+.model case_delay_175 d_buffer(rise_delay=1.75n fall_delay=1.75n input_load=1f)
 .model case_delay_2 d_buffer(rise_delay=2n fall_delay=2n input_load=1f)
 .model case_delay_3 d_buffer(rise_delay=3n fall_delay=3n input_load=1f)
 .model case_delay_45 d_buffer(rise_delay=4.5n fall_delay=4.5n input_load=1f)
 .model case_delay_6 d_buffer(rise_delay=6n fall_delay=6n input_load=1f)
 .model case_delay_9 d_buffer(rise_delay=9n fall_delay=9n input_load=1f)
-acase_delayed [case_d05 case_d1 case_d2 case_d3 case_d45 case_d6 case_d9]
-+ [delayed_05 delayed_1 delayed_2 delayed_3 delayed_45 delayed_6 delayed_9] case_step
+acase_delayed [case_d05 case_d1 case_d15 case_d175 case_d2 case_d3 case_d45 case_d6 case_d9]
++ [delayed_05 delayed_1 delayed_15 delayed_175 delayed_2 delayed_3 delayed_45 delayed_6 delayed_9]
++ case_step
 .model case_step dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=1f t_rise=1p t_fall=1p)
 bcase_trigger case_trigger 0 v=(abs(v(case_delay)-0.5)<0.01)*v(delayed_05)
-+ +(abs(v(case_delay)-1)<0.01)*v(delayed_1)+(abs(v(case_delay)-2)<0.01)*v(delayed_2)
++ +(abs(v(case_delay)-1)<0.01)*v(delayed_1)+(abs(v(case_delay)-1.5)<0.01)*v(delayed_15)
++ +(abs(v(case_delay)-1.75)<0.01)*v(delayed_175)+(abs(v(case_delay)-2)<0.01)*v(delayed_2)
 + +(abs(v(case_delay)-3)<0.01)*v(delayed_3)+(abs(v(case_delay)-4.5)<0.01)*v(delayed_45)
 + +(abs(v(case_delay)-6)<0.01)*v(delayed_6)+(abs(v(case_delay)-9)<0.01)*v(delayed_9)
 acase_switch [case_trigger] [case_switch] case_adc
@@ -124,7 +143,7 @@ acase_pending_dac [case_pending_digital] [case_pending] case_pending_dac
 squench_case tank tank_quench_case case_pending 0 quench_switch
 rquench_case tank_quench_case 0 {0.5/(ring_omega*ring_capacitance)}
 
-.tran 10p 980n 0 50p
+.tran 10p 2780n 0 50p
 
 .control
 set num_threads=1
