@@ -135,7 +135,7 @@ crossings: $(PYTHON)
 	signoff validate benches/crossings.toml
 	status=0; \
 	for corner in $(CROSSINGS); do \
-		for bench in function delay deadtime dvdt timing static startup; do \
+		for bench in function delay short_pulse deadtime dvdt timing static startup; do \
 			echo "== $$bench $$corner"; \
 			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
 				|| { status=1; echo "== $$bench $$corner exited non-zero"; }; \

@@ -1,4 +1,4 @@
-.subckt blk_gen OUT V2A V2B BLK HOLD VDDH VX VSS
+.subckt blk_gen OUT V2A V2B BLK HOLD VOA VOB VDDH VX VSS
 
 * EDGE SENSE
 * A positive VX edge pulls SENSE down through its capacitor to the substrate and the diode
@@ -30,18 +30,19 @@ XKM1 RSTSEEN KMIRROR VX VX sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 
 XKW RSTSEEN VDDH VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps RSTSEEN low at rest
 
 * HELD RST
-* A RST seen while BLK is high is kept until OUT falls: HELDB ends BLK at once unless an
-* edge is being sensed, and HELD pulls V2B down as a RST would, so the copies flip the
-* latch whenever BLK ends. OUT low clears it and wins over a set.
+* A RST seen while BLK is high is held while the detector still sees it, and OUT low
+* clears it. HELD pulls V2B down and lifts V2A, so the detector keeps seeing a held RST
+* until a later SET pulls V2A below V2B: the last command wins. HELD also resets the latch
+* directly, and HELDB ends BLK unless an edge is being sensed.
 XOBN OUTB OUT VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ light load on OUT
 XOBP OUTB OUT VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ hvt for leakage
 XHSN1 HELDB RSTSEEN HSETMID VX sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ set, in series with BLK
 XHSN2 HSETMID BLK VX VX sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settable only while BLK is high
 XHSC VX HSETMID VX VX sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate as an 8 fF cap; holds HSETMID when both are off
-XHKN HELDB HELD VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps HELDB low once set
+XHKN HELDB HELD HSETMID VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps HELDB low while the RST is still seen
 XHKP HKMID HELD VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, loses to a set
-XHSP1 HELDB RSTSEEN HKMID VDDH sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-up, either input low
-XHSP2 HELDB BLK HKMID VDDH sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-up, either input low
+XHSP1 HELDB RSTSEEN VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears once the RST is no longer seen
+XHSP2 HELDB BLK HKMID VDDH sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-up, in series with XHKP
 XHCN1 HELD OUTB VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clear, OUT low wins
 XHCN2 HELD HELDB VX VX sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR pull-down
 XHCP1 HCMID OUTB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR pull-up, series
@@ -51,6 +52,15 @@ XHV V2B HELD VX VX sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 * held RST ends that tail. HELDB is high again before the converter's falling edge lifts V2A.
 XHA V2A HELDB VDDH VDDH sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts V2A to VDDH while a RST is held
 XHAD V2B VDDH VDDH VDDH sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off, equal load on V2B
+
+* DIRECT RESET
+* Through the copies the held RST can flip the latch only once BLK ends, which waits while
+* an edge is sensed, so a turn-off just before the converter's edge would be late. These
+* act on the latch nodes at once, whatever BLK.
+XDRA VOA HELD VX VX sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats the starved head and a SET's tail
+XDRB VOB HELDB VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts VOB, so the latch has flipped before OUT clears HELD
+XDRAD VOB VX VX VX sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off, equal load on VOB
+XDRBD VOA VDDH VDDH VDDH sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off, equal load on VOA
 
 * POWER-UP HOLD
 * Comes up holding, since lvt pulls HOLD up and HOLDN down while hvt and long devices

@@ -14,9 +14,11 @@ csb SB VSS 4f
 cnstv NSTV VSS 5f $ bias line along the delay cells
 .ends
 
-.subckt wires_blk_gen V2A V2B BLK VDDH VX VSS
+.subckt wires_blk_gen V2A V2B BLK VOA VOB VDDH VX VSS
 cv2a V2A VX 1f $ sense taps on the mirror nodes
 cv2b V2B VX 1f
+cvoa VOA VX 3f $ reset taps from the core's latch pins, 30 um
+cvob VOB VX 3f
 cblk BLK VX 4f $ BLK runs to four blocking gates
 cwell VDDH VSS 170f $ deep n-well of about 40 x 35 um with its ring
 .ends

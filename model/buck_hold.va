@@ -11,7 +11,7 @@ electrical set_timer;     // time since command rose, against the SET width
 electrical rst_timer;     // time since command fell, against the RST width
 electrical set_copy;      // SET as it reaches the copies, after the mirror's turn-on
 electrical rst_copy;      // RST as it reaches the copies
-electrical rst_held;      // a RST that came while OUT was high, kept until OUT falls
+electrical rst_held;      // a RST that came while OUT was high, kept until OUT falls or a SET comes
 electrical buffer;        // the output buffer's inner node
 electrical edge_blank;    // a rising VX edge, held for the blanking lag after it ends
 electrical vx_slope;      // dVX/dt in V/ns, filtered over t_slope
@@ -106,11 +106,12 @@ analog begin
   rst_on = (1 - x_cmd) * (1 - step((x_pulse - 0.5) / 0.01));
 
   // HELD RST
-  // BLK is high whenever OUT is high, so a RST is held until OUT falls and acts as soon as
-  // BLK ends; t_mirror_rst takes in its detection and BLK's release.
+  // BLK is high whenever OUT is high, so a RST is held until OUT falls or a later SET ends
+  // it; t_mirror_rst takes in its detection. The held RST resets the latch directly, so it
+  // acts whatever the blanking (LATCH below).
   x_held = V(rst_held);
   I(rst_held) <+ c_state * (ddt(V(rst_held))
-    - (rst_on * out_high * (1 - x_held) - (1 - out_high) * x_held) / t_fast);
+    - (rst_on * out_high * (1 - x_held) - (1 - out_high * (1 - set_on)) * x_held) / t_fast);
   x_held = step((x_held - 0.5) / 0.02);
   rst_drive = 1 - (1 - rst_on) * (1 - x_held);
 
@@ -156,7 +157,7 @@ analog begin
   // Each side's copy pushes its own node up and pulls the other down, so a
   // common-mode current cancels on both nodes and only its mismatch remains.
   i_pa = copy_ratio * gate * i_a;
-  i_pb = copy_ratio * (1 + copy_mismatch) * gate * i_b;
+  i_pb = copy_ratio * (1 + copy_mismatch) * (gate * i_b + (1 - gate) * x_held * x_rst * i_signal);
   target_a = vdr * (1 - step((vb - vdr / 2) / v_latch));
   target_b = vdr * (1 - step((va - vdr / 2) / v_latch));
   I(VX, VOA) <+ i_latch * tanh((target_a - va) / v_latch)

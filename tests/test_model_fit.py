@@ -19,7 +19,7 @@ Cw6 VOA VX 10f
 Cw7 VOB VX 14f
 Cw8 VOA VOB 2f
 .ends hs_core
-.subckt blk_gen OUT V2A V2B BLK HOLD VDDH VX VSS
+.subckt blk_gen OUT V2A V2B BLK HOLD VOA VOB VDDH VX VSS
 c1 V2A VSS 100f
 c2 VOA VX 100f
 .ends blk_gen

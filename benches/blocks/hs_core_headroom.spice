@@ -20,8 +20,9 @@ XBIAS ibias sa sb nstv vdds 0 bias_mirror
 
 * DEVICE UNDER TEST
 * Latch nodes held at mid-rail, so that the copies see the flip's starting point.
-XCORE set rst sa sb voa vob v2a v2b blk vddh vx 0 hs_core
-XBLK v2a v2b blk vddh vx blk_gen
+XCORE set rst sa sb voa vob v2a v2b blk hold vddh vx 0 hs_core
+XBLK out v2a v2b blk hold voa vob vddh vx 0 blk_gen
+VOUTS out vx 0
 VOAS voa vx {vdr/2}
 VOBS vob vx {vdr/2}
 

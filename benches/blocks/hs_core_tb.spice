@@ -33,7 +33,7 @@ XSINKB sb bias 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=
 
 * DEVICE UNDER TEST
 XCORE set rst sa sb voa vob v2a v2b blk hold vddh vx 0 hs_core
-XBLK outv v2a v2b blk hold vddh vx 0 blk_gen
+XBLK outv v2a v2b blk hold voa vob vddh vx 0 blk_gen
 * wire from the pair into the deep n-well, estimate
 CWA v2a 0 {cwire}
 CWB v2b 0 {cwire}

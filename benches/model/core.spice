@@ -25,10 +25,10 @@ xbias ibias sa_sink sb nstv vdd vss bias_mirror
 xdecap vddh vx decap
 vprobe_sa sa_sink sa 0
 xcore set rst sa sb voa vob v2a v2b blk hold vddh vx vss hs_core
-xblank out v2a v2b blk hold vddh vx vss blk_gen
+xblank out v2a v2b blk hold voa vob vddh vx vss blk_gen
 xbuffer voa vob out vddh vx out_buf
 xwire_bias sa sb nstv vss wires_bias_mirror
-xwire_blank v2a v2b blk vddh vx vss wires_blk_gen
+xwire_blank v2a v2b blk voa vob vddh vx vss wires_blk_gen
 xwire_buffer out vddh vx vss wires_out_buf
 
 .ic v(voa)=0 v(vob)={vdr}

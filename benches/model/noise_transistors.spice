@@ -24,12 +24,12 @@ inoise_b v2b vss pulse(0 {noise_b} {noise_at} 0.1n 0.1n 1n 1u)
 xpulse in set rst nstv vdd vss pulse_gen
 xbias ibias sa sb nstv vdd vss bias_mirror
 xcore set rst sa sb voa vob v2a v2b blk hold vddh vx vss hs_core
-xblank out v2a v2b blk hold vddh vx vss blk_gen
+xblank out v2a v2b blk hold voa vob vddh vx vss blk_gen
 xbuffer voa vob out vddh vx out_buf
 xdecap vddh vx decap
 xwire_pulse set rst vss wires_pulse_gen
 xwire_bias sa sb nstv vss wires_bias_mirror
-xwire_blank v2a v2b blk vddh vx vss wires_blk_gen
+xwire_blank v2a v2b blk voa vob vddh vx vss wires_blk_gen
 xwire_buffer out vddh vx vss wires_out_buf
 
 .ic v(voa)=0 v(vob)={vdr}
