@@ -18,7 +18,8 @@ other figures come from ``signoff sim ... --samples 0`` at the corner named. "Ex
 drawn hs_core from ``signoff extract`` (capacitance only) with the other blocks on the schematic.
 Rows R15 and R17 to R27 quote the runs of 2026-12-23 on the rebuilt blk_gen, the stacked decap and
 the 1 nH loop: "signoff run" is the whole ``signoff run signoff/buck_hold.toml`` of that day, the
-others nominal ``signoff sim`` runs at the corner named, all extracted.
+others nominal ``signoff sim`` runs at the corner named, all extracted. Rows S5 to S7 are the
+project's own, and quote the ``signoff run`` of 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +252,18 @@ others nominal ``signoff sim`` runs at the corner named, all extracted.
      - medium
      - none yet
      - open as review-hold-current
+   * - S5
+     - a 0.4-1.0 ns IN low lost the whole following on-time
+     - high
+     - a later SET ends a held RST
+     - own row short_pulse: no wrong state at any corner
+   * - S6
+     - a turn-off 1.3-2 ns before the converter's edge fell in 3.26 ns at slow_cold
+     - high
+     - the held RST resets the latch directly
+     - timing row, 45 cases added: 2.29 ns
+   * - S7
+     - the datasheet bounded no IN high or low time; the stuck power-up hold was said to spare sampled static runs
+     - low
+     - both stated
+     - short_pulse; static in 30 samples, pending

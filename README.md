@@ -10,8 +10,9 @@ other down, so the common-mode noise current C_P1·dv/dt that a VX edge draws fr
 cancels on each node. Around the converter's own turn-on edge the copies are blocked altogether:
 BLK is high whenever OUT is high and on any positive VX edge that a capacitive sensor sees, and it
 cuts every path from the mirrors to the latch (g5v0d10v5 switches MB, clamps MZ that hold the cross
-mirrors at VX). A turn-off command is seen by a differential detector, held in a small floating
-latch until OUT falls, and ends BLK, so it is never lost inside BLK. The floating core is drawn in
+mirrors at VX). A turn-off command is seen by a differential detector and held in a small floating
+latch, which resets the output latch directly, whatever BLK, and ends BLK. OUT low or a later
+turn-on command ends the hold, so the last command wins. The floating core is drawn in
 Magic from the kit's generators, and every bench simulates its extraction.
 
 ## Block diagram
@@ -27,7 +28,8 @@ Magic from the kit's generators, and every bench simulates its extraction.
  IBIAS ──> bias_mirror ── 300 uA sinks     |    blk_gen: BLK while OUT is high, until a RST is held;
            └─ NSTV (starving bias)         |             BLK on a sensed positive VX edge (SENSE: 20 fF to VSS);
                                            |             RST detector (V2B copy against V2A copy) sets the held
-                                           |             RST, cleared by OUT low; power-up hold until the first OUT high
+                                           |             RST, which resets VOA/VOB directly; cleared by OUT low or
+                                           |             a later SET; power-up hold until the first OUT high
                                            |    decap: 11 pF stacked MIM, damped by 39 pF with 5 Ohm
                                            |    out_buf: VOA ──> OUT ──> gate driver's first stage
 ```
@@ -46,54 +48,52 @@ with estimated wire loads.
 
 ## Results
 
-Figures from the whole `.ci/run` of 2026-12-23 on commit aea0ac7, from a clean clone with an empty
-HOME on this machine (`make test`, which writes build/signoff/buck_hold/spec/table.md). That commit
-corrected the wire loads (200 fF from VDDH to the substrate, of a MOS decap bank not kept, had
-stayed in them), and the run failed only on the startup row, which is now pending; the commits
-after it are that pending row, a test clean-up and documents, and the closing `.ci/run` is on the
-last of them. The floating core is its drawn and extracted layout
-(capacitance only); the other blocks are schematics with estimated wire loads, including the
-deep n-well of blk_gen and out_buf, and `signoff` labels every row "on the schematic" for that
-reason. Corners: tt (27 C, 1.8 V, VIN 5.0 V), slow_cold (ss, -40 C, 1.62 V, VIN 5.5 V), fast_hot
-(ff, 125 C, 1.98 V, VIN 5.5 V); static runs at 125 C at each corner; dvdt, stress, blocking,
-startup and deadtime run 30 fixed-seed mismatch samples at every corner. The bootstrap loop is
-1 nH.
+Figures from the whole `signoff run signoff/buck_hold.toml` of 2026-12-24 on commit 740f4d5 (the
+direct reset), which `make test` runs and which writes build/signoff/buck_hold/spec/table.md;
+the closing `.ci/run` from a clean clone is on the last commit, whose later changes are documents.
+The floating core is its drawn and extracted layout (capacitance only); the other blocks are
+schematics with estimated wire loads, including the deep n-well of blk_gen and out_buf, and
+`signoff` labels every row "on the schematic" for that reason. Corners: tt (27 C, 1.8 V, VIN
+5.0 V), slow_cold (ss, -40 C, 1.62 V, VIN 5.5 V), fast_hot (ff, 125 C, 1.98 V, VIN 5.5 V);
+static runs at 125 C at each corner; dvdt, stress, blocking, startup, static and deadtime run 30
+fixed-seed mismatch samples at every corner. The bootstrap loop is 1 nH.
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
 | function_tt, function: output edges missed or added | 0 | 0 | all three | met |
-| delay: propagation delay, either edge | 3 ns | 2.72 ns (tt 2.03, fast_hot 1.76) | slow_cold, fall after the 3 ns high | met |
-| timing (own row): delay over the converter's own timing | 3 ns | 2.96 ns (tt 2.33, fast_hot 2.04) | slow_cold, a 2 ns high with the edge 3 ns after OUT | met |
-| deadtime (own row): turn-on with VX on the body diode, and at -1.0 V | 3 ns | lost at -0.82 V; tt 1.39-1.91 ns, fast_hot 1.10-1.97 ns in 30 samples | slow_cold | missed, pending |
-| dvdt: glitch toward the wrong rail, +50/-20 V/ns | 0.5 VDR | 0.031 VDR | slow_cold, sample 10 | met |
-| blocking (own row): BLK's margin round the converter's edge | at least 0.3 ns | 1.72 ns | slow_cold | met |
-| stress: largest voltage across a 1.8 V device, 30 samples | 2.2 V | 2.212 V (tt 2.018, slow_cold 1.815); 26 of 30 fast_hot samples past 2.2 V | fast_hot, sample 15 | missed, pending |
-| timing_stress (own row): the same over the timing bench's cases | 2.2 V | 2.217 V (tt 2.035, slow_cold 2.021) | fast_hot | missed, pending |
-| current: VDD plus VDDH, 10 MHz, 50% | 150 uA | 49.7 uA | tt | met |
-| static: VDDH current, input held, 125 C | 2 uA | 1.83 uA | fast_hot | met |
-| startup: OUT while the supplies ramp | 0.5 VDR | 1.000 VDR in fast_hot sample 29 (1 ms ramp, bootstrap first, IBIAS present); 0.099 in the other 89 | fast_hot, sample 29 | missed, pending |
-| restart (own row): OUT after VDD returns, IBIAS slow or late | 0.5 VDR | 1.2e-7 VDR | fast_hot | met |
-| model: Verilog-A delay against the transistors, worse edge | 15% | 10.7% (tt 1.1, fast_hot 2.0) | slow_cold | met |
+| delay: propagation delay, either edge | 3 ns | 1.99 ns (tt 1.62, fast_hot 1.44) | slow_cold, fall at VX = 0 | met |
+| short_pulse (own row): long IN states that end with OUT on the wrong side, after lows and highs of 0.4-1.4 ns | 0 | 0 | all three | met |
+| timing (own row): delay over the converter's own timing | 3 ns | 2.29 ns (tt 1.91, fast_hot 1.70) | slow_cold, a 1.69 ns high with the edge 1.75 ns after OUT | met |
+| deadtime (own row): turn-on with VX on the body diode, and at -1.0 V | 3 ns | lost at -0.82 V; tt 1.40-1.95 ns, fast_hot 1.12-2.02 ns in 30 samples | slow_cold | missed, pending |
+| dvdt: glitch toward the wrong rail, +50/-20 V/ns | 0.5 VDR | 0.030 VDR | slow_cold, sample 29 | met |
+| blocking (own row): BLK's margin round the converter's edge | at least 0.3 ns | 1.73 ns | slow_cold, sample 18 | met |
+| stress: largest voltage across a 1.8 V device, 30 samples | 2.2 V | 2.214 V (tt 2.023, slow_cold 1.819); 26 of 30 fast_hot samples past 2.2 V | fast_hot, sample 20 | missed, pending |
+| timing_stress (own row): the same over the timing bench's cases | 2.2 V | 2.199 V (tt 2.121, slow_cold 2.139) | fast_hot | met |
+| current: VDD plus VDDH, 10 MHz, 50% | 150 uA | 49.4 uA | tt | met |
+| static: VDDH current, input held, 125 C, 30 samples | 2 uA | 901 uA; 19 of 90 samples past 2 uA, 16 of them where pulse_gen's power-up hold stays on; nominal 1.83 uA | slow_cold, sample 1 | missed, pending |
+| startup: OUT while the supplies ramp | 0.5 VDR | 0.100 VDR | slow_cold, sample 2 | met |
+| restart (own row): OUT after VDD returns, IBIAS slow or late | 0.5 VDR | 1.1e-7 VDR | fast_hot | met |
+| model: Verilog-A delay against the transistors, worse edge | 15% | 9.6% (tt 1.2, fast_hot 1.3) | slow_cold | met |
 | dvdt_200 (stretch): glitch at +200 V/ns | 0.5 VDR | 0.031 VDR | slow_cold | met, gates nothing |
-| delay_2ns (stretch) | 2 ns | 2.72 ns | slow_cold | missed, gates nothing |
+| delay_2ns (stretch) | 2 ns | 1.99 ns | slow_cold | met, gates nothing |
 
-The closing run: `signoff run signoff/buck_hold.toml` ends SIGNOFF OPEN, with the deadtime, stress,
-timing_stress and startup rows open and its two planted circuit faults caught (doc/faults.md), and
-`signoff run signoff/hs_core.toml` ends SIGNOFF PASS (DRC clean in the kit's KLayout deck and
-Magic, LVS match, the flip row of hs_core alone, its layout fault caught). `make test` took 660 s
-(542 s on 1acc752) on 8 cores.
+The run ends SIGNOFF OPEN: the deadtime, stress and static rows are open, and so is the planted
+held-RST fault, whose static row fails without it in the samples above; the buffer fault is
+caught (doc/faults.md). `signoff run signoff/hs_core.toml` ends SIGNOFF PASS (DRC clean in the
+kit's KLayout deck and Magic, LVS match, the flip row of hs_core alone, its layout fault caught).
+The signoff run took 15.5 minutes on 8 cores.
 
 In that run the RST detector's worst excursion during the held and the converter's positive
 edges is 0.104 VDR (dvdt.rst_detect_frac, fast_hot), so no VX edge sets the held RST; BLK leads
-the converter's edge by 0.271 ns at slow_cold when the edge comes 0.5 ns after OUT (timing
+the converter's edge by 0.254 ns at slow_cold when the edge comes 0.5 ns after OUT (timing
 bench), under the blocking row's 0.3 ns, so the datasheet asks for the edge at least 0.55 ns
 after OUT. The drawn core: 7817 um2, 84 um x 69 um of deep n-well, C_P1 8.39 fF on V2A and
 8.68 fF on V2B (`make cp1`).
 
-Open beyond the rows (signoff/pending, printed by CI): stress above 50 V/ns, pulse_gen's
-power-up hold that stays on in some mismatch samples, a stiff VX source that a deck outside the
-project could not start, the model's noise agreement, the C_P1 margin, and the bias findings
-R25 to R27 of the design review (doc/design_review.rst).
+Open beyond the rows (signoff/pending, printed by CI): stress above 50 V/ns, short lows at the
+slow_hot crossing, pulse_gen's power-up hold that stays on in some mismatch samples, a stiff VX
+source that a deck outside the project could not start, the model's noise agreement, the C_P1
+margin, and the bias findings R25 to R27 of the design review (doc/design_review.rst).
 
 The datasheet (doc/datasheet.md, `make datasheet`) gives the characteristics over the corners
 with their runs; doc/model.md the model and its sweeps; doc/faults.md the planted faults;

@@ -8,8 +8,9 @@ one of two thick-oxide input devices, and 1.8 V mirrors in a deep n-well copy it
 latch. Each side pushes its own latch node up and pulls the other down, so the common-mode current
 C_P1·dv/dt that a VX edge draws from both input drains cancels. The copies are blocked altogether
 (BLK) while OUT is high and on every positive VX edge that a capacitive sensor sees. A turn-off
-command is seen by a differential detector and held in a floating latch until OUT falls; it ends
-BLK, so it is carried whenever it comes. The floating core (hs_core) is drawn and extracted; the
+command is seen by a differential detector and held in a floating latch, which resets the output
+latch directly, whatever BLK, and ends BLK. OUT low or a later turn-on command ends the hold, so
+the last command wins. The floating core (hs_core) is drawn and extracted; the
 other blocks are schematics with estimated wire loads.
 
 ## Block diagram
@@ -25,7 +26,8 @@ other blocks are schematics with estimated wire loads.
  IBIAS ──> bias_mirror ── 300 uA sinks     |    blk_gen: BLK while OUT is high, until a RST is held;
            └─ NSTV (starving bias)         |             BLK on a sensed positive VX edge (SENSE: 20 fF to VSS);
                                            |             RST detector (V2B copy against V2A copy) sets the held
-                                           |             RST, cleared by OUT low; power-up hold until the first OUT high
+                                           |             RST, which resets VOA/VOB directly; cleared by OUT low or
+                                           |             a later SET; power-up hold until the first OUT high
                                            |    decap: 11 pF stacked MIM, damped by 39 pF with 5 Ohm
                                            |    out_buf: VOA ──> OUT ──> gate driver's first stage
 ```
@@ -53,6 +55,8 @@ The subcircuit is `buck_hold` in cells/buck_hold.spice, with its ports in this o
 | bootstrap loop inductance | | 1 | nH | bootstrap capacitor's ESL and its bond wires; the rig runs at 1 nH |
 | VIN (converter input) | 3.0 | 5.5 | V | |
 | VX, switching | 0 | VIN | V | |
+| IN high time | 0.8 | | ns | shorter highs may be swallowed: OUT stayed low after a 0.55 ns high at slow_cold and a 0.38 ns high at tt (short_pulse); every carried high fell within 3 ns |
+| IN low time | 0.4 | | ns | the shortest tested: every low of 0.4-1.4 ns is carried and the following turn-on comes within 2.60 ns at tt, slow_cold and fast_hot (short_pulse); at the slow_hot crossing a low of 0.4-1.0 ns loses the following turn-on (doc/crossings.md, pending) |
 | VX, dead time (low side's body diode) | -1.0 | 0 | V | the body diode sets it; the turn-on misses 3 ns at slow_cold, see Delay against VX |
 | temperature | -40 | 125 | C | |
 | IBIAS | 10 | 10 | uA | a tolerance of +-10% is not yet covered (design review R25) |
@@ -63,8 +67,9 @@ The subcircuit is `buck_hold` in cells/buck_hold.spice, with its ports in this o
 
 ## How the figures were made
 
-The nominal figures come from the rerun of `make datasheet` on 2026-12-23, on the design of
-commit aea0ac7, made with `make -o build/venv/bin/python datasheet DATASHEET_CORES=3`. It runs
+The nominal figures come from the rerun of `make datasheet` on 2026-12-24, on the design of
+commit 740f4d5 (the direct reset), made with `make -o build/venv/bin/python datasheet
+DATASHEET_CORES=3`. It runs
 `signoff sim benches/datasheet.toml BENCH --corner CORNERS --samples 0 -j 3` for each bench into
 build/datasheet/, extracts hs_core for C_P1 and the area, and draws the plots. The source is the
 **extracted core**: hs_core drawn by layout/hs_core.tcl and extracted with capacitance only, and
@@ -72,9 +77,10 @@ the other blocks (pulse_gen, bias_mirror, blk_gen, out_buf, decap) on the schema
 estimated wire loads. The benches are those of the sign-off rows (benches/*.spice, with posts in
 python/buckhold/datasheet.py that add figures) and three datasheet benches in benches/datasheet/.
 
-Figures marked "CI run" come from the whole `.ci/run` of 2026-12-23 on commit aea0ac7, the same
-circuit: the mismatch samples (30 fixed-seed samples a corner of the dvdt, stress, blocking,
-startup and deadtime rows), the timing bench and the restart bench, all extracted.
+Figures marked "signoff run" come from the whole `signoff run signoff/buck_hold.toml` of
+2026-12-24 on commit 740f4d5, the same circuit: the mismatch samples (30 fixed-seed samples a
+corner of the dvdt, stress, blocking, startup, deadtime and static rows), the timing,
+short_pulse and restart benches, all extracted.
 
 | corner | process | temp | VDD | VDR | VIN | res, cap |
 |---|---|---|---|---|---|---|
@@ -93,40 +99,61 @@ IN at 50% of VDD to OUT - VX at VDR/2, IN edges of 100 ps from a standard-cell i
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| rising delay | VX = 0, converter still | 1.149 (fast_hot) | 1.419 | 1.914 (slow_cold) | ns | delay |
-| falling delay | VX = 0, converter still | 1.760 (fast_hot) | 2.025 | 2.629 (slow_cold) | ns | delay |
-| rising delay | VX = VIN, converter still | 0.887 (fast_hot) | 1.157 | 1.678 (slow_cold) | ns | delay |
-| falling delay | VX = VIN, converter still | 1.444 (fast_hot) | 1.776 | 2.298 (slow_cold) | ns | delay |
-| rising delay | 10 ns high, converter switching | 1.093 (fast_hot) | 1.316 | 1.883 (slow_cold) | ns | delay |
-| falling delay | 10 ns high, converter switching | 1.444 (fast_hot) | 1.765 | 2.241 (slow_cold) | ns | delay |
-| rising delay | 3 ns high, converter switching | 1.093 (fast_hot) | 1.329 | 1.914 (slow_cold) | ns | delay |
-| falling delay | 3 ns high: the command arrives during the converter's edge | 1.475 (fast_hot) | 1.824 | 2.722 (slow_cold) | ns | delay |
-| worst of the above | | 1.760 (fast_hot) | 2.025 | 2.722 (slow_cold) | ns | delay (tpd_ns) |
+| rising delay | VX = 0, converter still | 1.179 (fast_hot) | 1.461 | 1.981 (slow_cold) | ns | delay |
+| falling delay | VX = 0, converter still | 1.438 (fast_hot) | 1.620 | 1.991 (slow_cold) | ns | delay |
+| rising delay | VX = VIN, converter still | 0.913 (fast_hot) | 1.194 | 1.744 (slow_cold) | ns | delay |
+| falling delay | VX = VIN, converter still | 1.133 (fast_hot) | 1.379 | 1.684 (slow_cold) | ns | delay |
+| rising delay | 10 ns high, converter switching | 1.122 (fast_hot) | 1.355 | 1.948 (slow_cold) | ns | delay |
+| falling delay | 10 ns high, converter switching | 1.132 (fast_hot) | 1.367 | 1.611 (slow_cold) | ns | delay |
+| rising delay | 3 ns high, converter switching | 1.121 (fast_hot) | 1.366 | 1.980 (slow_cold) | ns | delay |
+| falling delay | 3 ns high: the command arrives during the converter's edge | 1.101 (fast_hot) | 1.372 | 1.989 (slow_cold) | ns | delay |
+| worst of the above | | 1.438 (fast_hot) | 1.620 | 1.991 (slow_cold) | ns | delay (tpd_ns) |
 
-Every turn-off goes through the RST detector and the held RST, since BLK is high whenever OUT is
-high, so falls are 0.4-0.7 ns slower than rises.
+Every turn-off goes through the RST detector and the held RST, which resets the latch directly,
+so falls are at most 0.26 ns slower than rises.
 
-The converter's own timing (benches/timing.spice, run `timing`, CI run) sweeps its delay d from
-OUT to its edge (0.5, 1, 2, 3, 4.5, 6 and 9 ns, and no edge), highs of 1.5 to 10 ns, edges of 5,
-15, 50 and 200 V/ns (at a low VIN 40 V/ns a volt of VIN, what the rig's loop passes), and
-turn-ons from VX at VOUT 1.2 and 3.3 V, as in discontinuous conduction; IN and OUT edges are
-paired in order, and a missing or extra edge is an error.
+The converter's own timing (benches/timing.spice, run `timing`, signoff run) sweeps its delay d
+from OUT to its edge (0.5, 1, 2, 3, 4.5, 6 and 9 ns, and no edge), highs of 1.5 to 10 ns, edges
+of 5, 15, 50 and 200 V/ns (at a low VIN 40 V/ns a volt of VIN, what the rig's loop passes), and
+turn-ons from VX at VOUT 1.2 and 3.3 V, as in discontinuous conduction. 45 more cases step the
+high by 0.05 ns with d = 1.5, 1.75 and 2 ns, so that IN falls 1.3 to 2 ns before the edge at
+slow_cold. IN and OUT edges are paired in order, and a missing or extra edge is an error.
 
 | parameter | tt | slow_cold | fast_hot | unit | run |
 |---|---|---|---|---|---|
-| worst rising delay | 1.419 | 1.914 | 1.149 | ns | timing |
-| worst falling delay | 2.335 | **2.959** | 2.039 | ns | timing (tpd_ns) |
-| OUT glitch toward the wrong rail | 0.022 | 0.031 | 0.022 | VDR | timing |
-| BLK's lead at d = 0.5 ns | 0.371 | **0.271** | 0.375 | ns | timing (blk_lead_ns) |
-| BLK's width with no converter edge (7 ns high) | 6.85 | 6.28 | 6.99 | ns | timing (blk_width_ns) |
-| BLK's end after IN falls, no converter edge | 1.47 | 1.77 | 1.37 | ns | timing (blk_end_ns) |
-| stress, edges up to 50 V/ns | 2.035 | 2.021 | **2.217** | V | timing (stress_v) |
-| stress, the 200 V/ns case | 2.158 | 2.023 | **2.341** | V | timing (stress_beyond_v) |
+| worst rising delay | 1.461 | 1.981 | 1.179 | ns | timing |
+| worst falling delay | 1.912 | 2.292 | 1.697 | ns | timing (tpd_ns) |
+| OUT glitch toward the wrong rail | 0.022 | 0.031 | 0.023 | VDR | timing |
+| BLK's lead at d = 0.5 ns | 0.359 | **0.254** | 0.374 | ns | timing (blk_lead_ns) |
+| BLK's width with no converter edge (7 ns high) | 6.82 | 6.23 | 6.97 | ns | timing (blk_width_ns) |
+| BLK's end after IN falls, no converter edge | 1.48 | 1.77 | 1.38 | ns | timing (blk_end_ns) |
+| stress, edges up to 50 V/ns | 2.121 | 2.139 | 2.199 | V | timing (stress_v) |
+| stress, the 200 V/ns case | 2.159 | 2.025 | **2.341** | V | timing (stress_beyond_v) |
 
-The slowest fall at slow_cold is a 2 ns high with the converter's edge 3 ns after OUT. The
-function bench (run `function`) sends 10 MHz commands at 10, 50 and 90% duty and one 3 ns pulse,
+The slowest fall at slow_cold is a 1.69 ns high with the converter's edge 1.75 ns after OUT
+(2.292 ns). The function bench (run `function`) sends 10 MHz commands at 10, 50 and 90% duty and one 3 ns pulse,
 with the converter following OUT: no output edge is missed or added at tt, slow_cold or fast_hot
 (errors 0 at each).
+
+### Short highs and lows
+
+The short-pulse bench (benches/short_pulse.spice, run `short_pulse`, signoff run) sends lows of
+0.4-1.4 ns between two 25 ns highs, and highs of 0.4-1.4 ns between long lows, with the
+converter following OUT. Widths are IN's at 50%. A short pulse is carried (OUT follows it and
+returns) or swallowed (OUT never leaves its level); settle is the time from the end of the short
+pulse until OUT is back at IN's level for good.
+
+| parameter | tt | slow_cold | fast_hot | unit | run |
+|---|---|---|---|---|---|
+| long IN states ending with OUT on the wrong side | 0 | 0 | 0 | | short_pulse (wrong_ends) |
+| lows of 0.43-1.46 ns | carried | carried | carried | | short_pulse |
+| longest settle after a short low | 2.106 | 2.603 | 1.856 | ns | short_pulse (turn_on_ns) |
+| highs swallowed | 0.38 | 0.35, 0.55 | none | ns | short_pulse |
+| longest settle after a carried short high | 1.884 | 2.258 | 1.741 | ns | short_pulse (turn_off_ns) |
+
+A held turn-off is ended by a later turn-on command, so the last command wins, and a short low
+is carried as a short OUT low. At the slow_hot crossing lows of 0.4-1.0 ns still lose the
+following turn-on (doc/crossings.md; crossing-short-pulse in signoff/pending).
 
 ### Delay against VX
 
@@ -139,14 +166,14 @@ sit up to 16 mV above their targets.
 
 | VX (V) | tt rise / fall (ns) | slow_cold rise / fall (ns) | fast_hot rise / fall (ns) |
 |---|---|---|---|
-| -1.0 | 2.004 / 3.811 | **lost** | 1.272 / 2.024 |
-| -0.9 | 1.729 / 2.838 | **lost** | 1.242 / 1.949 |
-| -0.8 | 1.602 / 2.501 | **lost** | 1.219 / 1.898 |
-| -0.7 | 1.533 / 2.312 | **3.142** / 6.766 | 1.201 / 1.862 |
-| -0.6 | 1.492 / 2.200 | 2.557 / 3.564 | 1.187 / 1.837 |
-| -0.5 | 1.466 / 2.132 | 2.350 / 3.095 | 1.175 / 1.817 |
-| 0 | 1.420 / 2.027 | 1.914 / 2.631 | 1.149 / 1.762 |
-| VIN | 1.242 / 1.795 | 1.667 / 2.318 | 0.932 / 1.445 |
+| -1.0 | 2.070 / 2.935 | **lost** | 1.305 / 1.676 |
+| -0.9 | 1.782 / 2.331 | **lost** | 1.274 / 1.608 |
+| -0.8 | 1.650 / 2.032 | **lost** | 1.251 / 1.563 |
+| -0.7 | 1.579 / 1.866 | **3.276** / 4.146 | 1.232 / 1.532 |
+| -0.6 | 1.535 / 1.769 | 2.665 / 2.756 | 1.218 / 1.509 |
+| -0.5 | 1.509 / 1.713 | 2.446 / 2.357 | 1.206 / 1.489 |
+| 0 | 1.461 / 1.621 | 1.981 / 1.994 | 1.179 / 1.439 |
+| VIN | 1.282 / 1.401 | 1.732 / 1.703 | 0.960 / 1.134 |
 
 "Lost" means that OUT never rose (and so never fell). The rising delay is within 3 ns down to
 -1.0 V at tt and fast_hot, and down to **-0.6 V** at slow_cold. The falls with VX held below 0
@@ -161,10 +188,10 @@ on the body diode at 0.5 A of load current, and with the pin forced to -1.0 V:
 | parameter | tt | slow_cold | fast_hot | unit | run |
 |---|---|---|---|---|---|
 | VX on the body diode at 0.5 A | -0.712 | -0.820 | -0.547 | V | deadtime |
-| rising delay there | 1.422 | **lost** | 1.126 | ns | deadtime |
-| rising delay, pin forced near -1.0 V | 1.773 (-0.990 V) | **lost** (-0.993 V) | 1.207 (-0.984 V) | ns | deadtime |
-| rising delay on the body diode, 30 samples | 1.39-1.91 | **lost** | 1.10-1.97 | ns | CI run |
-| rising delay at -1.0 V, 30 samples | 1.73-2.13 | **lost** | 1.19-1.91 | ns | CI run |
+| rising delay there | 1.463 | **lost** | 1.154 | ns | deadtime |
+| rising delay, pin forced near -1.0 V | 1.828 (-0.990 V) | **lost** (-0.993 V) | 1.240 (-0.984 V) | ns | deadtime |
+| rising delay on the body diode, 30 samples | 1.40-1.95 | **lost** | 1.12-2.02 | ns | signoff run |
+| rising delay at -1.0 V, 30 samples | 1.74-2.18 | **lost** | 1.20-1.96 | ns | signoff run |
 
 At slow_cold the body diode's own drop at 0.5 A (-0.82 V) is below the level where the turn-on
 is carried, so a turn-on in dead time is lost there: the copies gated from V2A have at most
@@ -182,25 +209,25 @@ and by the dvdt200 bench; the slope is measured at the pin, 20% to 80%.
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
 | glitch | +50 / -20 V/ns (pin 51.8-52.0 V/ns) | 0.020 (tt) | 0.020 | 0.028 (slow_cold) | VDR | dvdt |
-| glitch | +100 / -20 V/ns (pin 107.9-108.4 V/ns) | 0.021 (tt) | 0.021 | 0.030 (slow_cold) | VDR | dvdt_rates |
-| glitch | +150 / -20 V/ns (pin 159.6-161.2 V/ns) | 0.022 (tt) | 0.022 | 0.031 (slow_cold) | VDR | dvdt_rates |
-| glitch | +200 / -20 V/ns (pin 196.8-203.7 V/ns) | 0.022 (tt) | 0.022 | 0.031 (slow_cold) | VDR | dvdt200 |
-| latch droop | +50 / -20 V/ns | 0.095 (tt) | 0.095 | 0.126 (fast_hot) | VDR | dvdt |
-| stress, 1.8 V devices | +50 / -20 V/ns | 1.806 (slow_cold) | 2.010 | **2.208** (fast_hot) | V | dvdt |
-| stress, 1.8 V devices | +100 / -20 V/ns | 1.834 (slow_cold) | 2.022 | **2.208** (fast_hot) | V | dvdt_rates |
-| stress, 1.8 V devices | +150 / -20 V/ns | 1.903 (slow_cold) | 2.093 | **2.279** (fast_hot) | V | dvdt_rates |
-| stress, 1.8 V devices | +200 / -20 V/ns | 1.960 (slow_cold) | 2.149 | **2.341** (fast_hot) | V | dvdt200 |
+| glitch | +100 / -20 V/ns (pin 107.7-108.4 V/ns) | 0.021 (tt) | 0.021 | 0.030 (slow_cold) | VDR | dvdt_rates |
+| glitch | +150 / -20 V/ns (pin 159.4-161.4 V/ns) | 0.022 (tt) | 0.022 | 0.031 (slow_cold) | VDR | dvdt_rates |
+| glitch | +200 / -20 V/ns (pin 197.2-204.0 V/ns) | 0.022 (tt) | 0.022 | 0.031 (slow_cold) | VDR | dvdt200 |
+| latch droop | +50 / -20 V/ns | 0.102 (tt) | 0.102 | 0.124 (fast_hot) | VDR | dvdt |
+| stress, 1.8 V devices | +50 / -20 V/ns | 1.816 (slow_cold) | 2.020 | **2.211** (fast_hot) | V | dvdt |
+| stress, 1.8 V devices | +100 / -20 V/ns | 1.831 (slow_cold) | 2.022 | **2.210** (fast_hot) | V | dvdt_rates |
+| stress, 1.8 V devices | +150 / -20 V/ns | 1.903 (slow_cold) | 2.093 | **2.280** (fast_hot) | V | dvdt_rates |
+| stress, 1.8 V devices | +200 / -20 V/ns | 1.960 (slow_cold) | 2.151 | **2.342** (fast_hot) | V | dvdt200 |
 | RST detector's excursion, no RST on | +50 / -20 V/ns | 0.045 (tt) | 0.045 | 0.069 (fast_hot) | VDR | dvdt |
-| glitch, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 0.022 (tt) | 0.022 | 0.031 (slow_cold) | VDR | CI run |
-| latch droop, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 0.118 (slow_cold) | 0.141 | 0.222 (fast_hot) | VDR | CI run |
-| RST detector's excursion, mismatch | 30 samples a corner, worst of each corner | 0.071 (tt) | 0.071 | 0.104 (fast_hot) | VDR | CI run |
-| stress, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 1.815 (slow_cold) | 2.018 | **2.212** (fast_hot) | V | CI run |
+| glitch, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 0.021 (tt) | 0.021 | 0.030 (slow_cold) | VDR | signoff run |
+| latch droop, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 0.110 (slow_cold) | 0.145 | 0.226 (fast_hot) | VDR | signoff run |
+| RST detector's excursion, mismatch | 30 samples a corner, worst of each corner | 0.071 (tt) | 0.071 | 0.104 (fast_hot) | VDR | signoff run |
+| stress, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 1.819 (slow_cold) | 2.023 | **2.214** (fast_hot) | V | signoff run |
 
-- Stress misses the 2.2 V limit at fast_hot: 2.208 V nominally and in 26 of the 30 fast_hot
-  samples (up to 2.212 V, sample 15). The worst edge is the converter's falling edge 2 ns after a
-  turn-off: V2B is still recovering from the RST, and as the edge lifts it the B copy's channel
-  charge pushes VOB 0.14 V past VDDH through MBB. The stress row is open (signoff/pending; design
-  notes, sixth round).
+- Stress misses the 2.2 V limit at fast_hot: 2.211 V nominally and in 26 of the 30 fast_hot
+  samples (up to 2.214 V, sample 20). The worst edge is the converter's falling edge 2 ns after a
+  turn-off: V2B is still recovering from the RST, and VOB rises past VDDH across XNCA, whose gate
+  sits 0.12 V below VX after BLK's fall. The stress row is open (signoff/pending; design notes,
+  sixth and seventh rounds).
 - The largest positive rate held, IN held high or low and at the converter's own edge: 200 V/ns,
   the highest tried, with the glitch at 0.031 VDR or less at every corner.
 - The RST detector's excursion stays at or under 0.104 VDR, so no VX edge sets the held RST.
@@ -213,21 +240,21 @@ and by the dvdt200 bench; the slope is measured at the pin, 20% to 80%.
 
 ### Blanking (BLK) at the converter's edge
 
-BLK is taken high above VDR/2. It rises with OUT and stays high until a turn-off command is held,
-and it is also high from a sensed positive VX edge until shortly after the edge ends. Lead is
+BLK is taken high above VDR/2. It rises with OUT and stays high until a turn-off command is held
+(the held turn-off resets the latch directly meanwhile), and it is also high from a sensed positive VX edge until shortly after the edge ends. Lead is
 BLK's rise before the converter's positive VX edge leaves 10% of VIN. The dvdt row bench prints
 the smaller of lead and lag as blk_margin_ns, held to at least 0.3 ns by the sign-off; the lag
 after the edge now lasts until the turn-off (27-118 ns in the dvdt bench), so the lead sets it.
 
 | parameter | min | typ | max | unit | run |
 |---|---|---|---|---|---|
-| BLK lead before the edge, d = 2 ns | 1.761 (slow_cold) | 1.865 | 1.870 (fast_hot) | ns | dvdt |
-| BLK margin, mismatch, 30 samples a corner | 1.719 (slow_cold) | | 1.884 (tt) | ns | CI run |
-| BLK margin at 100 V/ns | 1.756 (slow_cold) | 1.859 | 1.859 (tt) | ns | dvdt_rates |
-| BLK margin at 200 V/ns | 1.729 (slow_cold) | 1.874 | 1.879 (fast_hot) | ns | dvdt200 |
-| BLK lead at d = 0.5 ns | **0.271** (slow_cold) | 0.371 | 0.375 (fast_hot) | ns | timing, CI run |
+| BLK lead before the edge, d = 2 ns | 1.755 (slow_cold) | 1.857 | 1.867 (fast_hot) | ns | dvdt |
+| BLK margin, mismatch, 30 samples a corner | 1.729 (slow_cold) | | 1.881 (tt) | ns | signoff run |
+| BLK margin at 100 V/ns | 1.750 (slow_cold) | 1.851 | 1.862 (fast_hot) | ns | dvdt_rates |
+| BLK margin at 200 V/ns | 1.769 (slow_cold) | 1.848 | 1.856 (fast_hot) | ns | dvdt200 |
+| BLK lead at d = 0.5 ns | **0.254** (slow_cold) | 0.359 | 0.374 (fast_hot) | ns | timing, signoff run |
 
-With no converter edge BLK ends on the held turn-off, 1.37-1.77 ns after IN falls (timing
+With no converter edge BLK ends on the held turn-off, 1.38-1.77 ns after IN falls (timing
 bench). There is no timer. The converter's gate driver must bring the positive VX edge at least
 0.55 ns after OUT rises, where BLK's lead reaches 0.3 ns at slow_cold; the rig uses 2 ns.
 
@@ -235,7 +262,7 @@ bench). There is no timer. The converter's gate driver must bring the positive V
 
 | parameter | conditions | typ | unit | run |
 |---|---|---|---|---|
-| I(VDD) + I(VDDH) | 10 MHz, 50% duty, VX switching, tt | 49.75 | uA | current (the row deck) |
+| I(VDD) + I(VDDH) | 10 MHz, 50% duty, VX switching, tt | 49.38 | uA | current (the row deck) |
 
 The specification's limit is 150 uA at tt. The figure includes the 10 uA of IBIAS, and IN's own
 driver is not counted. Against frequency and duty (bench benches/datasheet/current_sweep.spice,
@@ -244,10 +271,10 @@ every command:
 
 | frequency | 10% duty | 50% duty | 90% duty |
 |---|---|---|---|
-| 1 MHz | 17.70 (3.21) | 17.71 (3.22) | 17.71 (3.22) |
-| 5 MHz | 31.91 (16.07) | 31.95 (16.11) | 31.99 (16.14) |
-| 10 MHz | 49.53 (32.01) | 49.74 (32.21) | 49.54 (32.00) |
-| 20 MHz | 85.02 (64.22) | 85.40 (64.48) | 84.79 (63.93) |
+| 1 MHz | 17.67 (3.18) | 17.67 (3.18) | 17.68 (3.19) |
+| 5 MHz | 31.74 (15.89) | 31.77 (15.93) | 31.85 (16.01) |
+| 10 MHz | 49.15 (31.62) | 49.38 (31.84) | 49.19 (31.66) |
+| 20 MHz | 84.01 (63.17) | 84.57 (63.66) | 83.57 (62.60) |
 
 I(VDD) + I(VDDH) in uA, with I(VDDH) alone in parentheses. The current is nearly independent of
 duty: about 14.2 uA of static VDD current (IBIAS itself, the bias mirror and the pulse
@@ -265,9 +292,13 @@ includes the 10 uA of IBIAS.
 | -40 C | 0.0013 | 0.0014 | 0.0014 | 14.16 | 13.89 | 14.97 |
 | 27 C | 0.0021 | 0.0018 | 0.0206 | 14.15 | 14.50 | 15.04 |
 | 85 C | 0.054 | 0.0072 | 0.392 | 14.24 | 15.45 | 15.83 |
-| 125 C | 0.342 | 0.065 | **1.833** | 14.56 | 16.71 | 18.49 |
+| 125 C | 0.342 | 0.065 | **1.834** | 14.56 | 16.71 | 18.49 |
 
-All in uA. The specification's limit is 2 uA from VDDH at 125 C.
+All in uA. The specification's limit is 2 uA from VDDH at 125 C. The table's figures are
+nominal. In some mismatch samples at 125 C pulse_gen's power-up hold stays on, and VDDH then
+draws the input pair's current while IN is low, 469-901 uA (tt sample 24, eleven slow_cold
+samples and fast_hot samples 7, 10, 14 and 24 of 30 a corner, signoff run); three more fast_hot
+samples draw 2.01-2.09 uA from the copies' leakage. The static row is open (pending).
 
 ![Static current](datasheet_static.png)
 
@@ -280,14 +311,14 @@ less than 0.0003.
 
 | supply ramp | tt | slow_cold | fast_hot | unit | run |
 |---|---|---|---|---|---|
-| 100 ns | 0.0849 | 0.0959 | 0.0683 | VDR | startup |
-| 2 us | 0.0625 | 0.0743 | 0.0407 | VDR | startup |
-| 1 ms | 0.0239 | 0.0293 | 0.0104 | VDR | startup |
-| worst, mismatch (30 samples a corner) | 0.087 | 0.099 | **1.000** (sample 29) | VDR | CI run |
+| 100 ns | 0.0849 | 0.0960 | 0.0667 | VDR | startup |
+| 2 us | 0.0625 | 0.0743 | 0.0396 | VDR | startup |
+| 1 ms | 0.0240 | 0.0293 | 0.0106 | VDR | startup |
+| worst, mismatch (30 samples a corner) | 0.088 | 0.100 | 0.072 | VDR | signoff run |
 
-The specification's limit is 0.5 VDR. In fast_hot sample 29 OUT comes up high on the 1 ms
-ramp with the bootstrap first and IBIAS present (the startup row is open, signoff/pending); the
-other 29 samples stay at or under 0.072 VDR.
+The specification's limit is 0.5 VDR. In the run before the direct reset, fast_hot sample 29
+came up high on the 1 ms ramp with the bootstrap first and IBIAS present; it stays low now, and
+its cause was not established.
 
 Ready time. The ready bench (benches/datasheet/ready.spice, run `ready`) charges the bootstrap
 first, ramps VDD over 100 ns and lets IBIAS arrive at 70% of that ramp and rise over 1 us, so
@@ -297,18 +328,18 @@ from that moment, and IN falls 30 ns later.
 | first IN rise, from VDD and IBIAS valid | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
 | -800 ns (IBIAS at 20%) | **lost** | **lost** | **lost** | ns |
-| -700 ns | **17.7 late** | **26.9 late** | **4.060** | ns |
-| -600 ns | **3.192** | **4.143** | 2.391 | ns |
-| -500 ns | 2.517 | **3.345** | 2.092 | ns |
-| -400 ns | 2.298 | **3.057** | 1.957 | ns |
-| -300 ns (IBIAS at 70%) | 1.592 | 2.912 | 1.888 | ns |
-| -200 ns | 1.520 | 2.293 | 1.847 | ns |
-| 0 | 1.428 | 2.159 | 1.797 | ns |
-| +200 ns | 1.421 | 2.142 | 1.095 | ns |
+| -700 ns | **9.478** | **27.3 late** | **4.265** | ns |
+| -600 ns | 2.907 | **4.272** | 2.454 | ns |
+| -500 ns | 2.365 | **3.451** | 2.139 | ns |
+| -400 ns | 2.171 | **3.154** | 2.000 | ns |
+| -300 ns (IBIAS at 70%) | 1.534 | **3.005** | 1.929 | ns |
+| -200 ns | 1.466 | 2.376 | 1.887 | ns |
+| 0 | 1.379 | 2.242 | 1.838 | ns |
+| +200 ns | 1.372 | 2.224 | 1.123 | ns |
 
 Rising delay of the first command. The IP is ready when VDD and IBIAS are both valid: the first
-command is carried within 3 ns from 300 ns before that moment at every corner, when this 1 us
-rise has brought IBIAS to 70%. Earlier, while the bias settles, a command is slowed past 3 ns,
+command is carried within 3 ns from 200 ns before that moment at every corner (from 300 ns at tt
+and fast_hot; 3.005 ns at slow_cold there), when this 1 us rise has brought IBIAS to 80%. Earlier, while the bias settles, a command is slowed past 3 ns,
 and at 20% of IBIAS it is lost at every corner: the power-up hold has not released (it waits for
 about 4.3 uA, seen through a 100 ns filter). After a lost first command OUT stays low until the
 next one.
@@ -348,7 +379,7 @@ The picture is drawn by `make picture`.
   crossings`, not by `make datasheet`; their figures and misses are in doc/crossings.md.
 - **Bootstrap loop.** At most 1 nH between the bootstrap capacitor and the VDDH and VX pins; with
   the on-chip decap (11 pF, damped by 39 pF with 5 Ohm) VDR stays within 1.789-2.083 V through
-  the dvdt bench's edges at fast_hot (nominal, `signoff sim`).
+  the dvdt bench's edges at fast_hot (nominal, run `dvdt`).
 - **Dead time.** A turn-on command is carried within 3 ns at every corner only while VX is at or
   above **-0.6 V**. At slow_cold a command issued with the load current in the low side's body
   diode (VX -0.82 V at 0.5 A) is lost, and OUT stays low. This is not met (signoff/pending).
@@ -359,11 +390,13 @@ The picture is drawn by `make picture`.
   The restart bench (benches/restart.spice) starts with VDD absent, IN low and OUT held high by a
   charged bootstrap, and brings VDD back over 100 ns, 2 us and 1 ms with IBIAS rising over 1 us,
   100 us or 1 ms or arriving 20 us late: the power-up RST brings OUT back low in every case (OUT
-  at the end at most 1.2e-7 VDR, fast_hot, CI run).
+  at the end at most 1.2e-7 VDR, fast_hot, signoff run).
 - **Stress.** Every 1.8 V device must see at most 2.2 V between any two terminals. At fast_hot
-  the design misses it by up to 12 mV at 50 V/ns (dvdt, mismatch) and by 17 mV in the timing
-  bench, and by 0.14 V at 200 V/ns; at tt and slow_cold the worst is 2.16 V at 200 V/ns. Open
-  (signoff/pending).
+  the design misses it by up to 14 mV at 50 V/ns (dvdt, mismatch) and by 0.14 V at 200 V/ns;
+  the timing bench's edges up to 50 V/ns stay at 2.199 V. At tt and slow_cold the worst is
+  2.16 V at 200 V/ns. Open (signoff/pending).
+- **IN pulse widths.** IN highs of at least 0.8 ns and lows of at least 0.4 ns (Operating
+  conditions).
 
 ## Not measured
 

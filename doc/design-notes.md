@@ -461,3 +461,54 @@ ngspice on copies of those runs' decks with one element changed (what-ifs), and 
   (1.45 ns), longer than the model's RST pulse. The model now holds a RST that comes while OUT is
   high until OUT falls, ends BLK on it, and blanks from a sensed edge whatever OUT; t_blank is gone.
   Model row 1.0% (tt), 10.7% (slow_cold) and 2.0% (fast_hot), nominal.
+
+## Seventh round: short IN lows and the turn-off at the converter's edge
+
+Figures from `signoff sim signoff/buck_hold.toml BENCH --corner C` and the whole `signoff run
+signoff/buck_hold.toml` of 2026-12-24, extracted hs_core with the other blocks on the
+schematic, nominal unless samples are named. What-ifs are plain ngspice runs of copies of those
+run folders, with signoff's own .spiceinit and blk_gen edited.
+
+- **A short IN low lost the whole following on-time.** The new short_pulse bench (two 25 ns
+  highs around a low of 0.4-1.4 ns, the converter following OUT) ended the second high with OUT
+  low after lows of 0.4-1.0 ns at slow_cold and 0.4-0.6 ns at tt and fast_hot. The RST of the
+  short low was seen while OUT was high and held. The held RST kept V2A near VDDH (XHA) and V2B
+  low (XHV), so the SET that followed only held the latch at a standstill, and OUT low, the only
+  clear, came after the SET had ended. No bench had a low shorter than 10 ns.
+  - Fix: the hold lasts only while the RST detector still sees B beat A (XHKN now in series with
+    the detector's set device, XHSP1 straight to VDDH). XHV and XHA keep a held RST seen, and a
+    later SET pulls V2A below V2B and ends it. No device was added.
+  - Tried first: a second detector (an A copy against a mirrored B copy, lvt w 1.5) clearing
+    HELD. Against the B copy that XHV keeps on it was too weak, HELD fell only to 0.4 V, and the
+    turn-ons were still lost.
+- **The fall passed 3 ns when a turn-off met the converter's edge.** At slow_cold a turn-off
+  1.3-2 ns before the converter's positive edge fell in up to 3.26 ns (d 1.75 ns, a 2.0 ns high),
+  a window that the timing bench's cases stepped over. The held RST could act only through the
+  copies once BLK ended, and BLK's pull-down waits for EDGEB while the edge is sensed. The RST
+  detector itself fires late after a short high, since it must wait for V2B to pass the SET's
+  tail on V2A (about 0.9 ns after RST rises at slow_cold).
+  - Fix: HELD resets the latch directly, XDRA pulling VOA to VX and XDRB (hvt) lifting VOB,
+    with equal off devices on the other node. The timing bench gives 2.29 ns at slow_cold, the
+    delay bench 1.99 ns (2.72 ns before), and every short low is now carried, the turn-on after
+    it within 2.60 ns.
+  - Tried: BLK forced low by HELD during a sensed edge (a parallel pull-down and a series
+    pull-up). With the new hold alone it gave 3.13 ns, and with the direct reset it made the
+    timing bench slower (2.48 against 2.28 ns), so it was left out.
+  - Tried: the direct reset without XDRB gave 2.201 V of dvdt stress at fast_hot (2.2106 V with
+    it) but 2.308 V in the timing bench; at w 0.42 both devices gave 2.53 ns in the timing bench
+    and 2.83 ns after a short low at slow_cold, and 2.201 V of timing stress at fast_hot.
+- **Stress moved by 2 mV.** In the same runs the dvdt samples at fast_hot reach 2.2136 V against
+  2.2115 V on the former design, since the converter's falling edge now comes sooner after the
+  RST. The timing bench's stress at fast_hot fell from 2.215 to 2.199 V. The stress row stays
+  open (signoff/pending).
+- **The planted buffer fault was no longer caught.** With the faster turn-off, Xna2 at l 1.5
+  left the delay row met. The buffer's first PMOS at l 1.5 gives 3.45 ns at slow_cold and is the
+  planted fault now (doc/faults.md).
+- **The rig check took a ring for an edge.** A 0.24 ns OUT pulse at fast_hot gave a VX edge cut
+  short, whose ring swung 2.7 V about 0 V. The check now counts only runs that pass VIN/2 as
+  edges, and reads each edge's slope in its own sense from its own 50% crossing.
+- **Static current in samples.** The locked static row now runs 30 samples a corner at 125 C.
+  pulse_gen's power-up hold stays on in 16 of the 90 samples (tt 1, slow_cold 11, fast_hot 4),
+  so VDDH draws the input pair's current with IN low (469-901 uA), and three fast_hot samples
+  draw 2.01-2.09 uA from the copies' leakage. The former design gave the same figures. The cause
+  of the stuck hold is not established (signoff/pending).

@@ -20,8 +20,9 @@ the mismatch of C_P1A and C_P1B (and copy_mismatch) reaches the latch.
 The helpers are first-order states with smooth thresholds:
 - SET and RST: a command state follows IN after t_set or t_rst; each edge has its own timer
   that resets fast on the other edge, so each pulse lasts t_pulse_set or t_pulse_rst.
-- Held RST: a RST that comes while OUT is high is held until OUT falls, as blk_gen holds it, so
-  the RST copies keep their current after the pulse has ended.
+- Held RST: a RST that comes while OUT is high is held until OUT falls or a SET comes, as
+  blk_gen holds it, so the RST copies keep their current after the pulse has ended. The held RST
+  drives the latch whatever the blanking, as blk_gen's direct reset does.
 - Mirror turn-on: the copy reaches full current t_mirror_set or t_mirror_rst after its pulse;
   t_mirror_rst takes in the RST detector and BLK's release.
 - Blanking: BLK is high while OUT is high until a RST is held, and from a rising VX edge (a
@@ -60,9 +61,8 @@ model's flip after BLK ends equals the core's, and the mirror delays are what re
 core's flip from a fresh pulse. The bench stops with an error if a block run fails, the fit does
 not bracket or converge, or the fitted model misses the core's flips by more than 2%.
 
-Fitted at each corner on 2026-12-23, on the design with the held RST and the stacked decap
-(`signoff sim signoff/buck_hold.toml model --corner C --samples 0`, extracted hs_core, other
-blocks schematic):
+Fitted at each corner in the whole `signoff run signoff/buck_hold.toml` of 2026-12-24, on the
+design with the direct reset (extracted hs_core, other blocks schematic):
 
 | parameter | unit | tt | slow_cold | fast_hot | from |
 |---|---|---|---|---|---|
@@ -70,21 +70,24 @@ blocks schematic):
 | t_rst | ns | 0.197 | 0.314 | 0.151 | pulse_gen.spice |
 | t_pulse_set | ns | 1.654 | 2.188 | 1.301 | pulse_gen.spice |
 | t_pulse_rst | ns | 1.779 | 2.361 | 1.404 | pulse_gen.spice |
-| i_signal | uA | 395.1 | 398.5 | 390.0 | core.spice |
+| i_signal | uA | 395.1 | 398.2 | 390.0 | core.spice |
 | c_p1a, c_p1b | fF | 8.39, 8.68 | 8.39, 8.68 | 8.39, 8.68 | netlist |
 | c_latch | fF | 19.9 | 19.9 | 19.9 | netlist |
-| copy_ratio | | 0.123 | 0.086 | 0.151 | fit |
-| t_mirror_set | ns | 0.434 | 0.553 | 0.331 | fit |
-| t_mirror_rst | ns | 1.117 | 1.189 | 1.043 | fit |
-| t_buffer_rise | ns | 0.260 | 0.507 | 0.212 | core.spice |
-| t_buffer_fall | ns | 0.259 | 0.451 | 0.190 | core.spice |
-| t_blank_lag | ns | 0.633 | 0.516 | 0.685 | core.spice |
+| copy_ratio | | 0.789 | 1.914 | 1.873 | fit |
+| t_mirror_set | ns | 0.867 | 1.238 | 0.730 | fit |
+| t_mirror_rst | ns | 1.173 | 1.342 | 1.119 | fit |
+| t_buffer_rise | ns | 0.267 | 0.529 | 0.215 | core.spice |
+| t_buffer_fall | ns | 0.193 | 0.284 | 0.154 | core.spice |
+| t_blank_lag | ns | 0.619 | 0.512 | 0.676 | core.spice |
 | c_decap | pF | 12.7 | 14.2 | 11.2 | decap.spice |
 | c_snubber | pF | 44.4 | 49.8 | 39.2 | decap.spice |
 | r_snubber | Ohm | 4.85 | 5.29 | 4.63 | decap.spice |
 
 i_latch (10 uA), v_latch (0.1 V), edge_slew (15 V/ns, as blk_gen's edge sense), r_out (100 Ohm)
-and copy_mismatch (0) are set, not fitted. The extraction is capacitance only and does not
+and copy_mismatch (0) are set, not fitted. copy_ratio was 0.09-0.15 before the direct reset: the
+core's flip after BLK ends now comes from the direct reset as well as the copies, and the fit
+gives the model's copies that strength, so the model's copies are stronger than the circuit's
+against common-mode noise too. The extraction is capacitance only and does not
 change with the corner, so C_P1 and c_latch are the same at all three.
 
 ## Delay against the transistors
@@ -92,16 +95,15 @@ change with the corner, so C_P1 and c_latch are the same at all three.
 The model bench then runs the delay bench's IN edges and board (the lines of
 benches/delay.spice, taken from it at run time) on the model and on the whole shifter, and
 measures both with the delay bench's own figures. delay_err_pct is the worse of the rising and
-falling errors. Runs of 2026-12-23, nominal (`signoff sim signoff/buck_hold.toml model --corner C
---samples 0 --out build/model-fit/C`, as `make model-dvdt` runs it):
+falling errors. From the whole `signoff run signoff/buck_hold.toml` of 2026-12-24, nominal:
 
 | corner | model rise / fall (ns) | transistors rise / fall (ns) | error rise / fall | delay_err_pct |
 |---|---|---|---|---|
-| tt | 1.420 / 2.046 | 1.419 / 2.025 | 0.1% / 1.0% | 1.04 |
-| slow_cold | 2.119 / 2.880 | 1.914 / 2.712 | 10.7% / 6.2% | 10.71 |
-| fast_hot | 1.156 / 1.795 | 1.149 / 1.760 | 0.6% / 2.0% | 1.99 |
+| tt | 1.458 / 1.639 | 1.461 / 1.620 | 0.2% / 1.2% | 1.17 |
+| slow_cold | 2.172 / 1.963 | 1.981 / 1.991 | 9.6% / 1.4% | 9.60 |
+| fast_hot | 1.178 / 1.457 | 1.179 / 1.438 | 0.1% / 1.3% | 1.32 |
 
-The worse fall is the one after the 3 ns high, where the RST is held until BLK ends. The model's
+The worse fall is the one after the 3 ns high, where the RST is held. The model's
 rise at slow_cold is slow by the sum of its block delays, which exceeds the whole shifter's by
 0.2 ns (the bench's ideal SET edge against the pulse generator's own).
 
