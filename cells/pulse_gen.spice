@@ -8,10 +8,14 @@ XINPP INB IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.
 * Each delay stage is starved on its falling output only, so it times one edge and resets fast.
 * The two stages run side by side rather than in series: a high shorter than Tp still arms the
 * reset stage, so its falling edge still gets a pulse.
+* The reference runs in triode under its thick cascode. Behind a thin enable the starving
+* devices sat in saturation and carried three times their share at ss, 125 C, where Tp fell to
+* 0.65 ns against 1.8 ns at ss, -40 C. A thick enable like that cascode keeps them near the
+* reference's Vds.
 XSETPU SETSLOW IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast reset when IN falls
 XSETSW SETSLOW IN SETENABLE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch, small against the starving device
-XSETEN SETENABLE VDD SETFOOT VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ matches the reset side enable
-XSETST SETFOOT NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5 uA, sets Tp
+XSETEN SETENABLE VDD SETFOOT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the reference's cascode, for tracking
+XSETST SETFOOT NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ sets Tp with the cap
 XSETCAP SETSLOW VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 8 fF, sets Tp with the starving current
 XSETDUMMY SETSLOW VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches the hold device on the reset side
 XSETSQN SETDONE SETSLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ squares the slow ramp, light load
@@ -20,8 +24,8 @@ XSETSQP SETDONE SETSLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 * RESET DELAY
 XRSTPU RSTSLOW INB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fast reset when IN rises
 XRSTSW RSTSLOW INB RSTENABLE VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ switch, small against the starving device
-XRSTEN RSTENABLE HOLDB RSTFOOT VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ opens the delay while the hold is on
-XRSTST RSTFOOT NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5 uA, sets Tp
+XRSTEN RSTENABLE HOLDB RSTFOOT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XSETEN; opens the delay while the hold is on
+XRSTST RSTFOOT NSTV VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ as XSETST
 XRSTCAP RSTSLOW VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 8 fF, sets Tp with the starving current
 XRSTSQN RSTDONE RSTSLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ squares the slow ramp, light load
 XRSTSQP RSTDONE RSTSLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS for a mid-rail threshold

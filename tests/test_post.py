@@ -389,10 +389,13 @@ def test_short_pulse_without_a_short_high_fails(tmp_path, corner, capsys):
     assert "no short high" in capsys.readouterr().err
 
 
-def timing_waves(rise=(1.5, 1.2), fall=(2.0, 2.6), slew=50, extra_out=False, glitch=0.2):
+def timing_waves(rise=(1.5, 1.2), fall=(2.0, 2.6), slew=50, extra_out=False, glitch=0.2,
+                 sag=0.0):
     """Two cases: IN high 10..13 ns with the converter 2 ns after OUT at slew V/ns, and
     IN high 50..53 ns with no converter edge. OUT follows after the given delays; BLK is
-    high 11.7..16 ns and 51.7..55 ns; OUT dips by glitch VDR at 14.5 ns."""
+    high 11.7..16 ns and 51.7..55 ns; OUT dips by glitch VDR at 14.5 ns. With sag, VX
+    climbs by sag V at 1 V/ns from 1.6 ns before the converter's falling step and falls
+    back at 1 V/ns into it, as a ring that runs into the edge."""
     time = np.linspace(0, 100 * NS, 100001)
     vin = 1.8 * (((time > 10 * NS) & (time < 13 * NS)) | ((time > 50 * NS) & (time < 53 * NS)))
     high = (((time > (10 + rise[0]) * NS) & (time < (13 + fall[0]) * NS))
@@ -402,6 +405,7 @@ def timing_waves(rise=(1.5, 1.2), fall=(2.0, 2.6), slew=50, extra_out=False, gli
     up, down = (10 + rise[0] + 2) * NS, (13 + fall[0] + 2) * NS
     trigger = ((time >= up) & (time < down)).astype(float)
     vx = np.where(time < down, ramp(time, up, slew * 1e9, 0, 5.0), ramp(time, down, -20e9, 0, 5.0))
+    vx = vx + np.clip(sag - np.abs(time - (down - sag * NS)) * 1e9, 0, None)
     dip = glitch * 1.8 * np.exp(-((time - 14.5 * NS) / (0.1 * NS)) ** 2)
     out = vx + 1.8 * high - dip
     blk = vx + 1.8 * (((time > 11.7 * NS) & (time < 16 * NS)) | ((time > 51.7 * NS) & (time < 55 * NS)))
@@ -442,6 +446,22 @@ def test_timing_fast_edge_stress_apart(tmp_path, corner, capsys):
     assert code == 0
     assert figures["stress_beyond_v"] == pytest.approx(6.8, abs=0.01)
     assert figures["stress_v"] < 6.8
+
+
+def test_timing_ring_running_into_the_edge(tmp_path, corner, capsys):
+    # the falling move starts 0.8 ns before the step, outside the 0.5 ns that the window opens
+    # before it, and is still the edge
+    code, figures, _ = run_timing(tmp_path, capsys, timing_waves(sag=0.8))
+    assert code == 0
+    assert figures["vx_fall_vpns"] == pytest.approx(-20.0, rel=0.05)
+    assert figures["tpd_ns"] == pytest.approx(2.6, abs=0.01)
+
+
+def test_timing_without_the_converter_edge_fails(tmp_path, corner, capsys):
+    waves = timing_waves()
+    waves["v(case_trigger)"] = np.roll(waves["v(case_trigger)"], 30000)
+    code, _, err = run_timing(tmp_path, capsys, waves)
+    assert code == 1 and "no VX edge follows" in err
 
 
 def test_timing_extra_or_missing_edge_fails(tmp_path, corner, capsys):

@@ -75,9 +75,10 @@ hring ring 0 vtank {ring_share*10*exp(0.25/(ring_frequency*ring_decay))/(ring_om
 * A converter command damps the ring over the 2 ns before its edge, as the switch that
 * carries the loop's current leaves full conduction. Left on, the ring of a 3 ns pulse
 * moves the next edge's slope by up to 12%.
-squench tank tank_quench standin_pending 0 quench_switch
+* A smooth conductance, since a hard switch here stopped ngspice with a time step too small
+* at an OUT fall on the slow_hot crossing.
+bquench tank tank_quench i=v(tank, tank_quench)*5*(1+tanh(50*(v(standin_pending)-0.5)))
 rquench tank_quench 0 {0.5/(ring_omega*ring_capacitance)}
-.model quench_switch sw(vt=0.5 vh=0.1 ron=0.1 roff=1e12)
 
 * CONVERTER STAND-IN
 * The high side starts to switch 2 ns after OUT crosses VDR/2, as a driver and

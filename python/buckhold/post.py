@@ -44,9 +44,10 @@ def rig_check(vectors, vdr, vin, rise, fall, report, cases=False):
     """VX edges within 10% of their slew and 30% overshoot; VDR within 3% between edges.
 
     With cases, the edges are those that follow each step of the deck's case_trigger,
-    the largest move of that sense that starts near it (a ring that is still swinging can
-    run into the edge), and each rising edge's slew and starting level are read
-    from the case_slew and case_base nodes at the edge, as the timing bench sets them.
+    the largest move of that sense that runs near it. A ring that is still swinging can
+    run into the edge, so a move already under way when the window opens counts from the
+    window's start. Each rising edge's slew and starting level are read from the
+    case_slew and case_base nodes at the edge, as the timing bench sets them.
     """
     time = vectors["time"]
     vx = rawfile.voltage(vectors, "vx")
@@ -57,8 +58,9 @@ def rig_check(vectors, vdr, vin, rise, fall, report, cases=False):
         moves = measure.fast_edges(time, vx, min_slope=2e9, min_swing=1.0)
         found = []
         for at, sense in measure.edges(time, rawfile.voltage(vectors, "case_trigger"), 0.5):
-            mine = [m for m in moves
-                    if m[2] == sense and at - TRIGGER_EARLY <= m[0] <= at + TRIGGER_LATE]
+            opens = at - TRIGGER_EARLY
+            mine = [(max(begin, opens), end, move_sense) for begin, end, move_sense in moves
+                    if move_sense == sense and begin <= at + TRIGGER_LATE and end > opens]
             if not mine:
                 raise BenchError(f"no VX edge follows the converter's step at {at * 1e9:.2f} ns")
             found.append(max(mine, key=lambda m: abs(measure.level_at(time, vx, m[1])
