@@ -255,8 +255,8 @@ project's own, and quote the ``signoff run`` of 2026-12-24.
    * - S5
      - a 0.4-1.0 ns IN low lost the whole following on-time
      - high
-     - a later SET ends a held RST
-     - own row short_pulse: no wrong state at any corner
+     - a later SET ends a held RST, and Tp tracks IBIAS so the SET outlasts it at ss, 125 C
+     - own row short_pulse: no wrong state at any corner or crossing
    * - S6
      - a turn-off 1.3-2 ns before the converter's edge fell in 3.26 ns at slow_cold
      - high

@@ -48,8 +48,8 @@ with estimated wire loads.
 
 ## Results
 
-Figures from the whole `signoff run signoff/buck_hold.toml` of 2026-12-24 on commit 740f4d5 (the
-direct reset), which `make test` runs and which writes build/signoff/buck_hold/spec/table.md;
+Figures from the whole `signoff run signoff/buck_hold.toml` of 2026-12-24 on commit e548f27 (the
+starved delay that tracks IBIAS), which `make test` runs and which writes build/signoff/buck_hold/spec/table.md;
 the closing `.ci/run` from a clean clone is on the last commit, whose later changes are documents.
 The floating core is its drawn and extracted layout (capacitance only); the other blocks are
 schematics with estimated wire loads, including the deep n-well of blk_gen and out_buf, and
@@ -63,17 +63,17 @@ fixed-seed mismatch samples at every corner. The bootstrap loop is 1 nH.
 | function_tt, function: output edges missed or added | 0 | 0 | all three | met |
 | delay: propagation delay, either edge | 3 ns | 1.99 ns (tt 1.62, fast_hot 1.44) | slow_cold, fall at VX = 0 | met |
 | short_pulse (own row): long IN states that end with OUT on the wrong side, after lows and highs of 0.4-1.4 ns | 0 | 0 | all three | met |
-| timing (own row): delay over the converter's own timing | 3 ns | 2.29 ns (tt 1.91, fast_hot 1.70) | slow_cold, a 1.69 ns high with the edge 1.75 ns after OUT | met |
-| deadtime (own row): turn-on with VX on the body diode, and at -1.0 V | 3 ns | lost at -0.82 V; tt 1.40-1.95 ns, fast_hot 1.12-2.02 ns in 30 samples | slow_cold | missed, pending |
-| dvdt: glitch toward the wrong rail, +50/-20 V/ns | 0.5 VDR | 0.030 VDR | slow_cold, sample 29 | met |
-| blocking (own row): BLK's margin round the converter's edge | at least 0.3 ns | 1.73 ns | slow_cold, sample 18 | met |
-| stress: largest voltage across a 1.8 V device, 30 samples | 2.2 V | 2.214 V (tt 2.023, slow_cold 1.819); 26 of 30 fast_hot samples past 2.2 V | fast_hot, sample 20 | missed, pending |
-| timing_stress (own row): the same over the timing bench's cases | 2.2 V | 2.199 V (tt 2.121, slow_cold 2.139) | fast_hot | met |
-| current: VDD plus VDDH, 10 MHz, 50% | 150 uA | 49.4 uA | tt | met |
-| static: VDDH current, input held, 125 C, 30 samples | 2 uA | 901 uA; 19 of 90 samples past 2 uA, 16 of them where pulse_gen's power-up hold stays on; nominal 1.83 uA | slow_cold, sample 1 | missed, pending |
-| startup: OUT while the supplies ramp | 0.5 VDR | 0.100 VDR | slow_cold, sample 2 | met |
-| restart (own row): OUT after VDD returns, IBIAS slow or late | 0.5 VDR | 1.1e-7 VDR | fast_hot | met |
-| model: Verilog-A delay against the transistors, worse edge | 15% | 9.6% (tt 1.2, fast_hot 1.3) | slow_cold | met |
+| timing (own row): delay over the converter's own timing | 3 ns | 2.29 ns (tt 1.91, fast_hot 1.68) | slow_cold, a 1.45 ns high with the edge 1.5 ns after OUT | met |
+| deadtime (own row): turn-on with VX on the body diode, and at -1.0 V | 3 ns | lost at -0.82 V; tt 1.42-1.90 ns, fast_hot 1.13-1.93 ns in 30 samples | slow_cold | missed, pending |
+| dvdt: glitch toward the wrong rail, +50/-20 V/ns | 0.5 VDR | 0.029 VDR | slow_cold, sample 12 | met |
+| blocking (own row): BLK's margin round the converter's edge | at least 0.3 ns | 1.73 ns | slow_cold, sample 20 | met |
+| stress: largest voltage across a 1.8 V device, 30 samples | 2.2 V | 2.214 V (tt 2.023, slow_cold 1.820); 26 of 30 fast_hot samples past 2.2 V | fast_hot, sample 30 | missed, pending |
+| timing_stress (own row): the same over the timing bench's cases | 2.2 V | 2.199 V (tt 2.090, slow_cold 1.964) | fast_hot | met |
+| current: VDD plus VDDH, 10 MHz, 50% | 150 uA | 48.8 uA | tt | met |
+| static: VDDH current, input held, 125 C, 30 samples | 2 uA | 896 uA; 16 of 90 samples past 2 uA, 13 of them where pulse_gen's power-up hold stays on; nominal 1.83 uA | slow_cold, sample 25 | missed, pending |
+| startup: OUT while the supplies ramp | 0.5 VDR | 0.102 VDR | slow_cold, sample 7 | met |
+| restart (own row): OUT after VDD returns, IBIAS slow or late | 0.5 VDR | 1.4e-7 VDR | fast_hot | met |
+| model: Verilog-A delay against the transistors, worse edge | 15% | 9.5% (tt 1.1, fast_hot 1.0) | slow_cold | met |
 | dvdt_200 (stretch): glitch at +200 V/ns | 0.5 VDR | 0.031 VDR | slow_cold | met, gates nothing |
 | delay_2ns (stretch) | 2 ns | 1.99 ns | slow_cold | met, gates nothing |
 
@@ -81,17 +81,19 @@ The run ends SIGNOFF OPEN: the deadtime, stress and static rows are open, and so
 held-RST fault, whose static row fails without it in the samples above; the buffer fault is
 caught (doc/faults.md). `signoff run signoff/hs_core.toml` ends SIGNOFF PASS (DRC clean in the
 kit's KLayout deck and Magic, LVS match, the flip row of hs_core alone, its layout fault caught).
-The signoff run took 15.5 minutes on 8 cores.
+The signoff run took 22 minutes on 8 cores.
 
 In that run the RST detector's worst excursion during the held and the converter's positive
-edges is 0.104 VDR (dvdt.rst_detect_frac, fast_hot), so no VX edge sets the held RST; BLK leads
-the converter's edge by 0.254 ns at slow_cold when the edge comes 0.5 ns after OUT (timing
+edges is 0.101 VDR (dvdt.rst_detect_frac, fast_hot), so no VX edge sets the held RST; BLK leads
+the converter's edge by 0.256 ns at slow_cold when the edge comes 0.5 ns after OUT (timing
 bench), under the blocking row's 0.3 ns, so the datasheet asks for the edge at least 0.55 ns
 after OUT. The drawn core: 7817 um2, 84 um x 69 um of deep n-well, C_P1 8.39 fF on V2A and
 8.68 fF on V2B (`make cp1`).
 
-Open beyond the rows (signoff/pending, printed by CI): stress above 50 V/ns, short lows at the
-slow_hot crossing, pulse_gen's power-up hold that stays on in some mismatch samples, a stiff VX
+Open beyond the rows (signoff/pending, printed by CI): stress above 50 V/ns, the timing bench
+that ngspice cannot finish at the slow_hot crossing, a turn-off lost with VX held at -0.7 V at
+slow_cold, pulse_gen's power-up hold that stays on in some mismatch samples, blk_gen's power-up
+hold that can return after short OUT highs, a stiff VX
 source that a deck outside the project could not start, the model's noise agreement, the C_P1
 margin, and the bias findings R25 to R27 of the design review (doc/design_review.rst).
 

@@ -56,7 +56,7 @@ The subcircuit is `buck_hold` in cells/buck_hold.spice, with its ports in this o
 | VIN (converter input) | 3.0 | 5.5 | V | |
 | VX, switching | 0 | VIN | V | |
 | IN high time | 0.8 | | ns | shorter highs may be swallowed: OUT stayed low after a 0.55 ns high at slow_cold and a 0.38 ns high at tt (short_pulse); every carried high fell within 3 ns |
-| IN low time | 0.4 | | ns | the shortest tested: every low of 0.4-1.4 ns is carried and the following turn-on comes within 2.60 ns at tt, slow_cold and fast_hot (short_pulse); at the slow_hot crossing a low of 0.4-1.0 ns loses the following turn-on (doc/crossings.md, pending) |
+| IN low time | 0.4 | | ns | the shortest tested: every low of 0.4-1.4 ns is carried and the following turn-on comes within 2.60 ns at tt, slow_cold and fast_hot (short_pulse) and at every crossing (doc/crossings.md) |
 | VX, dead time (low side's body diode) | -1.0 | 0 | V | the body diode sets it; the turn-on misses 3 ns at slow_cold, see Delay against VX |
 | temperature | -40 | 125 | C | |
 | IBIAS | 10 | 10 | uA | a tolerance of +-10% is not yet covered (design review R25) |
@@ -68,9 +68,9 @@ The subcircuit is `buck_hold` in cells/buck_hold.spice, with its ports in this o
 ## How the figures were made
 
 The nominal figures come from the rerun of `make datasheet` on 2026-12-24, on the design of
-commit 740f4d5 (the direct reset), made with `make -o build/venv/bin/python datasheet
-DATASHEET_CORES=3`. It runs
-`signoff sim benches/datasheet.toml BENCH --corner CORNERS --samples 0 -j 3` for each bench into
+commit e548f27 (the starved delay that tracks IBIAS), made with `make -o build/venv/bin/python
+datasheet DATASHEET_CORES=5`. It runs
+`signoff sim benches/datasheet.toml BENCH --corner CORNERS --samples 0 -j 5` for each bench into
 build/datasheet/, extracts hs_core for C_P1 and the area, and draws the plots. The source is the
 **extracted core**: hs_core drawn by layout/hs_core.tcl and extracted with capacitance only, and
 the other blocks (pulse_gen, bias_mirror, blk_gen, out_buf, decap) on the schematic with their
@@ -78,7 +78,7 @@ estimated wire loads. The benches are those of the sign-off rows (benches/*.spic
 python/buckhold/datasheet.py that add figures) and three datasheet benches in benches/datasheet/.
 
 Figures marked "signoff run" come from the whole `signoff run signoff/buck_hold.toml` of
-2026-12-24 on commit 740f4d5, the same circuit: the mismatch samples (30 fixed-seed samples a
+2026-12-24 on the same circuit: the mismatch samples (30 fixed-seed samples a
 corner of the dvdt, stress, blocking, startup, deadtime and static rows), the timing,
 short_pulse and restart benches, all extracted.
 
@@ -100,14 +100,14 @@ IN at 50% of VDD to OUT - VX at VDR/2, IN edges of 100 ps from a standard-cell i
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
 | rising delay | VX = 0, converter still | 1.179 (fast_hot) | 1.461 | 1.981 (slow_cold) | ns | delay |
-| falling delay | VX = 0, converter still | 1.438 (fast_hot) | 1.620 | 1.991 (slow_cold) | ns | delay |
-| rising delay | VX = VIN, converter still | 0.913 (fast_hot) | 1.194 | 1.744 (slow_cold) | ns | delay |
-| falling delay | VX = VIN, converter still | 1.133 (fast_hot) | 1.379 | 1.684 (slow_cold) | ns | delay |
+| falling delay | VX = 0, converter still | 1.438 (fast_hot) | 1.620 | 1.994 (slow_cold) | ns | delay |
+| rising delay | VX = VIN, converter still | 0.914 (fast_hot) | 1.195 | 1.744 (slow_cold) | ns | delay |
+| falling delay | VX = VIN, converter still | 1.134 (fast_hot) | 1.379 | 1.681 (slow_cold) | ns | delay |
 | rising delay | 10 ns high, converter switching | 1.122 (fast_hot) | 1.355 | 1.948 (slow_cold) | ns | delay |
-| falling delay | 10 ns high, converter switching | 1.132 (fast_hot) | 1.367 | 1.611 (slow_cold) | ns | delay |
+| falling delay | 10 ns high, converter switching | 1.134 (fast_hot) | 1.367 | 1.612 (slow_cold) | ns | delay |
 | rising delay | 3 ns high, converter switching | 1.121 (fast_hot) | 1.366 | 1.980 (slow_cold) | ns | delay |
-| falling delay | 3 ns high: the command arrives during the converter's edge | 1.101 (fast_hot) | 1.372 | 1.989 (slow_cold) | ns | delay |
-| worst of the above | | 1.438 (fast_hot) | 1.620 | 1.991 (slow_cold) | ns | delay (tpd_ns) |
+| falling delay | 3 ns high: the command arrives during the converter's edge | 1.100 (fast_hot) | 1.372 | 1.987 (slow_cold) | ns | delay |
+| worst of the above | | 1.438 (fast_hot) | 1.620 | 1.994 (slow_cold) | ns | delay (tpd_ns) |
 
 Every turn-off goes through the RST detector and the held RST, which resets the latch directly,
 so falls are at most 0.26 ns slower than rises.
@@ -122,16 +122,16 @@ slow_cold. IN and OUT edges are paired in order, and a missing or extra edge is 
 | parameter | tt | slow_cold | fast_hot | unit | run |
 |---|---|---|---|---|---|
 | worst rising delay | 1.461 | 1.981 | 1.179 | ns | timing |
-| worst falling delay | 1.912 | 2.292 | 1.697 | ns | timing (tpd_ns) |
+| worst falling delay | 1.912 | 2.289 | 1.684 | ns | timing (tpd_ns) |
 | OUT glitch toward the wrong rail | 0.022 | 0.031 | 0.023 | VDR | timing |
-| BLK's lead at d = 0.5 ns | 0.359 | **0.254** | 0.374 | ns | timing (blk_lead_ns) |
+| BLK's lead at d = 0.5 ns | 0.365 | **0.256** | 0.365 | ns | timing (blk_lead_ns) |
 | BLK's width with no converter edge (7 ns high) | 6.82 | 6.23 | 6.97 | ns | timing (blk_width_ns) |
-| BLK's end after IN falls, no converter edge | 1.48 | 1.77 | 1.38 | ns | timing (blk_end_ns) |
-| stress, edges up to 50 V/ns | 2.121 | 2.139 | 2.199 | V | timing (stress_v) |
-| stress, the 200 V/ns case | 2.159 | 2.025 | **2.341** | V | timing (stress_beyond_v) |
+| BLK's end after IN falls, no converter edge | 1.47 | 1.77 | 1.38 | ns | timing (blk_end_ns) |
+| stress, edges up to 50 V/ns | 2.090 | 1.964 | 2.199 | V | timing (stress_v) |
+| stress, the 200 V/ns case | 2.159 | 2.027 | **2.341** | V | timing (stress_beyond_v) |
 
-The slowest fall at slow_cold is a 1.69 ns high with the converter's edge 1.75 ns after OUT
-(2.292 ns). The function bench (run `function`) sends 10 MHz commands at 10, 50 and 90% duty and one 3 ns pulse,
+The slowest fall at slow_cold is a 1.45 ns high with the converter's edge 1.5 ns after OUT
+(2.289 ns). The function bench (run `function`) sends 10 MHz commands at 10, 50 and 90% duty and one 3 ns pulse,
 with the converter following OUT: no output edge is missed or added at tt, slow_cold or fast_hot
 (errors 0 at each).
 
@@ -147,13 +147,14 @@ pulse until OUT is back at IN's level for good.
 |---|---|---|---|---|---|
 | long IN states ending with OUT on the wrong side | 0 | 0 | 0 | | short_pulse (wrong_ends) |
 | lows of 0.43-1.46 ns | carried | carried | carried | | short_pulse |
-| longest settle after a short low | 2.106 | 2.603 | 1.856 | ns | short_pulse (turn_on_ns) |
+| longest settle after a short low | 2.104 | 2.604 | 1.858 | ns | short_pulse (turn_on_ns) |
 | highs swallowed | 0.38 | 0.35, 0.55 | none | ns | short_pulse |
-| longest settle after a carried short high | 1.884 | 2.258 | 1.741 | ns | short_pulse (turn_off_ns) |
+| longest settle after a carried short high | 1.884 | 2.258 | 1.740 | ns | short_pulse (turn_off_ns) |
 
 A held turn-off is ended by a later turn-on command, so the last command wins, and a short low
-is carried as a short OUT low. At the slow_hot crossing lows of 0.4-1.0 ns still lose the
-following turn-on (doc/crossings.md; crossing-short-pulse in signoff/pending).
+is carried as a short OUT low. The SET that follows a short low must outlast the held RST's
+clear, so pulse_gen's Tp tracks IBIAS over temperature (1.3-1.9 ns). At every crossing every low
+is carried too, the turn-on after it within 2.60 ns (slow_hot; doc/crossings.md).
 
 ### Delay against VX
 
@@ -166,19 +167,22 @@ sit up to 16 mV above their targets.
 
 | VX (V) | tt rise / fall (ns) | slow_cold rise / fall (ns) | fast_hot rise / fall (ns) |
 |---|---|---|---|
-| -1.0 | 2.070 / 2.935 | **lost** | 1.305 / 1.676 |
+| -1.0 | 2.073 / 2.931 | **lost** | 1.306 / 1.675 |
 | -0.9 | 1.782 / 2.331 | **lost** | 1.274 / 1.608 |
-| -0.8 | 1.650 / 2.032 | **lost** | 1.251 / 1.563 |
-| -0.7 | 1.579 / 1.866 | **3.276** / 4.146 | 1.232 / 1.532 |
-| -0.6 | 1.535 / 1.769 | 2.665 / 2.756 | 1.218 / 1.509 |
-| -0.5 | 1.509 / 1.713 | 2.446 / 2.357 | 1.206 / 1.489 |
-| 0 | 1.461 / 1.621 | 1.981 / 1.994 | 1.179 / 1.439 |
-| VIN | 1.282 / 1.401 | 1.732 / 1.703 | 0.960 / 1.134 |
+| -0.8 | 1.650 / 2.033 | **lost** | 1.250 / 1.564 |
+| -0.7 | 1.577 / 1.865 | **3.270** / **lost** | 1.232 / 1.531 |
+| -0.6 | 1.535 / 1.769 | 2.664 / 2.755 | 1.218 / 1.507 |
+| -0.5 | 1.508 / 1.713 | 2.446 / 2.358 | 1.206 / 1.489 |
+| 0 | 1.461 / 1.621 | 1.981 / 1.995 | 1.179 / 1.439 |
+| VIN | 1.283 / 1.401 | 1.733 / 1.702 | 0.960 / 1.134 |
 
 "Lost" means that OUT never rose (and so never fell). The rising delay is within 3 ns down to
 -1.0 V at tt and fast_hot, and down to **-0.6 V** at slow_cold. The falls with VX held below 0
 are slower, since the RST detector's copies then have little V_SG, but in operation a turn-off
-comes with the high side on and VX at VIN.
+comes with the high side on and VX at VIN. At slow_cold with VX held at -0.7 V the turn-off is
+lost: the RST (2.45 ns) ends before the detector's output has set the held RST, which then
+falls back (with the former starved delay, a RST of 2.55 ns, it fell in 4.146 ns; pending,
+deadtime-turn-off).
 
 ![Delay against VX](datasheet_delay_vx.png)
 
@@ -188,10 +192,10 @@ on the body diode at 0.5 A of load current, and with the pin forced to -1.0 V:
 | parameter | tt | slow_cold | fast_hot | unit | run |
 |---|---|---|---|---|---|
 | VX on the body diode at 0.5 A | -0.712 | -0.820 | -0.547 | V | deadtime |
-| rising delay there | 1.463 | **lost** | 1.154 | ns | deadtime |
-| rising delay, pin forced near -1.0 V | 1.828 (-0.990 V) | **lost** (-0.993 V) | 1.240 (-0.984 V) | ns | deadtime |
-| rising delay on the body diode, 30 samples | 1.40-1.95 | **lost** | 1.12-2.02 | ns | signoff run |
-| rising delay at -1.0 V, 30 samples | 1.74-2.18 | **lost** | 1.20-1.96 | ns | signoff run |
+| rising delay there | 1.464 | **lost** | 1.154 | ns | deadtime |
+| rising delay, pin forced near -1.0 V | 1.829 (-0.990 V) | **lost** (-0.993 V) | 1.239 (-0.984 V) | ns | deadtime |
+| rising delay on the body diode, 30 samples | 1.42-1.52 | **lost** | 1.13-1.93 | ns | signoff run |
+| rising delay at -1.0 V, 30 samples | 1.77-1.90 | **lost** | 1.21-1.88 | ns | signoff run |
 
 At slow_cold the body diode's own drop at 0.5 A (-0.82 V) is below the level where the turn-on
 is carried, so a turn-on in dead time is lost there: the copies gated from V2A have at most
@@ -209,28 +213,28 @@ and by the dvdt200 bench; the slope is measured at the pin, 20% to 80%.
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
 | glitch | +50 / -20 V/ns (pin 51.8-52.0 V/ns) | 0.020 (tt) | 0.020 | 0.028 (slow_cold) | VDR | dvdt |
-| glitch | +100 / -20 V/ns (pin 107.7-108.4 V/ns) | 0.021 (tt) | 0.021 | 0.030 (slow_cold) | VDR | dvdt_rates |
-| glitch | +150 / -20 V/ns (pin 159.4-161.4 V/ns) | 0.022 (tt) | 0.022 | 0.031 (slow_cold) | VDR | dvdt_rates |
-| glitch | +200 / -20 V/ns (pin 197.2-204.0 V/ns) | 0.022 (tt) | 0.022 | 0.031 (slow_cold) | VDR | dvdt200 |
+| glitch | +100 / -20 V/ns (pin 107.8-108.4 V/ns) | 0.021 (tt) | 0.021 | 0.030 (slow_cold) | VDR | dvdt_rates |
+| glitch | +150 / -20 V/ns (pin 159.6-161.3 V/ns) | 0.022 (tt) | 0.022 | 0.031 (slow_cold) | VDR | dvdt_rates |
+| glitch | +200 / -20 V/ns (pin 197.0-203.6 V/ns) | 0.022 (tt) | 0.022 | 0.031 (slow_cold) | VDR | dvdt200 |
 | latch droop | +50 / -20 V/ns | 0.102 (tt) | 0.102 | 0.124 (fast_hot) | VDR | dvdt |
-| stress, 1.8 V devices | +50 / -20 V/ns | 1.816 (slow_cold) | 2.020 | **2.211** (fast_hot) | V | dvdt |
-| stress, 1.8 V devices | +100 / -20 V/ns | 1.831 (slow_cold) | 2.022 | **2.210** (fast_hot) | V | dvdt_rates |
-| stress, 1.8 V devices | +150 / -20 V/ns | 1.903 (slow_cold) | 2.093 | **2.280** (fast_hot) | V | dvdt_rates |
-| stress, 1.8 V devices | +200 / -20 V/ns | 1.960 (slow_cold) | 2.151 | **2.342** (fast_hot) | V | dvdt200 |
+| stress, 1.8 V devices | +50 / -20 V/ns | 1.816 (slow_cold) | 2.019 | **2.210** (fast_hot) | V | dvdt |
+| stress, 1.8 V devices | +100 / -20 V/ns | 1.839 (slow_cold) | 2.022 | **2.210** (fast_hot) | V | dvdt_rates |
+| stress, 1.8 V devices | +150 / -20 V/ns | 1.904 (slow_cold) | 2.093 | **2.279** (fast_hot) | V | dvdt_rates |
+| stress, 1.8 V devices | +200 / -20 V/ns | 1.960 (slow_cold) | 2.149 | **2.341** (fast_hot) | V | dvdt200 |
 | RST detector's excursion, no RST on | +50 / -20 V/ns | 0.045 (tt) | 0.045 | 0.069 (fast_hot) | VDR | dvdt |
-| glitch, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 0.021 (tt) | 0.021 | 0.030 (slow_cold) | VDR | signoff run |
-| latch droop, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 0.110 (slow_cold) | 0.145 | 0.226 (fast_hot) | VDR | signoff run |
-| RST detector's excursion, mismatch | 30 samples a corner, worst of each corner | 0.071 (tt) | 0.071 | 0.104 (fast_hot) | VDR | signoff run |
-| stress, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 1.819 (slow_cold) | 2.023 | **2.214** (fast_hot) | V | signoff run |
+| glitch, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 0.021 (tt) | 0.021 | 0.029 (slow_cold) | VDR | signoff run |
+| latch droop, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 0.110 (slow_cold) | 0.116 | 0.237 (fast_hot) | VDR | signoff run |
+| RST detector's excursion, mismatch | 30 samples a corner, worst of each corner | 0.046 (tt) | 0.046 | 0.101 (fast_hot) | VDR | signoff run |
+| stress, mismatch | +50 / -20 V/ns, 30 samples a corner, worst of each corner | 1.820 (slow_cold) | 2.023 | **2.214** (fast_hot) | V | signoff run |
 
-- Stress misses the 2.2 V limit at fast_hot: 2.211 V nominally and in 26 of the 30 fast_hot
-  samples (up to 2.214 V, sample 20). The worst edge is the converter's falling edge 2 ns after a
+- Stress misses the 2.2 V limit at fast_hot: 2.210 V nominally and in 26 of the 30 fast_hot
+  samples (up to 2.214 V, sample 30). The worst edge is the converter's falling edge 2 ns after a
   turn-off: V2B is still recovering from the RST, and VOB rises past VDDH across XNCA, whose gate
   sits 0.12 V below VX after BLK's fall. The stress row is open (signoff/pending; design notes,
   sixth and seventh rounds).
 - The largest positive rate held, IN held high or low and at the converter's own edge: 200 V/ns,
   the highest tried, with the glitch at 0.031 VDR or less at every corner.
-- The RST detector's excursion stays at or under 0.104 VDR, so no VX edge sets the held RST.
+- The RST detector's excursion stays at or under 0.101 VDR, so no VX edge sets the held RST.
 - C_P1 margin: `make cp1-margin` was not rerun on this design. On the former blk_gen and decap
   (commit 4c4bf38) stress passed 2.2 V at fast_hot with 30 fF added on each pair drain, about 3.5
   times the extracted C_P1 (open, cp1-margin-short).
@@ -248,11 +252,11 @@ after the edge now lasts until the turn-off (27-118 ns in the dvdt bench), so th
 
 | parameter | min | typ | max | unit | run |
 |---|---|---|---|---|---|
-| BLK lead before the edge, d = 2 ns | 1.755 (slow_cold) | 1.857 | 1.867 (fast_hot) | ns | dvdt |
-| BLK margin, mismatch, 30 samples a corner | 1.729 (slow_cold) | | 1.881 (tt) | ns | signoff run |
-| BLK margin at 100 V/ns | 1.750 (slow_cold) | 1.851 | 1.862 (fast_hot) | ns | dvdt_rates |
-| BLK margin at 200 V/ns | 1.769 (slow_cold) | 1.848 | 1.856 (fast_hot) | ns | dvdt200 |
-| BLK lead at d = 0.5 ns | **0.254** (slow_cold) | 0.359 | 0.374 (fast_hot) | ns | timing, signoff run |
+| BLK lead before the edge, d = 2 ns | 1.766 (slow_cold) | 1.883 | 1.883 (tt) | ns | dvdt |
+| BLK margin, mismatch, 30 samples a corner | 1.726 (slow_cold) | | 1.888 (tt) | ns | signoff run |
+| BLK margin at 100 V/ns | 1.760 (slow_cold) | 1.877 | 1.877 (tt) | ns | dvdt_rates |
+| BLK margin at 200 V/ns | 1.758 (slow_cold) | 1.876 | 1.877 (fast_hot) | ns | dvdt200 |
+| BLK lead at d = 0.5 ns | **0.256** (slow_cold) | 0.365 | 0.365 (fast_hot) | ns | timing, signoff run |
 
 With no converter edge BLK ends on the held turn-off, 1.38-1.77 ns after IN falls (timing
 bench). There is no timer. The converter's gate driver must bring the positive VX edge at least
@@ -262,7 +266,7 @@ bench). There is no timer. The converter's gate driver must bring the positive V
 
 | parameter | conditions | typ | unit | run |
 |---|---|---|---|---|
-| I(VDD) + I(VDDH) | 10 MHz, 50% duty, VX switching, tt | 49.38 | uA | current (the row deck) |
+| I(VDD) + I(VDDH) | 10 MHz, 50% duty, VX switching, tt | 48.75 | uA | current (the row deck) |
 
 The specification's limit is 150 uA at tt. The figure includes the 10 uA of IBIAS, and IN's own
 driver is not counted. Against frequency and duty (bench benches/datasheet/current_sweep.spice,
@@ -271,14 +275,14 @@ every command:
 
 | frequency | 10% duty | 50% duty | 90% duty |
 |---|---|---|---|
-| 1 MHz | 17.67 (3.18) | 17.67 (3.18) | 17.68 (3.19) |
-| 5 MHz | 31.74 (15.89) | 31.77 (15.93) | 31.85 (16.01) |
-| 10 MHz | 49.15 (31.62) | 49.38 (31.84) | 49.19 (31.66) |
-| 20 MHz | 84.01 (63.17) | 84.57 (63.66) | 83.57 (62.60) |
+| 1 MHz | 17.61 (3.12) | 17.61 (3.12) | 17.62 (3.13) |
+| 5 MHz | 31.42 (15.59) | 31.46 (15.63) | 31.54 (15.70) |
+| 10 MHz | 48.50 (30.99) | 48.75 (31.24) | 48.54 (31.03) |
+| 20 MHz | 82.60 (61.79) | 83.29 (62.43) | 82.10 (61.19) |
 
 I(VDD) + I(VDDH) in uA, with I(VDDH) alone in parentheses. The current is nearly independent of
 duty: about 14.2 uA of static VDD current (IBIAS itself, the bias mirror and the pulse
-generator) plus about 3.5 pC a switching period, 3.2 pC of it from VDDH. The slow_cold and
+generator) plus about 3.5 pC a switching period, 3.1 pC of it from VDDH. The slow_cold and
 fast_hot corners were not run for this sweep.
 
 ![Supply current](datasheet_current.png)
@@ -296,9 +300,9 @@ includes the 10 uA of IBIAS.
 
 All in uA. The specification's limit is 2 uA from VDDH at 125 C. The table's figures are
 nominal. In some mismatch samples at 125 C pulse_gen's power-up hold stays on, and VDDH then
-draws the input pair's current while IN is low, 469-901 uA (tt sample 24, eleven slow_cold
-samples and fast_hot samples 7, 10, 14 and 24 of 30 a corner, signoff run); three more fast_hot
-samples draw 2.01-2.09 uA from the copies' leakage. The static row is open (pending).
+draws the input pair's current while IN is low, 454-896 uA (tt sample 2, eight slow_cold
+samples and fast_hot samples 2, 15, 20 and 27 of 30 a corner, signoff run); three more fast_hot
+samples draw 2.04-2.18 uA from the copies' leakage. The static row is open (pending).
 
 ![Static current](datasheet_static.png)
 
@@ -314,7 +318,7 @@ less than 0.0003.
 | 100 ns | 0.0849 | 0.0960 | 0.0667 | VDR | startup |
 | 2 us | 0.0625 | 0.0743 | 0.0396 | VDR | startup |
 | 1 ms | 0.0240 | 0.0293 | 0.0106 | VDR | startup |
-| worst, mismatch (30 samples a corner) | 0.088 | 0.100 | 0.072 | VDR | signoff run |
+| worst, mismatch (30 samples a corner) | 0.089 | 0.102 | 0.071 | VDR | signoff run |
 
 The specification's limit is 0.5 VDR. In the run before the direct reset, fast_hot sample 29
 came up high on the 1 ms ramp with the bootstrap first and IBIAS present; it stays low now, and
@@ -328,13 +332,13 @@ from that moment, and IN falls 30 ns later.
 | first IN rise, from VDD and IBIAS valid | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
 | -800 ns (IBIAS at 20%) | **lost** | **lost** | **lost** | ns |
-| -700 ns | **9.478** | **27.3 late** | **4.265** | ns |
-| -600 ns | 2.907 | **4.272** | 2.454 | ns |
-| -500 ns | 2.365 | **3.451** | 2.139 | ns |
-| -400 ns | 2.171 | **3.154** | 2.000 | ns |
+| -700 ns | **9.581** | **27.6 late** | **4.286** | ns |
+| -600 ns | 2.908 | **4.274** | 2.455 | ns |
+| -500 ns | 2.365 | **3.449** | 2.139 | ns |
+| -400 ns | 2.171 | **3.153** | 2.000 | ns |
 | -300 ns (IBIAS at 70%) | 1.534 | **3.005** | 1.929 | ns |
 | -200 ns | 1.466 | 2.376 | 1.887 | ns |
-| 0 | 1.379 | 2.242 | 1.838 | ns |
+| 0 | 1.379 | 2.241 | 1.838 | ns |
 | +200 ns | 1.372 | 2.224 | 1.123 | ns |
 
 Rising delay of the first command. The IP is ready when VDD and IBIAS are both valid: the first
@@ -390,7 +394,7 @@ The picture is drawn by `make picture`.
   The restart bench (benches/restart.spice) starts with VDD absent, IN low and OUT held high by a
   charged bootstrap, and brings VDD back over 100 ns, 2 us and 1 ms with IBIAS rising over 1 us,
   100 us or 1 ms or arriving 20 us late: the power-up RST brings OUT back low in every case (OUT
-  at the end at most 1.2e-7 VDR, fast_hot, signoff run).
+  at the end at most 1.4e-7 VDR, fast_hot, signoff run).
 - **Stress.** Every 1.8 V device must see at most 2.2 V between any two terminals. At fast_hot
   the design misses it by up to 14 mV at 50 V/ns (dvdt, mismatch) and by 0.14 V at 200 V/ns;
   the timing bench's edges up to 50 V/ns stay at 2.199 V. At tt and slow_cold the worst is

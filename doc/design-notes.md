@@ -512,3 +512,52 @@ run folders, with signoff's own .spiceinit and blk_gen edited.
   so VDDH draws the input pair's current with IN low (469-901 uA), and three fast_hot samples
   draw 2.01-2.09 uA from the copies' leakage. The former design gave the same figures. The cause
   of the stuck hold is not established (signoff/pending).
+
+## Eighth round: the starved delay at ss, 125 C
+
+Figures from the crossing runs and the whole `signoff run signoff/buck_hold.toml` of 2026-12-24 on
+the design of this round, extracted hs_core with the other blocks on the schematic, nominal unless
+samples are named. Tp was read off plain ngspice runs of pulse_gen with bias_mirror, an ideal
+10 uA and the pair as load, at the corners and crossings (outside the project); what-ifs are plain
+ngspice runs of copies of signoff's run folders with signoff's own .spiceinit.
+
+- **Short lows still lost the following turn-on at slow_hot** (wrong_ends 4, lows of 0.4-1.0 ns)
+  after the seventh round. Tp there was 0.65 ns against 1.8 ns at slow_cold and 1.5 ns at
+  fast_hot, so the SET after a short low lasted 0.51 ns and ended before OUT low cleared the
+  held RST. The reference runs in deep triode under its thick cascode (0.08 V across it at ss,
+  125 C, VDD 1.62), while the starving devices behind a thin enable sat in saturation and
+  carried about 15 uA instead of 5 uA.
+  - Fix: thick enables like the reference's cascode (w 0.42 l 0.8) put the starving devices near
+    the reference's Vds, and the starving devices went from w 1 to w 1.2 to bring Tp back at the
+    other corners. Tp is now 1.28-1.85 ns over the corners and crossings (1.39 ns at slow_hot),
+    every short low is carried at every corner and crossing, the turn-on after one within 2.60 ns.
+  - Tried: the same enables with w 1 starving devices gave 1.45-2.17 ns of Tp, and at fast_hot
+    the longer RST raised timing stress to 2.210 V, past the 2.199 V it had (nominal timing
+    bench, with the rig's former quench switch).
+  - Two enables in series, the reference cascode's exact density, gave 1.73-2.71 ns: more
+    spread at the slow end.
+- **ngspice stopped with a time step too small at slow_hot.** The function bench stopped as OUT
+  fell, where the rig's quench switch closed on the ring's tank; five copies with slightly
+  changed enables all stopped with the switch and all ran with a smooth conductance, which the
+  rig now uses. The timing bench at slow_hot still stops at 1955.7 ns as a RST ends during the
+  converter's edge, and perturbed copies (another maximum step, no ring kick) stopped at other
+  RST ends, which copies with the former delay never did. Gear integration, rshunt, minbreak,
+  xmu, abstol or a slower quench each let some copies run and not others, so none was taken.
+  The cause in the circuit is not found (crossing-timing-slow-hot in signoff/pending).
+- **The timing post lost an edge at fast_cold.** The ring's decay ran into the converter's
+  falling edge from 0.57 ns before its step, outside the 0.5 ns that the post allowed. A move
+  already under way when the window opens now counts from the window's start (test:
+  test_timing_ring_running_into_the_edge).
+- **blk_gen's power-up hold can return after short OUT highs.** In a what-if of the slow_hot
+  timing deck whose operating point started with HOLD high, OUT highs of 2-3.5 ns pulled HOLD
+  low, but HOLDN charged at about 0.2 V/ns through the weak hvt XHNP and XHP won again once OUT
+  fell. OUT still followed IN, since XRA loses to a SET. No bench starts with the hold on, so no
+  row sees it (blk-hold-short-release in signoff/pending); not mended here.
+- **A turn-off with VX held at -0.7 V is lost at slow_cold** (delay_vx, `make datasheet`); it
+  fell in 4.146 ns before. The RST detector's B copy has 0.87 V of V_SG there, its output peaks
+  at 0.87 V, and the RST (2.45 ns, against 2.55 ns with the former delay) ends before the held
+  RST has latched, so it falls back (what-if with the former pulse_gen: HELD reached 1.59 V and
+  OUT fell). In operation a turn-off comes with VX at VIN; listed as deadtime-turn-off.
+- The static row's stuck-hold samples moved with the new devices' mismatch draws: 16 of 90
+  samples past 2 uA against 19 before. Stress at fast_hot in the dvdt samples is 2.2139 V against
+  2.2136 V, timing stress 2.199 V and the delay 1.99 ns as before.

@@ -17,8 +17,8 @@ behavioural model is fitted to, moves from 0.193 to 0.933 ns at tt, and the risi
 
 The delay row catches it: delay.tpd_ns is 3.45 ns at slow_cold against the limit of 3.0 ns
 (fall 3.45, rise 2.13 ns), where the project gives 1.99 ns. At tt it is 2.37 against 1.62 ns,
-at fast_hot 1.97 against 1.44 ns. The faults check of the `signoff run` gives the same 3.4524 ns
-at slow_cold for the patched copy (build/signoff/buck_hold/faults/buffer_pull_up_long/run.log).
+at fast_hot 1.98 against 1.44 ns. The faults check of the `signoff run` gives 3.4584 ns at
+slow_cold for the patched copy on the design with the tracking starved delay (3.4524 ns before it) (build/signoff/buck_hold/faults/buffer_pull_up_long/run.log).
 The model row on the patched copy gives 1.15% at tt: the model carries the slower buffer into
 its own delay, so it predicts the delay row's failure.
 

@@ -62,20 +62,20 @@ core's flip from a fresh pulse. The bench stops with an error if a block run fai
 not bracket or converge, or the fitted model misses the core's flips by more than 2%.
 
 Fitted at each corner in the whole `signoff run signoff/buck_hold.toml` of 2026-12-24, on the
-design with the direct reset (extracted hs_core, other blocks schematic):
+design with the tracking starved delay (extracted hs_core, other blocks schematic):
 
 | parameter | unit | tt | slow_cold | fast_hot | from |
 |---|---|---|---|---|---|
 | t_set | ns | 0.255 | 0.397 | 0.199 | pulse_gen.spice |
 | t_rst | ns | 0.197 | 0.314 | 0.151 | pulse_gen.spice |
-| t_pulse_set | ns | 1.654 | 2.188 | 1.301 | pulse_gen.spice |
-| t_pulse_rst | ns | 1.779 | 2.361 | 1.404 | pulse_gen.spice |
+| t_pulse_set | ns | 1.602 | 2.170 | 1.278 | pulse_gen.spice |
+| t_pulse_rst | ns | 1.726 | 2.345 | 1.383 | pulse_gen.spice |
 | i_signal | uA | 395.1 | 398.2 | 390.0 | core.spice |
 | c_p1a, c_p1b | fF | 8.39, 8.68 | 8.39, 8.68 | 8.39, 8.68 | netlist |
 | c_latch | fF | 19.9 | 19.9 | 19.9 | netlist |
-| copy_ratio | | 0.789 | 1.914 | 1.873 | fit |
-| t_mirror_set | ns | 0.867 | 1.238 | 0.730 | fit |
-| t_mirror_rst | ns | 1.173 | 1.342 | 1.119 | fit |
+| copy_ratio | | 0.789 | 1.997 | 1.870 | fit |
+| t_mirror_set | ns | 0.867 | 1.238 | 0.729 | fit |
+| t_mirror_rst | ns | 1.173 | 1.343 | 1.119 | fit |
 | t_buffer_rise | ns | 0.267 | 0.529 | 0.215 | core.spice |
 | t_buffer_fall | ns | 0.193 | 0.284 | 0.154 | core.spice |
 | t_blank_lag | ns | 0.619 | 0.512 | 0.676 | core.spice |
@@ -95,13 +95,14 @@ change with the corner, so C_P1 and c_latch are the same at all three.
 The model bench then runs the delay bench's IN edges and board (the lines of
 benches/delay.spice, taken from it at run time) on the model and on the whole shifter, and
 measures both with the delay bench's own figures. delay_err_pct is the worse of the rising and
-falling errors. From the whole `signoff run signoff/buck_hold.toml` of 2026-12-24, nominal:
+falling errors. From the whole `signoff run signoff/buck_hold.toml` of 2026-12-24 on the design
+with the tracking starved delay, nominal:
 
 | corner | model rise / fall (ns) | transistors rise / fall (ns) | error rise / fall | delay_err_pct |
 |---|---|---|---|---|
-| tt | 1.458 / 1.639 | 1.461 / 1.620 | 0.2% / 1.2% | 1.17 |
-| slow_cold | 2.172 / 1.963 | 1.981 / 1.991 | 9.6% / 1.4% | 9.60 |
-| fast_hot | 1.178 / 1.457 | 1.179 / 1.438 | 0.1% / 1.3% | 1.32 |
+| tt | 1.458 / 1.638 | 1.460 / 1.620 | 0.2% / 1.1% | 1.09 |
+| slow_cold | 2.169 / 1.964 | 1.981 / 1.994 | 9.5% / 1.5% | 9.49 |
+| fast_hot | 1.177 / 1.453 | 1.179 / 1.438 | 0.1% / 1.0% | 1.02 |
 
 The worse fall is the one after the 3 ns high, where the RST is held. The model's
 rise at slow_cold is slow by the sum of its block delays, which exceeds the whole shifter's by
