@@ -113,8 +113,8 @@ the machine's sign-off command, which judges every row, draws nothing and runs D
 extraction of the drawn core. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 `.ci/run` installs the pinned Python packages (requirements.txt) in build/venv, runs `make test` and
-prints signoff/pending. A whole `.ci/run` from a clean clone, with an empty HOME, took 542 s of
-`make test` on 8 cores (commit 1acc752).
+prints signoff/pending. A whole `.ci/run` from a clean clone, with an empty HOME, took 1172 s of
+`make test` on 8 cores (commit 03df84a).
 
 While working on one bench: `signoff sim signoff/buck_hold.toml BENCH --corner tt`. The block
 benches in benches/blocks/ are plain ngspice decks; `make blocks` runs them at tt. Outside CI,
