@@ -140,7 +140,7 @@ acase_pending [standin_command case_switch] case_pending_digital standin_xor
 acase_pending_dac [case_pending_digital] [case_pending] case_pending_dac
 .model case_pending_dac dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=1f
 + t_rise=10p t_fall=10p)
-bquench_case tank tank_quench_case i=v(tank, tank_quench_case)*5*(1+tanh(50*(v(case_pending)-0.5)))
+bquench_case tank tank_quench_case i=v(tank, tank_quench_case)*quench_siemens(v(case_pending))
 rquench_case tank_quench_case 0 {0.5/(ring_omega*ring_capacitance)}
 
 .tran 10p 2780n 0 50p

@@ -394,7 +394,7 @@ def timing_waves(rise=(1.5, 1.2), fall=(2.0, 2.6), slew=50, extra_out=False, gli
     """Two cases: IN high 10..13 ns with the converter 2 ns after OUT at slew V/ns, and
     IN high 50..53 ns with no converter edge. OUT follows after the given delays; BLK is
     high 11.7..16 ns and 51.7..55 ns; OUT dips by glitch VDR at 14.5 ns. With sag, VX
-    climbs by sag V at 1 V/ns from 1.6 ns before the converter's falling step and falls
+    climbs by sag V at 1 V/ns from 2 * sag ns before the converter's falling step and falls
     back at 1 V/ns into it, as a ring that runs into the edge."""
     time = np.linspace(0, 100 * NS, 100001)
     vin = 1.8 * (((time > 10 * NS) & (time < 13 * NS)) | ((time > 50 * NS) & (time < 53 * NS)))

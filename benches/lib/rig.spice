@@ -77,7 +77,8 @@ hring ring 0 vtank {ring_share*10*exp(0.25/(ring_frequency*ring_decay))/(ring_om
 * moves the next edge's slope by up to 12%.
 * A smooth conductance, since a hard switch here stopped ngspice with a time step too small
 * at an OUT fall on the slow_hot crossing.
-bquench tank tank_quench i=v(tank, tank_quench)*5*(1+tanh(50*(v(standin_pending)-0.5)))
+.func quench_siemens(pending) {5*(1+tanh(50*(pending-0.5)))}
+bquench tank tank_quench i=v(tank, tank_quench)*quench_siemens(v(standin_pending))
 rquench tank_quench 0 {0.5/(ring_omega*ring_capacitance)}
 
 * CONVERTER STAND-IN
