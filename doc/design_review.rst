@@ -18,7 +18,7 @@ other figures come from ``signoff sim ... --samples 0`` at the corner named. "Ex
 drawn hs_core from ``signoff extract`` (capacitance only) with the other blocks on the schematic.
 Rows R15 and R17 to R27 quote the runs of 2026-12-23 on the rebuilt blk_gen, the stacked decap and
 the 1 nH loop: "signoff run" is the whole ``signoff run signoff/buck_hold.toml`` of that day, the
-others nominal ``signoff sim`` runs at the corner named, all extracted. Rows S5 to S7 are the
+others nominal ``signoff sim`` runs at the corner named, all extracted. Rows S5 to S8 are the
 project's own, and quote the ``signoff run`` of 2026-12-24.
 
 .. list-table::
@@ -267,3 +267,9 @@ project's own, and quote the ``signoff run`` of 2026-12-24.
      - low
      - both stated
      - short_pulse; static in 30 samples, pending
+   * - S8
+     - the documents said only a bench held VX below ground at a turn-off; a high ending in dead
+       time before the converter's edge does so in operation
+     - high
+     - stated as failing at slow_cold; not mended
+     - none; deadtime-turn-off in signoff/pending

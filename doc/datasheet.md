@@ -57,7 +57,7 @@ The subcircuit is `buck_hold` in cells/buck_hold.spice, with its ports in this o
 | VX, switching | 0 | VIN | V | |
 | IN high time | 0.8 | | ns | shorter highs may be swallowed: OUT stayed low after a 0.55 ns high at slow_cold and a 0.38 ns high at tt (short_pulse); every carried high fell within 3 ns |
 | IN low time | 0.4 | | ns | the shortest tested: every low of 0.4-1.4 ns is carried and the following turn-on comes within 2.60 ns at tt, slow_cold and fast_hot (short_pulse) and at every crossing (doc/crossings.md) |
-| VX, dead time (low side's body diode) | -1.0 | 0 | V | the body diode sets it; the turn-on misses 3 ns at slow_cold, see Delay against VX |
+| VX, dead time (low side's body diode) | -1.0 | 0 | V | the body diode sets it; the turn-on misses 3 ns at slow_cold, and a high that ends there before the converter's edge can lose its turn-off, see Delay against VX |
 | temperature | -40 | 125 | C | |
 | IBIAS | 10 | 10 | uA | a tolerance of +-10% is not yet covered (design review R25) |
 | positive VX edge | | 50 | V/ns | rated; the state is held to 200 V/ns, but stress passes 2.2 V above 100 V/ns at fast_hot |
@@ -178,11 +178,11 @@ sit up to 16 mV above their targets.
 
 "Lost" means that OUT never rose (and so never fell). The rising delay is within 3 ns down to
 -1.0 V at tt and fast_hot, and down to **-0.6 V** at slow_cold. The falls with VX held below 0
-are slower, since the RST detector's copies then have little V_SG, but in operation a turn-off
-comes with the high side on and VX at VIN. At slow_cold with VX held at -0.7 V the turn-off is
-lost: the RST (2.45 ns) ends before the detector's output has set the held RST, which then
-falls back (with the former starved delay, a RST of 2.55 ns, it fell in 4.146 ns; pending,
-deadtime-turn-off).
+are slower, since the RST detector's copies then have little V_SG, and a high that ends in dead
+time, before the converter's edge, turns off with VX still there. At slow_cold such a turn-off
+can be lost in operation too, so that OUT and the high side stay on until the next command: with
+VX held at -0.7 V the RST (2.45 ns) ends before the detector's output has set the held RST,
+which then falls back (pending, deadtime-turn-off).
 
 ![Delay against VX](datasheet_delay_vx.png)
 
@@ -386,7 +386,9 @@ The picture is drawn by `make picture`.
   the dvdt bench's edges at fast_hot (nominal, run `dvdt`).
 - **Dead time.** A turn-on command is carried within 3 ns at every corner only while VX is at or
   above **-0.6 V**. At slow_cold a command issued with the load current in the low side's body
-  diode (VX -0.82 V at 0.5 A) is lost, and OUT stays low. This is not met (signoff/pending).
+  diode (VX -0.82 V at 0.5 A) is lost, and OUT stays low. At slow_cold a high that ends in dead
+  time, before the converter's edge, can lose its turn-off, so that OUT stays high until the next
+  command. Neither is met (signoff/pending, deadtime and deadtime-turn-off).
 - **Converter timing.** The positive VX edge must come at least 0.55 ns after OUT rises.
 - **IN low before VDD goes.** With VDD or IBIAS absent no pulse reaches the floating latch, so
   OUT keeps the state that it had for as long as the bootstrap holds VDR (design review R26). IN

@@ -557,7 +557,8 @@ ngspice runs of copies of signoff's run folders with signoff's own .spiceinit.
   fell in 4.146 ns before. The RST detector's B copy has 0.87 V of V_SG there, its output peaks
   at 0.87 V, and the RST (2.45 ns, against 2.55 ns with the former delay) ends before the held
   RST has latched, so it falls back (what-if with the former pulse_gen: HELD reached 1.59 V and
-  OUT fell). In operation a turn-off comes with VX at VIN; listed as deadtime-turn-off.
+  OUT fell). A high that ends in dead time before the converter's edge loses its turn-off in
+  the same way in operation; listed as deadtime-turn-off.
 - The static row's stuck-hold samples moved with the new devices' mismatch draws: 16 of 90
   samples past 2 uA against 19 before. Stress at fast_hot in the dvdt samples is 2.2139 V against
   2.2136 V, timing stress 2.199 V and the delay 1.99 ns as before.
